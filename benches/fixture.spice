@@ -1,0 +1,16 @@
+* Hohna board fixture: bond wires, PD driver, macro
+
+.subckt hohna_fixture RFIN RFOUT PDIN VSUP lbond=1n lgnd=0.3n
+* supply bond wire
+Lvdd VSUP nvdd {lbond}
+Rvdd nvdd VDD 0.3
+
+* ground bond wire, ports are referred to board ground
+Lvss VSS nvss {lgnd}
+Rvss nvss 0 0.1
+
+* PD pin driven by a kit inverter
+xdrv PDIN 0 0 VSUP VSUP PD sky130_fd_sc_hd__inv_2
+
+xdut RFIN RFOUT PD VDD VSS hohna_lna
+.ends

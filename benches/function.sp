@@ -1,0 +1,29 @@
+* Hohna function: power-up from zero supply with PD low and a -30 dBm tone at 1.575 GHz
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include macro/coils.spice
+.include macro/hohna_lna.spice
+.include benches/fixture.spice
+
+* supply ramps from zero in 200 ns, PD held low throughout
+Vsup vsup 0 pwl(0 0 200n {vdd})
+xpdin vsup pdin hold_high
+
+* -30 dBm available, 20 mV EMF amplitude behind 50 ohm
+Vs emf 0 dc 0 sin(0 20m 1.575g 0 0 0)
+Rs emf rfin 50
+RL rfout 0 50
+xfix rfin rfout pdin vsup hohna_fixture lgnd=0.3n
+
+.subckt hold_high VSUP OUT
+R1 VSUP OUT 1k
+.ends
+
+.save v(rfout) v(emf)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 25p 2.5u 0 25p
+linearize v(rfout) v(emf)
+wrdata function.txt v(rfout) v(emf)
+.endc
+.end

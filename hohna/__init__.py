@@ -1,0 +1,1 @@
+"""Hohna LNA measurement code."""

@@ -1,0 +1,27 @@
+"""Noise figure from an input-referred noise spectrum."""
+
+import numpy as np
+
+from hohna.errors import MeasurementError
+from hohna.sweep import value_at
+
+BOLTZMANN = 1.380649e-23
+
+
+def noise_figure_db(density, resistance, temperature):
+    """NF of a noise voltage density `density` (V/sqrt(Hz)) referred to the source EMF."""
+    factor = 1 + density ** 2 / (4 * BOLTZMANN * temperature * resistance)
+    return 10 * np.log10(factor)
+
+
+def noise_figures(table, f0, resistance, temperature):
+    """Figures of the noise bench from a wrdata table of inoise_spectrum."""
+    if resistance <= 0 or temperature <= 0:
+        raise MeasurementError("source resistance and temperature must be positive")
+    density = table.real("inoise_spectrum")
+    if np.any(density < 0):
+        raise MeasurementError(f"{table.path}: inoise_spectrum is negative")
+
+    # Interpolate the noise power, which adds linearly
+    power = value_at(table.scale, density ** 2, f0, table.path)
+    return {"nf_db": float(noise_figure_db(np.sqrt(power), resistance, temperature))}

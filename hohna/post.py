@@ -1,0 +1,169 @@
+"""Figures from the data files that a bench run writes."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from hohna.errors import MeasurementError
+from hohna.noise import noise_figures
+from hohna.tone import GainTrack
+from hohna.touchstone import read_s2p
+from hohna.twoport import sparam_figures
+from hohna.wrdata import read_table
+
+CARRIER = 1.575e9
+
+
+def run_folder(option):
+    """Folder of the run's data files, from --dir or SIGNOFF_DIR."""
+    folder = option or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no run folder, give --dir or set SIGNOFF_DIR")
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasurementError(f"run folder {folder} does not exist")
+    return folder
+
+
+def sparam(args, folder):
+    path = folder / args.file
+    network = read_s2p(path, z0=args.z0)
+    return sparam_figures(network, path, args.f0, args.match_band, args.stability_band)
+
+
+def noise(args, folder):
+    table = read_table(folder / args.file, "frequency")
+    return noise_figures(table, args.f0, args.rs, args.t0)
+
+
+def _track(args, folder, name):
+    table = read_table(folder / name, "time")
+    return GainTrack(table, args.output, args.source, args.f0, args.cycles)
+
+
+def function(args, folder):
+    track = _track(args, folder, args.file)
+    gain = track.settled(args.tail, args.steady_db)
+    last = track.last_outside(gain, args.limit_db)
+    settle = 0.0 if last is None else last
+    return {"gain_db": gain, "t_settle_us": settle * 1e6}
+
+
+def run_figure_name(name):
+    """t_wake_settled_us for wake_settled.txt."""
+    stem = re.sub(r"[^a-z0-9]+", "_", Path(name).stem.lower()).strip("_")
+    stem = re.sub(r"^wake(_|$)", "", stem)
+    if not stem:
+        raise MeasurementError(f"no figure name can be made from {name}")
+    return f"t_wake_{stem}_us"
+
+
+def wakeup(args, folder):
+    if not args.run:
+        raise MeasurementError("wakeup needs at least one --run FILE RELEASE")
+    reference = _track(args, folder, args.reference).settled(args.tail, args.steady_db)
+
+    # Each release run
+    wakes = {}
+    for name, release in args.run:
+        figure = run_figure_name(name)
+        if figure in wakes:
+            raise MeasurementError(f"two runs give the figure {figure}")
+        track = _track(args, folder, name)
+        if not track.time[0] <= release < track.time[-1]:
+            raise MeasurementError(f"{track.path}: release at {release:g} s is outside the run")
+        if not abs(track.gain_db[-1] - reference) <= args.limit_db:
+            raise MeasurementError(
+                f"{track.path}: gain is still more than {args.limit_db:g} dB "
+                f"from the reference at the end of the run")
+        last = track.last_outside(reference, args.limit_db, after=release)
+        wakes[figure] = 0.0 if last is None else (last - release) * 1e6
+
+    figures = {"t_wake_us": max(wakes.values())}
+    figures.update(wakes)
+    figures["gain_ref_db"] = reference
+    return figures
+
+
+def _parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    common.add_argument("--f0", type=float, default=CARRIER, help="carrier in Hz")
+
+    transient = argparse.ArgumentParser(add_help=False)
+    transient.add_argument("--output", default="v(rfout)", help="output vector")
+    transient.add_argument("--source", default="v(emf)", help="source EMF vector")
+    transient.add_argument("--cycles", type=int, default=4, help="window length in tone cycles")
+    transient.add_argument("--tail", type=float, default=0.2,
+                           help="part of the run, at its end, that gives the settled gain")
+    transient.add_argument("--steady-db", type=float, default=0.1,
+                           help="largest gain spread allowed in the settled part")
+    transient.add_argument("--limit-db", type=float, default=1.0,
+                           help="distance from the settled gain that counts as settled")
+
+    parser = argparse.ArgumentParser(prog="python3 -m hohna.post", description=__doc__)
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    bench = benches.add_parser("sparam", parents=[common], help="S-parameters and stability")
+    bench.add_argument("--file", default="sparam.s2p")
+    bench.add_argument("--z0", type=float, default=50.0, help="reference impedance in ohm")
+    bench.add_argument("--match-band", type=float, nargs=2, default=[1.559e9, 1.606e9],
+                       metavar=("LOW", "HIGH"), help="band of the worst S11")
+    bench.add_argument("--stability-band", type=float, nargs=2, default=[10e6, 10e9],
+                       metavar=("LOW", "HIGH"), help="band of K, det S and mu")
+    bench.set_defaults(measure=sparam)
+
+    bench = benches.add_parser("noise", parents=[common], help="noise figure")
+    bench.add_argument("--file", default="noise.txt")
+    bench.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
+    bench.add_argument("--t0", type=float, default=290.0, help="reference temperature in K")
+    bench.set_defaults(measure=noise)
+
+    bench = benches.add_parser("function", parents=[common, transient],
+                               help="settled transient gain and settling time")
+    bench.add_argument("--file", default="function.txt")
+    bench.set_defaults(measure=function)
+
+    bench = benches.add_parser("wakeup", parents=[common, transient],
+                               help="wake-up time after a power-down release")
+    bench.add_argument("--reference", required=True, help="run with PD low throughout")
+    bench.add_argument("--run", nargs=2, action="append", metavar=("FILE", "RELEASE"),
+                       help="release run and its release time in s")
+    bench.set_defaults(measure=wakeup)
+    return parser
+
+
+def _release_runs(parser, args):
+    """Release times as numbers."""
+    runs = []
+    for name, release in args.run or []:
+        try:
+            runs.append((name, float(release)))
+        except ValueError:
+            parser.error(f"release time {release!r} of {name} is not a number")
+    args.run = runs
+
+
+def main(argv=None):
+    parser = _parser()
+    args = parser.parse_args(argv)
+    if args.bench == "wakeup":
+        _release_runs(parser, args)
+    try:
+        figures = args.measure(args, run_folder(args.dir))
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}, not a finite number")
+    except MeasurementError as error:
+        print(f"hohna.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+"""Gain, match and stability of a two-port."""
+
+import numpy as np
+
+from hohna.errors import MeasurementError
+from hohna.sweep import band_values, value_at
+
+
+def determinant(s):
+    """det S at each frequency, for S of shape (points, 2, 2)."""
+    return s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+
+
+def rollett_k(s):
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = determinant(s)
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise MeasurementError("S12 S21 is zero, Rollett K is undefined")
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+
+
+def edwards_sinsky_mu(s):
+    """Input-side mu, above 1 for an unconditionally stable two-port."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = determinant(s)
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def magnitude_db(values):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
+
+
+def sparam_figures(network, source, f0, match_band, stability_band):
+    """Figures of the sparam bench from a two-port network read from `source`."""
+    frequency = network.f
+    s = network.s
+    figures = {}
+
+    # At the carrier
+    figures["s21_db"] = value_at(frequency, magnitude_db(s[:, 1, 0]), f0, source)
+
+    # Worst input match in band
+    match = band_values(frequency, magnitude_db(s[:, 0, 0]), *match_band, source)
+    figures["s11_db"] = match.max()
+
+    # Output match and isolation at the carrier
+    figures["s22_db"] = value_at(frequency, magnitude_db(s[:, 1, 1]), f0, source)
+    figures["s12_db"] = value_at(frequency, magnitude_db(s[:, 0, 1]), f0, source)
+
+    # Stability
+    figures["k_min"] = band_values(frequency, rollett_k(s), *stability_band, source).min()
+    figures["delta_max"] = band_values(frequency, np.abs(determinant(s)), *stability_band, source).max()
+    figures["mu_min"] = band_values(frequency, edwards_sinsky_mu(s), *stability_band, source).min()
+    return {name: float(value) for name, value in figures.items()}
