@@ -1,6 +1,6 @@
 * Hohna board fixture: bond wires, PD driver, macro
 
-.subckt hohna_fixture RFIN RFOUT PDIN VSUP lbond=1n lgnd=0.3n
+.subckt hohna_fixture RFIN RFOUT PDIN VSUP lbond=1n lgnd=0.15n
 * supply bond wire
 Lvdd VSUP nvdd {lbond}
 Rvdd nvdd VDD 0.3

@@ -12,7 +12,7 @@ xpdin vsup pdin hold_high
 Vs emf 0 dc 0 sin(0 20m 1.575g 0 0 0)
 Rs emf rfin 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture lgnd=0.3n
+xfix rfin rfout pdin vsup hohna_fixture
 
 .subckt hold_high VSUP OUT
 R1 VSUP OUT 1k

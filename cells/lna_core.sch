@@ -44,7 +44,7 @@ C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l13 lab=VSS}
 T {D2 shunt, loaded Q near 3 so the cap corners cost little gain} 940 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CT W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CT W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=D2}
 C {lab_pin.sym} 1300 30 0 0 {name=l15 lab=VSS}
 T {D2 tank trim, device capacitance does the rest} 1240 50 0 0 0.2 0.2 {}

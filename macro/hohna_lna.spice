@@ -5,6 +5,6 @@ xcore RFIN D1 S2 D2 IBC VG PD PDB FCH VDD VSS lna_core
 xcoils RFIN D1 S2 D2 VDD VSS hohna_coils
 xref IBC IBB IBD PD PDB VDD VSS cgm_ref
 xctrl PD PDB FCH VG IBD VDD VSS pd_ctrl
-xbuf D2 RFOUT IBB PD PDB VDD VSS sf_buffer
+xbuf D2 RFOUT IBB PD VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
 .ends

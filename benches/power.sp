@@ -1,0 +1,22 @@
+* Hohna supply power with PD low, settled, no signal
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include macro/coils.spice
+.include macro/hohna_lna.spice
+.include benches/fixture.spice
+
+* The current is taken in the VDD bond wire, so the PD driver's own supply current is left out.
+Vsup vsup 0 pwl(0 0 200n {vdd})
+Vpd pdin 0 pwl(0 0 200n {vdd})
+Rs rfin 0 50
+RL rfout 0 50
+xfix rfin rfout pdin vsup hohna_fixture
+
+.save v(vsup) l.xfix.lvdd#branch
+.control
+tran 1n 3u
+let p = v(vsup) * l.xfix.lvdd#branch
+meas tran p_avg avg p from=2u to=3u
+let p_mw = 1e3 * p_avg
+echo "p_mw = $&p_mw"
+.endc
+.end

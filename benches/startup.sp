@@ -1,0 +1,55 @@
+* Hohna reference start-up: slow supply ramp with PD low, then a PD pulse
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include macro/coils.spice
+
+* The macro's blocks are wired here as in hohna_lna, with ammeters in the two
+* reference outputs so that their currents can be read.
+.subckt hohna_probed RFIN RFOUT PD VDD VSS
+xcore RFIN D1 S2 D2 IBC_CORE VG PD PDB FCH VDD VSS lna_core
+xcoils RFIN D1 S2 D2 VDD VSS hohna_coils
+xref IBC IBB IBD PD PDB VDD VSS cgm_ref
+xctrl PD PDB FCH VG IBD VDD VSS pd_ctrl
+xbuf D2 RFOUT IBB_BUF PD VDD VSS sf_buffer
+xdecap VDD VSS vdd_decap
+Vibc IBC IBC_CORE 0
+Vibb IBB IBB_BUF 0
+.ends
+
+* supply ramps over 20 us, PD pin high from 40 to 42 us
+Vsup vsup 0 pwl(0 0 20u {vdd})
+Vpd pdin 0 pwl(0 0 20u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u {vdd})
+
+Lvdd vsup nvdd 1n
+Rvdd nvdd vdd 0.3
+Lvss vss nvss 0.15n
+Rvss nvss 0 0.1
+xdrv pdin 0 0 vsup vsup pd sky130_fd_sc_hd__inv_2
+
+Rs rfin 0 50
+RL rfout 0 50
+xdut rfin rfout pd vdd vss hohna_probed
+
+.save v(vsup) v(pd) i(v.xdut.vibc) i(v.xdut.vibb)
+.control
+tran 5n 50u
+meas tran ibc_ramp avg i(v.xdut.vibc) from=35u to=40u
+meas tran ibb_ramp avg i(v.xdut.vibb) from=35u to=40u
+meas tran ibc_release avg i(v.xdut.vibc) from=46u to=50u
+meas tran ibb_release avg i(v.xdut.vibb) from=46u to=50u
+meas tran ibc_pd avg i(v.xdut.vibc) from=41u to=42u
+let iref = ibc_ramp
+if ibb_ramp < iref
+  let iref = ibb_ramp
+end
+if ibc_release < iref
+  let iref = ibc_release
+end
+if ibb_release < iref
+  let iref = ibb_release
+end
+let iref_ua = 1e6 * iref
+let ibc_pd_ua = 1e6 * ibc_pd
+echo "iref_ua = $&iref_ua"
+echo "ibc_off_ua = $&ibc_pd_ua"
+.endc
+.end

@@ -1,0 +1,89 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Power-down buffer and fast-charge pulse} -440 -560 0 0 0.4 0.4 {}
+T {FCH = PDB and (VG below the detector trip). DETECT stays low until IBD flows, so the pulse waits for the bias and re-arms whenever VG is pulled down.} -440 -520 0 0 0.2 0.2 {}
+T {Ports} -440 -440 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=PD}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=PDB}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=FCH}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=VG}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=IBD}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
+
+T {PD inverter} -40 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 L=0.25 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 1 {name=p10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 -200 0 0 {name=p11 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 -170 0 1 {name=p12 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 20 -200 0 1 {name=p13 sig_type=std_logic lab=VDD}
+T {60 fF in under 1 ns, L = 0.25 for low leakage in power-down} -60 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=p14 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} -20 200 0 0 {name=p15 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 230 0 1 {name=p16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=p17 sig_type=std_logic lab=VSS}
+T {60 fF of gates in under 1 ns} -60 260 0 0 0.2 0.2 {}
+
+T {VG level detector} 160 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=p31 sig_type=std_logic lab=IBD}
+C {lab_pin.sym} 180 -200 0 0 {name=p32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -170 0 1 {name=p33 sig_type=std_logic lab=DETECT}
+C {lab_pin.sym} 220 -200 0 1 {name=p34 sig_type=std_logic lab=IBD}
+T {Cascode with its gate at VSS keeps the IBD wire and the source drain off DETECT, so the detector answers within a few ns.} 140 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=p20 sig_type=std_logic lab=DETECT}
+C {lab_pin.sym} 180 200 0 0 {name=p21 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 220 230 0 1 {name=p22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 1 {name=p23 sig_type=std_logic lab=VSS}
+T {L as the replica, minimum W puts the trip near 85% of VG} 140 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=p27 sig_type=std_logic lab=DETECT}
+C {lab_pin.sym} 380 200 0 0 {name=p28 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 420 230 0 1 {name=p29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=p30 sig_type=std_logic lab=VSS}
+T {holds DETECT low in power-down} 340 260 0 0 0.2 0.2 {}
+
+T {Sense inverter} 560 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -230 0 1 {name=p40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 -200 0 0 {name=p41 sig_type=std_logic lab=DETECT}
+C {lab_pin.sym} 620 -170 0 1 {name=p42 sig_type=std_logic lab=CHARGED}
+C {lab_pin.sym} 620 -200 0 1 {name=p43 sig_type=std_logic lab=VDD}
+T {minimum, light load on DETECT} 540 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=p44 sig_type=std_logic lab=CHARGED}
+C {lab_pin.sym} 580 200 0 0 {name=p45 sig_type=std_logic lab=DETECT}
+C {lab_pin.sym} 620 230 0 1 {name=p46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=p47 sig_type=std_logic lab=VSS}
+T {minimum, light load on DETECT} 540 260 0 0 0.2 0.2 {}
+
+T {FCH driver, NOR of PD and CHARGED} 760 -420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -340 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -370 0 1 {name=p50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 -340 0 0 {name=p51 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 820 -310 0 1 {name=p52 sig_type=std_logic lab=STACK}
+C {lab_pin.sym} 820 -340 0 1 {name=p53 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 1 {name=p54 sig_type=std_logic lab=STACK}
+C {lab_pin.sym} 780 -200 0 0 {name=p55 sig_type=std_logic lab=CHARGED}
+C {lab_pin.sym} 820 -170 0 1 {name=p56 sig_type=std_logic lab=FCH}
+C {lab_pin.sym} 820 -200 0 1 {name=p57 sig_type=std_logic lab=VDD}
+T {series pair, rise in about 1 ns} 740 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=p58 sig_type=std_logic lab=FCH}
+C {lab_pin.sym} 780 200 0 0 {name=p59 sig_type=std_logic lab=CHARGED}
+C {lab_pin.sym} 820 230 0 1 {name=p60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 200 0 1 {name=p61 sig_type=std_logic lab=VSS}
+T {fast fall ends the charge} 740 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=p62 sig_type=std_logic lab=FCH}
+C {lab_pin.sym} 980 200 0 0 {name=p63 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1020 230 0 1 {name=p64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 200 0 1 {name=p65 sig_type=std_logic lab=VSS}
+T {FCH low in power-down} 940 260 0 0 0.2 0.2 {}
