@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff sweep-bondwire clean
+.PHONY: all python netlists test signoff sweep-bondwire sweep-ground clean
 
 all: netlists
 
@@ -18,11 +18,40 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-test:
+# Python packages for the post scripts and tests
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+test: python
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: python netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# package sweeps, recorded in doc/records whether they pass or not
+RF_CORNERS := tt ss_hot ss_cold ff_cold
+
+sweep-bondwire: python netlists
+	@mkdir -p doc/records
+	@{ echo "# Written by make sweep-bondwire: signoff sim sparam with the VDD bond wire swept"; \
+	  for corner in $(RF_CORNERS); do \
+	    signoff sim signoff/hohna.toml sparam --corner $$corner --at lbond=0.5n,1n,1.5n,2n \
+	      | grep -v mismatch | grep '^sparam' || exit 1; \
+	  done; } > doc/records/bondwire_sweep.txt
+	@cat doc/records/bondwire_sweep.txt
+
+sweep-ground: python netlists
+	@mkdir -p doc/records
+	@{ echo "# Written by make sweep-ground: signoff sim sparam with the VSS inductance swept"; \
+	  for corner in $(RF_CORNERS); do \
+	    signoff sim signoff/hohna.toml sparam --corner $$corner --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n \
+	      | grep -v mismatch | grep '^sparam' || exit 1; \
+	  done; } > doc/records/ground_sweep.txt
+	@cat doc/records/ground_sweep.txt
 
 clean:
 	rm -rf build

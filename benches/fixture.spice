@@ -1,6 +1,10 @@
 * Hohna board fixture: bond wires, PD driver, macro
 
-.subckt hohna_fixture RFIN RFOUT PDIN VSUP lbond=1n lgnd=0.15n
+* package, swept by the sweep targets with signoff sim --at
+.param lbond = 1n
+.param lgnd = 0.15n
+
+.subckt hohna_fixture RFIN RFOUT PDIN VSUP
 * supply bond wire
 Lvdd VSUP nvdd {lbond}
 Rvdd nvdd VDD 0.3

@@ -6,17 +6,13 @@
 
 * supply ramps from zero in 200 ns, PD held low throughout
 Vsup vsup 0 pwl(0 0 200n {vdd})
-xpdin vsup pdin hold_high
+Rpd vsup pdin 1k
 
 * -30 dBm available, 20 mV EMF amplitude behind 50 ohm
 Vs emf 0 dc 0 sin(0 20m 1.575g 0 0 0)
 Rs emf rfin 50
 RL rfout 0 50
 xfix rfin rfout pdin vsup hohna_fixture
-
-.subckt hold_high VSUP OUT
-R1 VSUP OUT 1k
-.ends
 
 .save v(rfout) v(emf)
 .control

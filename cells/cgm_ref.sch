@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {Constant-gm reference, K = 4} -440 -560 0 0 0.4 0.4 {}
-T {SENSE is charged by a copy of the loop current and cleared only by PD, so the kick stops once the loop conducts and the start-up then draws no current.} -440 -520 0 0 0.2 0.2 {}
+T {SENSE is charged by a copy of the loop current and cleared
+only by PD, so the kick stops once the loop conducts and the
+start-up then draws no current.} -440 -520 0 0 0.2 0.2 {}
 T {Ports} -440 -440 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=IBC}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=IBB}
@@ -21,7 +23,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=p10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=p11 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 20 -170 0 1 {name=p12 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 20 -200 0 1 {name=p13 sig_type=std_logic lab=VDD}
-T {wide for Vsg headroom at ss, L = 1 for supply rejection} -60 -140 0 0 0.2 0.2 {}
+T {wide for Vsg headroom at ss,
+L = 1 for supply rejection} -60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=M4 L=1 W=30 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=p15 sig_type=std_logic lab=PGATE}
@@ -76,12 +79,17 @@ C {lab_pin.sym} 820 170 0 1 {name=p56 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 780 200 0 0 {name=p57 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 820 230 0 1 {name=p58 sig_type=std_logic lab=NSOURCE}
 C {lab_pin.sym} 820 200 0 1 {name=p59 sig_type=std_logic lab=VSS}
-T {K = 4, four repeated units} 340 260 0 0 0.2 0.2 {}
+T {K unit 1 of 4} 140 260 0 0 0.2 0.2 {}
+T {K unit 2 of 4} 340 260 0 0 0.2 0.2 {}
+T {K unit 3 of 4} 540 260 0 0 0.2 0.2 {}
+T {K unit 4 of 4} 740 260 0 0 0.2 0.2 {}
+T {K = 4 as four repeated copies
+of M1} 140 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=R1 W=1.41 L=21 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 170 0 1 {name=p60 sig_type=std_logic lab=NSOURCE}
 C {lab_pin.sym} 1000 230 0 1 {name=p61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=p62 sig_type=std_logic lab=VSS}
-T {about 5 kohm for 15 uA in the loop} 940 260 0 0 0.2 0.2 {}
+T {5.1 kohm for 15 uA in the loop} 940 260 0 0 0.2 0.2 {}
 
 T {Start-up} 960 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=M8 L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -111,7 +119,9 @@ T {clears SENSE in power-down} 1140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 170 0 1 {name=p86 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 1400 230 0 1 {name=p87 sig_type=std_logic lab=VSS}
-T {Keeps SENSE near VSS while the supply ramps, against the coupling through M10's gate.} 1340 260 0 0 0.2 0.2 {}
+T {Keeps SENSE near VSS while the
+supply ramps, against the
+coupling through M10's gate.} 1340 260 0 0 0.2 0.2 {}
 
 T {Power-down} 1360 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -126,3 +136,14 @@ C {lab_pin.sym} 1580 200 0 0 {name=p95 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1620 230 0 1 {name=p96 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 200 0 1 {name=p97 sig_type=std_logic lab=VSS}
 T {NGATE to VSS} 1540 260 0 0 0.2 0.2 {}
+T {estimated wire loads, bias lines across the macro} 1900 -420 0 0 0.3 0.3 {}
+C {capa.sym} 1900 -300 0 0 {name=CW1 value=20f m=1}
+C {lab_pin.sym} 1900 -330 0 0 {name=lw1 lab=IBC}
+C {lab_pin.sym} 1900 -270 0 0 {name=lw2 lab=VSS}
+C {capa.sym} 2000 -300 0 0 {name=CW2 value=20f m=1}
+C {lab_pin.sym} 2000 -330 0 0 {name=lw3 lab=IBB}
+C {lab_pin.sym} 2000 -270 0 0 {name=lw4 lab=VSS}
+C {capa.sym} 2100 -300 0 0 {name=CW3 value=20f m=1}
+C {lab_pin.sym} 2100 -330 0 0 {name=lw5 lab=IBD}
+C {lab_pin.sym} 2100 -270 0 0 {name=lw6 lab=VSS}
+T {estimated wire load, not a device} 1900 -240 0 0 0.2 0.2 {}

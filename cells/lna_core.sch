@@ -26,19 +26,19 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term lifts Rin to 35 ohm at 3.2 mA while gm+gmb stays high for noise. 5 um fingers} -60 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=90 nf=18 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=D2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VG2}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {second common-gate stage, same current density as M1, 2 mA} 340 50 0 0 0.2 0.2 {}
+T {second common-gate stage, 2.6 mA. More gm here lowers M2's own noise share at ss_hot} 340 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=D1}
 C {lab_pin.sym} 700 30 0 0 {name=l10 lab=S2}
 T {0.4 pF, sets alpha near 1.8 with L1, L4 and k} 640 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RSH W=5.73 L=5.8 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RSH W=5.73 L=4.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=D2}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l13 lab=VSS}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 420 1170 0 0 {name=l87 lab=VR2}
 C {lab_pin.sym} 380 1200 0 0 {name=l88 lab=VR2}
 C {lab_pin.sym} 420 1230 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 420 1200 0 0 {name=l90 lab=VSS}
-T {one finger of M2, 1:18. L4 drops only 6 mV, so no source resistor} 360 1250 0 0 0.2 0.2 {}
+T {one finger of M2, 1:24. L4 drops only 8 mV, so no source resistor} 360 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RG1 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l91 lab=VR1}
 C {lab_pin.sym} 600 1230 0 0 {name=l92 lab=VG}

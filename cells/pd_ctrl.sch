@@ -5,7 +5,9 @@ V {}
 S {}
 E {}
 T {Power-down buffer and fast-charge pulse} -440 -560 0 0 0.4 0.4 {}
-T {FCH = PDB and (VG below the detector trip). DETECT stays low until IBD flows, so the pulse waits for the bias and re-arms whenever VG is pulled down.} -440 -520 0 0 0.2 0.2 {}
+T {FCH = PDB and (VG below the detector trip). DETECT stays low
+until IBD flows, so the pulse waits for the bias and re-arms
+whenever VG is pulled down.} -440 -520 0 0 0.2 0.2 {}
 T {Ports} -440 -440 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=PD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=PDB}
@@ -21,7 +23,8 @@ C {lab_pin.sym} 20 -230 0 1 {name=p10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=p11 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 -170 0 1 {name=p12 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 20 -200 0 1 {name=p13 sig_type=std_logic lab=VDD}
-T {60 fF in under 1 ns, L = 0.25 for low leakage in power-down} -60 -140 0 0 0.2 0.2 {}
+T {60 fF in under 1 ns, L = 0.25
+for low leakage in power-down} -60 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p14 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} -20 200 0 0 {name=p15 sig_type=std_logic lab=PD}
@@ -35,13 +38,18 @@ C {lab_pin.sym} 220 -230 0 1 {name=p31 sig_type=std_logic lab=IBD}
 C {lab_pin.sym} 180 -200 0 0 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -170 0 1 {name=p33 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 220 -200 0 1 {name=p34 sig_type=std_logic lab=IBD}
-T {Cascode with its gate at VSS keeps the IBD wire and the source drain off DETECT, so the detector answers within a few ns.} 140 -140 0 0 0.2 0.2 {}
+T {Cascode with its gate at VSS
+keeps the IBD wire and the
+mirror drain in cgm_ref off
+DETECT, so the detector
+answers within a few ns.} 140 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p20 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 180 200 0 0 {name=p21 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 220 230 0 1 {name=p22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=p23 sig_type=std_logic lab=VSS}
-T {L as the replica, minimum W puts the trip near 85% of VG} 140 260 0 0 0.2 0.2 {}
+T {L as the replica, minimum W
+puts the trip near 85% of VG} 140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=p27 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 380 200 0 0 {name=p28 sig_type=std_logic lab=PD}
@@ -69,6 +77,7 @@ C {lab_pin.sym} 820 -370 0 1 {name=p50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -340 0 0 {name=p51 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 -310 0 1 {name=p52 sig_type=std_logic lab=STACK}
 C {lab_pin.sym} 820 -340 0 1 {name=p53 sig_type=std_logic lab=VDD}
+T {series pair, rise in about 1 ns} 860 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=p54 sig_type=std_logic lab=STACK}
 C {lab_pin.sym} 780 -200 0 0 {name=p55 sig_type=std_logic lab=CHARGED}
@@ -87,3 +96,11 @@ C {lab_pin.sym} 980 200 0 0 {name=p63 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1020 230 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=p65 sig_type=std_logic lab=VSS}
 T {FCH low in power-down} 940 260 0 0 0.2 0.2 {}
+T {estimated wire loads, control lines across the macro} 1900 -420 0 0 0.3 0.3 {}
+C {capa.sym} 1900 -300 0 0 {name=CW1 value=30f m=1}
+C {lab_pin.sym} 1900 -330 0 0 {name=lw1 lab=PDB}
+C {lab_pin.sym} 1900 -270 0 0 {name=lw2 lab=VSS}
+C {capa.sym} 2000 -300 0 0 {name=CW2 value=30f m=1}
+C {lab_pin.sym} 2000 -330 0 0 {name=lw3 lab=FCH}
+C {lab_pin.sym} 2000 -270 0 0 {name=lw4 lab=VSS}
+T {estimated wire load, not a device} 1900 -240 0 0 0.2 0.2 {}

@@ -31,7 +31,7 @@ def run_folder(option):
 def sparam(args, folder):
     path = folder / args.file
     network = read_s2p(path, z0=args.z0)
-    return sparam_figures(network, path, args.f0, args.match_band, args.stability_band)
+    return sparam_figures(network, path, args.f0, args.match_band, args.stability_band, args.z0)
 
 
 def noise(args, folder):

@@ -27,12 +27,17 @@ def edwards_sinsky_mu(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
+def input_resistance(s11, z0):
+    """Real part of the input impedance for a reflection s11 on z0."""
+    return np.real(z0 * (1 + s11) / (1 - s11))
+
+
 def magnitude_db(values):
     with np.errstate(divide="ignore"):
         return 20 * np.log10(np.abs(values))
 
 
-def sparam_figures(network, source, f0, match_band, stability_band):
+def sparam_figures(network, source, f0, match_band, stability_band, z0=50.0):
     """Figures of the sparam bench from a two-port network read from `source`."""
     frequency = network.f
     s = network.s
@@ -44,6 +49,9 @@ def sparam_figures(network, source, f0, match_band, stability_band):
     # Worst input match in band
     match = band_values(frequency, magnitude_db(s[:, 0, 0]), *match_band, source)
     figures["s11_db"] = match.max()
+
+    # Input resistance at the carrier, with the output port terminated
+    figures["rin_ohm"] = value_at(frequency, input_resistance(s[:, 0, 0], z0), f0, source)
 
     # Output match and isolation at the carrier
     figures["s22_db"] = value_at(frequency, magnitude_db(s[:, 1, 1]), f0, source)

@@ -25,8 +25,8 @@ R4 n4 VSS {twopi * f0 * l4 / q}
 
 * coupling
 * Dots at the first node of each coil: L1 at its VDD end, L4 at its S2 end.
-* A rising current into L1 from VDD drives current out of S2 into L4's dot,
-* which adds to the current that C2 carries from D1 into M2's source.
+* The transformer's current then adds to the current that C2 carries into M2's
+* source. With L4 reversed S21 drops from 17.1 to 14.2 dB at tt.
 K14 L1 L4 {k14}
 
 * L3: VDD to D2

@@ -30,7 +30,11 @@ def test_resistive_two_port_from_ngspice(post):
     assert figures["k_min"] == pytest.approx(1.5, abs=1e-5)
     assert figures["delta_max"] == pytest.approx(2 / 7, abs=1e-5)
     assert figures["mu_min"] == pytest.approx(5 / 3, abs=1e-5)
-    assert list(figures) == ["s21_db", "s11_db", "s22_db", "s12_db", "k_min", "delta_max", "mu_min"]
+
+    # 50 ohm plus 200 ohm in parallel with the 50 ohm load
+    assert figures["rin_ohm"] == pytest.approx(90, abs=1e-3)
+    assert list(figures) == ["s21_db", "s11_db", "rin_ohm", "s22_db", "s12_db", "k_min",
+                             "delta_max", "mu_min"]
 
 
 def test_carrier_figures_are_interpolated(post, tmp_path):
@@ -166,3 +170,14 @@ def test_missing_or_empty_touchstone_fails(post, tmp_path, text):
     if text is not None:
         (tmp_path / "sparam.s2p").write_text(text)
     assert post.failed("sparam")
+
+
+def test_input_resistance_of_a_complex_load(post, tmp_path):
+    # a 35 + 10j ohm input, which reads 35 ohm and not the 50 ohm of a swapped formula
+    s = carrier_network()
+    z = 35 + 10j
+    s[:, 0, 0] = (z - 50) / (z + 50)
+    write_s2p(tmp_path / "sparam.s2p", SWEEP, s)
+    figures = post("sparam")
+    assert post.code == 0
+    assert figures["rin_ohm"] == pytest.approx(35, abs=1e-3)

@@ -1,0 +1,43 @@
+# Design notes
+
+Each entry is a failure met while designing the macro, with its cause and the fix. Figures come from `signoff sim` runs of the project's benches on the schematic at the corner named, unless an entry says otherwise.
+
+## S-parameter measures crash ngspice
+
+A `meas` on the plot of an `sp` analysis ended ngspice with a segmentation fault, and the output buffered before the crash was lost with it. The S-parameter bench therefore only writes a Touchstone file with `wrs2p`, and every S-parameter figure (S21, the worst in-band S11, Rollett K) is computed from that file by `python3 -m hohna.post sparam`.
+
+## `pi` is not defined in ngspice parameter expressions
+
+The coil resistances were first written as `2 * pi * f0 * L / Q`, and ngspice stopped with "Undefined parameter [pi]". The coil file now defines its own `twopi` parameter.
+
+## M1 at L = 0.4 um traded too much noise for the match
+
+With M1 at L = 0.4 um (as the plan suggested) the input resistance came out at 28 to 33 ohm at 3.2 to 4 mA and the noise figure at 3.9 to 4.2 dB at tt, because ro was so high that the load term of the common-gate input added little. At L = 0.15 um ro is near 700 ohm, so the D1 load term lifts Rin = (ro + Z_D1)/(1 + (gm + gmb) ro) to about 35 ohm while gm + gmb stays high. An exploration run with ideal bias gave Rin = 35 ohm, S11 = -15 dB and NF = 3.27 dB at 3.2 mA with W = 140 um. M2 uses the same length and current density.
+
+## The replica ran M1 at 5 mA
+
+With six unit devices in the core mirror (120 uA into the replica, 1:28) M1 drew 4.96 mA instead of 3.2 mA. M1 sits at Vds near 1.7 V and the replica at Vds = Vgs, and at minimum length the drain-induced barrier lowering gives M1 about 40% more current than the ratio. The mirror now has four unit devices (80 uA), which gives 3.3 mA in M1 and 2.0 mA in M2 at tt.
+
+## The ground bond wire closed a loop through M1's gate
+
+With 0.3 nH from chip VSS to board ground, K fell to 1.01 at tt (near 1.35 GHz) and to 0.64 at ff_cold, and S11 moved by several dB. The output current returns through that inductance, and CG1 ties M1's gate to chip VSS, so the bounce adds straight to M1's Vgs. Returning CG1 to board ground in an experiment (not a design option) raised K at ff_cold from 0.58 to 4.7, which confirmed the path. The benches now carry a stated VSS inductance of 0.15 nH (an exposed paddle with several down-bonds), ports are referred to board ground, and `make sweep-ground` records S21, S11 and K from 0.05 to 0.3 nH. The ff_cold corner is still not stable with 0.15 nH and stands in the pending list.
+
+## The D2 tank was tuned low
+
+With the real follower on D2 (172 fF of input capacitance) the gain peak sat at 1.47 GHz. The tank trim CT went from 26 um to 23 um square, which puts the peak at 1.59 GHz at tt.
+
+## The follower's power-down pass switch was too slow
+
+A first sf_buffer had an NMOS pass switch gated by PDB between the IBB diode and the sink gate. With a 1.62 V gate and the sink gate near 1 V the switch barely conducted, and the sink took more than 1.3 us to come up at ss_cold. The switch was removed; a PD pull-down on the sink gate alone turns the sink off.
+
+## 300 pF of decoupling still rang with a 2 nH bond wire
+
+With 300 pF the best split between the direct and the damped bank still peaked at 6.4 ohm with a 2 nH bond wire. vdd_decap now holds 435 pF (150 pF direct, 285 pF behind 3 ohm of res_high_po), which peaks at 4.4 ohm with 2 nH and holds 0.69 ohm at 1.575 GHz with 1 nH.
+
+## The detector's source resistor slowed the fast charge
+
+A first pd_ctrl detector had a resistor in its source to copy the replica. It made the detector slow enough that VG went 1 to 3% past its target at ss_cold. The detector now has its source on VSS, and FCH ends at 90% of the final VG at tt and at 99% at ss_cold, with no overshoot at any corner tried.
+
+## A PD inverter at minimum length leaked
+
+pd_ctrl's PMOS at L = 0.15 um leaked 140 nA at ff, 85 C, 1.98 V. It is now L = 0.25 um.
