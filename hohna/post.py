@@ -7,8 +7,9 @@ import re
 import sys
 from pathlib import Path
 
+from hohna.contributions import noise_shares
 from hohna.errors import MeasurementError
-from hohna.noise import noise_figures
+from hohna.noise import BOLTZMANN, noise_figures
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
 from hohna.twoport import sparam_figures
@@ -36,7 +37,11 @@ def sparam(args, folder):
 
 def noise(args, folder):
     table = read_table(folder / args.file, "frequency")
-    return noise_figures(table, args.f0, args.rs, args.t0)
+    figures = noise_figures(table, args.f0, args.rs, args.t0)
+    if args.contributions:
+        source_psd = 4 * BOLTZMANN * args.t0 * args.rs
+        figures.update(noise_shares(folder / args.contributions, source_psd))
+    return figures
 
 
 def _track(args, folder, name):
@@ -120,6 +125,8 @@ def _parser():
     bench.add_argument("--file", default="noise.txt")
     bench.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     bench.add_argument("--t0", type=float, default=290.0, help="reference temperature in K")
+    bench.add_argument("--contributions",
+                       help="printout of every noise contribution at one frequency")
     bench.set_defaults(measure=noise)
 
     bench = benches.add_parser("function", parents=[common, transient],

@@ -40,7 +40,19 @@ The figures below come from `signoff run signoff/hohna.toml` on 2026-12-24 (its 
 | S21 over 10 mismatch samples at tt | at least 11 dB | 16.3 dB | sample 7 | met, schematic |
 | Worst S11 over 10 mismatch samples at tt | at most -9 dB | -11.9 dB | sample 1 | met, schematic |
 
-Against the plan's typical targets the same run gives S21 of 17.1 dB (target near 14.5 dB), NF of 3.31 dB (near 3.2 dB), in-band S11 of -12.4 dB (below -15 dB was the target), K of 1.97, 19.3 mW (near 18 mW), a wake-up of 0.10 us at tt (below 0.5 us) and 0.070 uA in power-down at ff, 85 C (below 1.5 uA). Noise comes from ngspice's .noise with the source referred to 290 K at every corner, and the noise bench writes every device's contribution next to its figure. Rows that are not met, and the parts not built yet, are listed in signoff/pending.
+Against the plan's typical targets the same run gives S21 of 17.1 dB (target near 14.5 dB), NF of 3.31 dB (near 3.2 dB), in-band S11 of -12.4 dB (below -15 dB was the target), K of 1.97 (above 1.2), 19.3 mW (near 18 mW), a wake-up of 0.10 us (below 0.5 us) and 0.070 uA in power-down at ff, 85 C (below 1.5 uA). Noise comes from ngspice's .noise with the source referred to 290 K at every corner. The noise bench splits F - 1 by block, and the gamma bench reads M1's channel noise at 3.3 mA:
+
+| Figure at tt (ss_hot) | Measured | Plan at tt |
+|---|---|---|
+| F - 1, whole macro | 1.14 (2.14) | 1.08 |
+| M1 | 0.73 (1.11) | 0.55 |
+| M2 | 0.18 (0.62) | 0.05 |
+| Coils L1 to L4 | 0.13 (0.21) | 0.15 for the D1 and S2 network, 0.03 for L2 |
+| D2 shunt RSH | 0.08 (0.13) | 0.25 for the D2 load with L3 |
+| Follower | 0.03 (0.06) | 0.05 for the rest |
+| M1's gamma, S_id / (4 k T gm) with flicker noise | 1.56 (1.67) | |
+
+Rows that are not met, and the parts not built yet, are listed in signoff/pending.
 
 ## Sign-off
 

@@ -41,3 +41,11 @@ A first pd_ctrl detector had a resistor in its source to copy the replica. It ma
 ## A PD inverter at minimum length leaked
 
 pd_ctrl's PMOS at L = 0.15 um leaked 140 nA at ff, 85 C, 1.98 V. It is now L = 0.25 um.
+
+## ss_hot noise figure above 5 dB
+
+With M2 at 2.0 mA (W = 90 um) the noise figure was 5.23 dB at ss_hot. The noise bench showed M2's own channel noise close to M1's there. Widening M2 to 120 um (2.6 mA at tt) brought ss_hot to 4.96 dB and tt to 3.31 dB, at 1.1 mW more supply power, and the D2 shunt was lowered (RSH 4.5 um long) to take back about 1 dB of the extra gain.
+
+## ff_cold: low input resistance and K below 1 (open)
+
+At ff_cold the input resistance falls to 18 ohm and S11 to -6.2 dB, and K falls to 0.73 near 1.5 GHz. The gamma bench shows why the match moves so far: at the same 3.3 mA M1's gm is 52 mS at ff_cold against 38 mS at tt, and the reference gives 12% more current there, so M1 draws 4.0 mA. A reference with its core at L = 0.15 um, and one at L = 1 um, were tried in experiment runs and neither held M1's gm better over the corners, because at 1.62 V the PMOS threshold of about 1 V leaves the reference short of headroom at ss and the core devices do not sit in the region where the constant-gm relation holds. With the reference replaced by ideal 20 uA sources Rin at ff_cold was still 19 ohm, so the bias alone is not the cause. The ground sweep (doc/records) shows that K at ff_cold needs 0.1 nH or less of VSS inductance. Both rows stand in the pending list until the corners are closed.
