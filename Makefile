@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlists test signoff sweep-bondwire sweep-ground clean
+.PHONY: all python netlists test signoff sweep-bondwire sweep-ground record-noise clean
 
 all: netlists
 
@@ -52,6 +52,17 @@ sweep-ground: python netlists
 	      | grep -v mismatch | grep '^sparam' || exit 1; \
 	  done; } > doc/records/ground_sweep.txt
 	@cat doc/records/ground_sweep.txt
+
+record-noise: python netlists
+	@mkdir -p doc/records
+	@{ echo "# Written by make record-noise: signoff sim of the noise and gamma benches"; \
+	  for corner in $(RF_CORNERS); do \
+	    for bench in noise gamma; do \
+	      signoff sim signoff/hohna.toml $$bench --corner $$corner \
+	        | grep -v mismatch | grep "^$$bench " || exit 1; \
+	    done; \
+	  done; } > doc/records/noise_record.txt
+	@cat doc/records/noise_record.txt
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term lifts Rin to 35 ohm at 3.2 mA while gm+gmb stays high for noise. 5 um fingers} -60 50 0 0 0.2 0.2 {}
+T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term lifts Rin to about 33 ohm at 3.3 mA while gm+gmb stays high for noise. 5 um fingers} -60 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=D2}
@@ -42,7 +42,7 @@ C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RSH W=5.73 L=4.5 mult=1 model=
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=D2}
 C {lab_pin.sym} 1000 30 0 0 {name=l12 lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l13 lab=VSS}
-T {D2 shunt, loaded Q near 3 so the cap corners cost little gain} 940 50 0 0 0.2 0.2 {}
+T {D2 shunt, sets the loaded Q near 3} 940 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=CT W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=D2}

@@ -21,8 +21,9 @@ the sign-off configuration.
        corner detunes the tank to 1.50 GHz. The res_high_po corner then
        lowers gm, and S21 lands near 9.7 dB at ss_hot.
      - blocker
-     - D2 carries a res_high_po shunt (RSH) for a loaded Q near 3, and the
-       tank is tuned mostly by device capacitance, with a 1.1 pF MIM trim.
+     - D2 carries a res_high_po shunt (RSH) for a loaded Q near 3, with a
+       1.1 pF MIM trim. The corners with cap high or low give S21 of 15.5
+       to 18.7 dB, but the cap corner has not been run on its own yet.
      - Rows s21 and function at every corner (met on the schematic, least
        S21 at ss_hot). The recorded run at both cap corners before the core
        is drawn comes with the corner work.
@@ -32,9 +33,9 @@ the sign-off configuration.
      - blocker
      - vdd_decap holds 435 pF, 150 pF direct and 285 pF behind 3 ohm of
        res_high_po. Every bench feeds VDD through 1 nH and 0.3 ohm.
-     - Row stability, and ``make sweep-bondwire`` (0.5 to 2 nH, K and S21
-       at every corner), recorded in doc/records. The model part of the fix
-       comes with the model.
+     - Row stability, and doc/records/bondwire_sweep.txt
+       (``make sweep-bondwire``, 0.5 to 2 nH, K and S21 at every corner).
+       The model part of the fix comes with the model.
    * - R3
      - The seed paper's transfer stops at D2, so a model built from it
        misses S21 by several dB and leaves out the follower.
@@ -48,8 +49,9 @@ the sign-off configuration.
      - major
      - M2 runs at 2.6 mA, which lowered its own noise share, and the noise
        bench writes every device's contribution beside the figure.
-     - Rows nf and nf_typical. The recorded ss_hot run with its
-       contributions comes with the corner work.
+     - Rows nf and nf_typical (met on the schematic, 4.96 dB at ss_hot), and
+       doc/records/noise_record.txt (``make record-noise``) with M1's gamma
+       and the split of F - 1 at every corner.
    * - R5
      - A common-gate input is not 1/(gm + gmb). With Z_D1 near 275 ohm and a
        short M1 the plan's sizes gave about 48 ohm.
@@ -57,7 +59,7 @@ the sign-off configuration.
      - M1 is sized with its load term. At L = 0.15 um its low ro lets Z_D1
        lift Rin to about 33 ohm at 3.3 mA.
      - Rows s11 and s11_mismatch. The sparam bench prints M1's drain current
-       and source voltage, and Rin follows from S11.
+       and source voltage, and Rin at 1.575 GHz (rin_ohm, 32.8 ohm at tt).
    * - R6
      - A replica drawn twice as wide halves M1's current, S11 improves, and
        the planted fault catches nothing.
@@ -107,7 +109,8 @@ the sign-off configuration.
      - Every bench has a stated VSS inductance of 0.15 nH with ports
        referred to board ground, and ``make sweep-ground`` records S21, S11
        and K from 0.05 to 0.3 nH.
-     - Row stability. Open: K is below 1 at ff_cold with 0.15 nH.
+     - Row stability and doc/records/ground_sweep.txt. Open: K is below 1
+       at ff_cold with 0.15 nH, and above 1 there only at 0.1 nH or less.
    * - R13
      - Cubic terms fitted to DC sweeps miss the follower's main distortion,
        where the load current must come out of the sink's bias current, so

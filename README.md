@@ -40,7 +40,7 @@ The figures below come from `signoff run signoff/hohna.toml` on 2026-12-24 (its 
 | S21 over 10 mismatch samples at tt | at least 11 dB | 16.3 dB | sample 7 | met, schematic |
 | Worst S11 over 10 mismatch samples at tt | at most -9 dB | -11.9 dB | sample 1 | met, schematic |
 
-Against the plan's typical targets the same run gives S21 of 17.1 dB (target near 14.5 dB), NF of 3.31 dB (near 3.2 dB), in-band S11 of -12.4 dB (below -15 dB was the target), K of 1.97 (above 1.2), 19.3 mW (near 18 mW), a wake-up of 0.10 us (below 0.5 us) and 0.070 uA in power-down at ff, 85 C (below 1.5 uA). Noise comes from ngspice's .noise with the source referred to 290 K at every corner. The noise bench splits F - 1 by block, and the gamma bench reads M1's channel noise at 3.3 mA:
+Against the plan's typical targets the same run gives S21 of 17.1 dB (target near 14.5 dB), NF of 3.31 dB (near 3.2 dB), in-band S11 of -12.4 dB (below -15 dB was the target), K of 1.97 (above 1.2), 19.3 mW (near 18 mW), a wake-up of 0.10 us (below 0.5 us) and 0.070 uA in power-down at ff, 85 C (below 1.5 uA). Noise comes from ngspice's .noise with the source referred to 290 K at every corner. The noise bench splits F - 1 by block, and the gamma bench reads M1's channel noise at 3.3 mA. The table below is from doc/records/noise_record.txt, which `make record-noise` writes with `signoff sim` of both benches at every corner:
 
 | Figure at tt (ss_hot) | Measured | Plan at tt |
 |---|---|---|
@@ -65,7 +65,7 @@ make signoff    # netlists the cells, installs the Python packages, runs signoff
 make test       # installs the Python packages and runs the tests
 ```
 
-`signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K in doc/records.
+`signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K in doc/records. `make record-noise` records the noise split and M1's gamma there too.
 
 ## Ports
 
