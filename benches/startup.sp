@@ -15,9 +15,12 @@ Vibc IBC IBC_CORE 0
 Vibb IBB IBB_BUF 0
 .ends
 
-* supply ramps over 20 us, PD pin high from 40 to 42 us
-Vsup vsup 0 pwl(0 0 20u {vdd})
-Vpd pdin 0 pwl(0 0 20u {vdd} 40u {vdd} 40.01u 0 42u 0 42.01u {vdd})
+* supply ramps over 20 us, PD pin high from 40 to 42 us, then the supply
+* sags to 0.9 V for 2 us at 50 us with PD held low
+Vsup vsup 0 pwl(0 0 20u {vdd} 50u {vdd} 50.5u 0.9 52.5u 0.9 53u {vdd})
+* PDIN follows the supply, and drops by vdd for the PD pulse
+Rpd vsup pdin_sag 1k
+Vpd pdin pdin_sag pwl(0 0 40u 0 40.01u {-vdd} 42u {-vdd} 42.01u 0)
 
 Lvdd vsup nvdd 1n
 Rvdd nvdd vdd 0.3
@@ -31,12 +34,14 @@ xdut rfin rfout pd vdd vss hohna_probed
 
 .save v(vsup) v(pd) i(v.xdut.vibc) i(v.xdut.vibb)
 .control
-tran 5n 50u
+tran 5n 62u
 meas tran ibc_ramp avg i(v.xdut.vibc) from=35u to=40u
 meas tran ibb_ramp avg i(v.xdut.vibb) from=35u to=40u
 meas tran ibc_release avg i(v.xdut.vibc) from=46u to=50u
 meas tran ibb_release avg i(v.xdut.vibb) from=46u to=50u
 meas tran ibc_pd avg i(v.xdut.vibc) from=41u to=42u
+meas tran ibc_sag avg i(v.xdut.vibc) from=58u to=62u
+meas tran ibb_sag avg i(v.xdut.vibb) from=58u to=62u
 let iref = ibc_ramp
 if ibb_ramp < iref
   let iref = ibb_ramp
@@ -46,6 +51,12 @@ if ibc_release < iref
 end
 if ibb_release < iref
   let iref = ibb_release
+end
+if ibc_sag < iref
+  let iref = ibc_sag
+end
+if ibb_sag < iref
+  let iref = ibb_sag
 end
 let iref_ua = 1e6 * iref
 let ibc_pd_ua = 1e6 * ibc_pd

@@ -58,7 +58,7 @@ C {lab_pin.sym} 20 170 0 1 {name=p40 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} -20 200 0 0 {name=p41 sig_type=std_logic lab=NGATE}
 C {lab_pin.sym} 20 230 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=p43 sig_type=std_logic lab=VSS}
-T {unit, L as the core replica} -60 260 0 0 0.2 0.2 {}
+T {unit, L = 0.4 for matching} -60 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M2A L=0.4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p44 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 180 200 0 0 {name=p45 sig_type=std_logic lab=NGATE}
