@@ -30,7 +30,7 @@ The figures below come from `signoff run signoff/hohna.toml` on 2026-12-24 (its 
 | Noise figure at 1.575 GHz | at most 5 dB | 4.96 dB | ss_hot | met, schematic |
 | Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -6.2 dB | ff_cold | missed, schematic |
 | IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | | | not measured, no model yet |
-| Wake-up to within 1 dB of final gain | at most 1 us | 0.173 us | ss_cold | met, schematic |
+| Wake-up to within 1 dB of final gain | at most 1 us | 0.164 us | ss_cold | met, schematic |
 | Power-down current at 85 C | at most 5 uA | 0.070 uA | ff_cold | met, schematic |
 | Supply power at tt | at most 21 mW | 19.3 mW | tt | met, schematic |
 | Noise figure at tt (stretch) | at most 3.5 dB | 3.31 dB | tt | met, schematic |
