@@ -32,37 +32,32 @@ test: python
 signoff: python netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# package sweeps, recorded in doc/records whether they pass or not
+# Sweeps and records: signoff sim of BENCHES at every RF corner, written to
+# doc/records/FILE whether the figures pass or not
 RF_CORNERS := tt ss_hot ss_cold ff_cold
+BONDWIRE := --at lbond=0.5n,1n,1.5n,2n
+GROUND := --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n
 
-sweep-bondwire: python netlists
+define record
 	@mkdir -p doc/records
-	@{ echo "# Written by make sweep-bondwire: signoff sim sparam with the VDD bond wire swept"; \
+	@{ echo "# Written by make $@: signoff sim of $(1) at every corner $(2)"; \
 	  for corner in $(RF_CORNERS); do \
-	    signoff sim signoff/hohna.toml sparam --corner $$corner --at lbond=0.5n,1n,1.5n,2n \
-	      | grep -v mismatch | grep '^sparam' || exit 1; \
-	  done; } > doc/records/bondwire_sweep.txt
-	@cat doc/records/bondwire_sweep.txt
-
-sweep-ground: python netlists
-	@mkdir -p doc/records
-	@{ echo "# Written by make sweep-ground: signoff sim sparam with the VSS inductance swept"; \
-	  for corner in $(RF_CORNERS); do \
-	    signoff sim signoff/hohna.toml sparam --corner $$corner --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n \
-	      | grep -v mismatch | grep '^sparam' || exit 1; \
-	  done; } > doc/records/ground_sweep.txt
-	@cat doc/records/ground_sweep.txt
-
-record-noise: python netlists
-	@mkdir -p doc/records
-	@{ echo "# Written by make record-noise: signoff sim of the noise and gamma benches"; \
-	  for corner in $(RF_CORNERS); do \
-	    for bench in noise gamma; do \
-	      signoff sim signoff/hohna.toml $$bench --corner $$corner \
+	    for bench in $(1); do \
+	      signoff sim signoff/hohna.toml $$bench --corner $$corner $(2) \
 	        | grep -v mismatch | grep "^$$bench " || exit 1; \
 	    done; \
-	  done; } > doc/records/noise_record.txt
-	@cat doc/records/noise_record.txt
+	  done; } > doc/records/$(3)
+	@cat doc/records/$(3)
+endef
+
+sweep-bondwire: python netlists
+	$(call record,sparam,$(BONDWIRE),bondwire_sweep.txt)
+
+sweep-ground: python netlists
+	$(call record,sparam,$(GROUND),ground_sweep.txt)
+
+record-noise: python netlists
+	$(call record,noise gamma,,noise_record.txt)
 
 clean:
 	rm -rf build
