@@ -8,9 +8,14 @@ from hohna.sweep import value_at
 BOLTZMANN = 1.380649e-23
 
 
+def source_noise_psd(resistance, temperature):
+    """4 k T R, the source resistance's own noise voltage density squared."""
+    return 4 * BOLTZMANN * temperature * resistance
+
+
 def noise_figure_db(density, resistance, temperature):
     """NF of a noise voltage density `density` (V/sqrt(Hz)) referred to the source EMF."""
-    factor = 1 + density ** 2 / (4 * BOLTZMANN * temperature * resistance)
+    factor = 1 + density ** 2 / source_noise_psd(resistance, temperature)
     return 10 * np.log10(factor)
 
 

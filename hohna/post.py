@@ -9,7 +9,7 @@ from pathlib import Path
 
 from hohna.contributions import noise_shares
 from hohna.errors import MeasurementError
-from hohna.noise import BOLTZMANN, noise_figures
+from hohna.noise import noise_figures, source_noise_psd
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
 from hohna.twoport import sparam_figures
@@ -39,7 +39,7 @@ def noise(args, folder):
     table = read_table(folder / args.file, "frequency")
     figures = noise_figures(table, args.f0, args.rs, args.t0)
     if args.contributions:
-        source_psd = 4 * BOLTZMANN * args.t0 * args.rs
+        source_psd = source_noise_psd(args.rs, args.t0)
         figures.update(noise_shares(folder / args.contributions, source_psd))
     return figures
 
