@@ -1,6 +1,7 @@
 * Hohna reference start-up: slow supply ramp with PD low, then a PD pulse
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
+.include benches/fixture.spice
 
 * The macro's blocks are wired here as in hohna_lna, with ammeters in the two
 * reference outputs so that their currents can be read.
@@ -22,9 +23,10 @@ Vsup vsup 0 pwl(0 0 20u {vdd} 50u {vdd} 50.5u 0.9 52.5u 0.9 53u {vdd})
 Rpd vsup pdin_sag 1k
 Vpd pdin pdin_sag pwl(0 0 40u 0 40.01u {-vdd} 42u {-vdd} 42.01u 0)
 
-Lvdd vsup nvdd 1n
+* package as in hohna_fixture
+Lvdd vsup nvdd {lbond}
 Rvdd nvdd vdd 0.3
-Lvss vss nvss 0.15n
+Lvss vss nvss {lgnd}
 Rvss nvss 0 0.1
 xdrv pdin 0 0 vsup vsup pd sky130_fd_sc_hd__inv_2
 
