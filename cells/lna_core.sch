@@ -26,12 +26,12 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term lifts Rin to about 33 ohm at 3.3 mA while gm+gmb stays high for noise. 5 um fingers} -60 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=120 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=D2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VG2}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {second common-gate stage, 2.6 mA. More gm here lowers M2's own noise share at ss_hot} 340 50 0 0 0.2 0.2 {}
+T {second common-gate stage, same finger and current density as M1. More gm here lowers M2 noise at ss_hot} 340 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=D1}
@@ -70,145 +70,185 @@ C {lab_pin.sym} 2000 -30 0 0 {name=l26 lab=VG2}
 C {lab_pin.sym} 2000 30 0 0 {name=l27 lab=VSS}
 T {estimated wire load, not a device} 1500 50 0 0 0.2 0.2 {}
 
-T {bias mirror, 20 uA in, 4 unit devices out} -100 280 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {current mirror from the reference} -100 280 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0 L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l28 lab=IBC}
 C {lab_pin.sym} -20 400 0 0 {name=l29 lab=IBC}
 C {lab_pin.sym} 20 430 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l31 lab=VSS}
-T {unit} -40 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MB2A L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 370 0 0 {name=l32 lab=PB}
+T {diode, 20 uA} -40 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=MBT L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 370 0 0 {name=l32 lab=VB}
 C {lab_pin.sym} 180 400 0 0 {name=l33 lab=IBC}
 C {lab_pin.sym} 220 430 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l35 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 350 400 0 0 {name=MB2B L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 370 370 0 0 {name=l36 lab=PB}
-C {lab_pin.sym} 330 400 0 0 {name=l37 lab=IBC}
-C {lab_pin.sym} 370 430 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 370 400 0 0 {name=l39 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MB2C L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l40 lab=PB}
-C {lab_pin.sym} 480 400 0 0 {name=l41 lab=IBC}
-C {lab_pin.sym} 520 430 0 0 {name=l42 lab=VSS}
-C {lab_pin.sym} 520 400 0 0 {name=l43 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 650 400 0 0 {name=MB2D L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 670 370 0 0 {name=l44 lab=PB}
-C {lab_pin.sym} 630 400 0 0 {name=l45 lab=IBC}
-C {lab_pin.sym} 670 430 0 0 {name=l46 lab=VSS}
-C {lab_pin.sym} 670 400 0 0 {name=l47 lab=VSS}
-T {four repeated units, 80 uA, one mismatch draw each} 160 450 0 0 0.2 0.2 {}
+T {level-shift current} 160 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MBA1 L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l36 lab=VR1}
+C {lab_pin.sym} 380 400 0 0 {name=l37 lab=IBC}
+C {lab_pin.sym} 420 430 0 0 {name=l38 lab=VSS}
+C {lab_pin.sym} 420 400 0 0 {name=l39 lab=VSS}
+T {loop 1 sink} 360 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MBA2 L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l40 lab=VR2}
+C {lab_pin.sym} 580 400 0 0 {name=l41 lab=IBC}
+C {lab_pin.sym} 620 430 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 620 400 0 0 {name=l43 lab=VSS}
+T {loop 2 sink} 560 450 0 0 0.2 0.2 {}
+T {L = 2 keeps VB's sink within 5% of the diode at ss_cold, where VB sits near 0.3 V} 0 490 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1150 400 0 0 {name=MB5 L=1 W=40 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1170 370 0 0 {name=l56 lab=FCX}
-C {lab_pin.sym} 1130 400 0 0 {name=l57 lab=IBC}
-C {lab_pin.sym} 1170 430 0 0 {name=l58 lab=VSS}
-C {lab_pin.sym} 1170 400 0 0 {name=l59 lab=VSS}
-T {fast-charge leg, 20 units, 400 uA} 1090 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 400 0 0 {name=MSF L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1370 370 0 0 {name=l60 lab=PB}
-C {lab_pin.sym} 1330 400 0 0 {name=l61 lab=FCH}
-C {lab_pin.sym} 1370 430 0 0 {name=l62 lab=FCX}
-C {lab_pin.sym} 1370 400 0 0 {name=l63 lab=VSS}
-T {enables the extra charging current while FCH is high} 1290 450 0 0 0.2 0.2 {}
+T {drain reference, VT about 0.25 V below VDD} -100 680 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=RT1 W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 770 0 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 0 830 0 0 {name=l45 lab=RTA}
+C {lab_pin.sym} -20 800 0 0 {name=l46 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 800 0 0 {name=RT2 W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 120 770 0 0 {name=l47 lab=RTA}
+C {lab_pin.sym} 120 830 0 0 {name=l48 lab=RTB}
+C {lab_pin.sym} 100 800 0 0 {name=l49 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 800 0 0 {name=RT3 W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 240 770 0 0 {name=l50 lab=RTB}
+C {lab_pin.sym} 240 830 0 0 {name=l51 lab=RTC}
+C {lab_pin.sym} 220 800 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 360 800 0 0 {name=RT4 W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 360 770 0 0 {name=l53 lab=RTC}
+C {lab_pin.sym} 360 830 0 0 {name=l54 lab=RTD}
+C {lab_pin.sym} 340 800 0 0 {name=l55 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 480 800 0 0 {name=RT5 W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 480 770 0 0 {name=l56 lab=RTD}
+C {lab_pin.sym} 480 830 0 0 {name=l57 lab=RTE}
+C {lab_pin.sym} 460 800 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RT6 W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 600 770 0 0 {name=l59 lab=RTE}
+C {lab_pin.sym} 600 830 0 0 {name=l60 lab=VT}
+C {lab_pin.sym} 580 800 0 0 {name=l61 lab=VSS}
+T {six units in series, the same unit as RD1 and RD2 so the ratios hold over corners} -40 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPT L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l62 lab=VT}
+C {lab_pin.sym} 780 800 0 0 {name=l63 lab=VB}
+C {lab_pin.sym} 820 830 0 0 {name=l64 lab=VB}
+C {lab_pin.sym} 820 800 0 0 {name=l65 lab=VT}
+T {level shift, matched to MPC1 and MPC2. Well on its source to save the body effect at ss_cold} 760 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 980 800 0 0 {name=l67 lab=PDB}
+C {lab_pin.sym} 1020 830 0 0 {name=l68 lab=VB}
+C {lab_pin.sym} 1020 800 0 0 {name=l69 lab=VDD}
+T {holds MPC1 and MPC2 off in power-down} 960 850 0 0 0.2 0.2 {}
 
-T {PMOS mirror into the replicas} -100 680 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MB3 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l64 lab=VDD}
-C {lab_pin.sym} -20 800 0 0 {name=l65 lab=PB}
-C {lab_pin.sym} 20 830 0 0 {name=l66 lab=PB}
-C {lab_pin.sym} 20 800 0 0 {name=l67 lab=VDD}
-T {diode, sized to stay saturated at 520 uA} -40 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MB4 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 770 0 0 {name=l68 lab=VDD}
-C {lab_pin.sym} 180 800 0 0 {name=l69 lab=PB}
-C {lab_pin.sym} 220 830 0 0 {name=l70 lab=VR1}
-C {lab_pin.sym} 220 800 0 0 {name=l71 lab=VDD}
-T {1:1 into M1 replica} 160 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MB6 L=1 W=24 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 0 {name=l72 lab=VDD}
-C {lab_pin.sym} 380 800 0 0 {name=l73 lab=PB}
-C {lab_pin.sym} 420 830 0 0 {name=l74 lab=VR2}
-C {lab_pin.sym} 420 800 0 0 {name=l75 lab=VDD}
-T {1:1 into M2 replica} 360 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 580 800 0 0 {name=l77 lab=PDB}
-C {lab_pin.sym} 620 830 0 0 {name=l78 lab=PB}
-C {lab_pin.sym} 620 800 0 0 {name=l79 lab=VDD}
-T {holds the mirror off in power-down} 560 850 0 0 0.2 0.2 {}
+T {replica loop for M1} -100 1080 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RD1A W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l70 lab=VDD}
+C {lab_pin.sym} 0 1230 0 0 {name=l71 lab=RD1}
+C {lab_pin.sym} -20 1200 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 1200 0 0 {name=RD1B W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} 120 1230 0 0 {name=l74 lab=RD1}
+C {lab_pin.sym} 100 1200 0 0 {name=l75 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 240 1200 0 0 {name=RD1C W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 240 1170 0 0 {name=l76 lab=VDD}
+C {lab_pin.sym} 240 1230 0 0 {name=l77 lab=RD1}
+C {lab_pin.sym} 220 1200 0 0 {name=l78 lab=VSS}
+T {three units in parallel, 18 times the level-shift current} -40 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MR1 L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l79 lab=RD1}
+C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=VR1}
+C {lab_pin.sym} 420 1230 0 0 {name=l81 lab=RS1}
+C {lab_pin.sym} 420 1200 0 0 {name=l82 lab=VSS}
+T {three fingers of M1, 1:9.3, placed among M1's} 360 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=1.75 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 600 1170 0 0 {name=l83 lab=RS1}
+C {lab_pin.sym} 600 1230 0 0 {name=l84 lab=VSS}
+C {lab_pin.sym} 580 1200 0 0 {name=l85 lab=VSS}
+T {9.3 times the 17.8 ohm that M1's source sees at DC (L2 with the 50 ohm source)} 540 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPC1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 0 {name=l86 lab=RD1}
+C {lab_pin.sym} 780 1200 0 0 {name=l87 lab=VB}
+C {lab_pin.sym} 820 1230 0 0 {name=l88 lab=VR1}
+C {lab_pin.sym} 820 1200 0 0 {name=l89 lab=RD1}
+T {common gate, holds RD1 at VT} 760 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=CC1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l90 lab=VR1}
+C {lab_pin.sym} 1000 1230 0 0 {name=l91 lab=VSS}
+T {dominant pole} 960 1250 0 0 0.2 0.2 {}
 
-T {replicas and gate feeds} -100 1080 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MR1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l80 lab=VR1}
-C {lab_pin.sym} -20 1200 0 0 {name=l81 lab=VR1}
-C {lab_pin.sym} 20 1230 0 0 {name=l82 lab=RS1}
-C {lab_pin.sym} 20 1200 0 0 {name=l83 lab=VSS}
-T {one finger of M1, 1:28} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1200 0 0 {name=RR1 W=1.41 L=2.15 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l84 lab=RS1}
-C {lab_pin.sym} 200 1230 0 0 {name=l85 lab=VSS}
-C {lab_pin.sym} 180 1200 0 0 {name=l86 lab=VSS}
-T {28 times L2's loss resistance, so the replica sees M1's source lift} 140 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MR2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l87 lab=VR2}
-C {lab_pin.sym} 380 1200 0 0 {name=l88 lab=VR2}
-C {lab_pin.sym} 420 1230 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 420 1200 0 0 {name=l90 lab=VSS}
-T {one finger of M2, 1:24. L4 drops only 8 mV, so no source resistor} 360 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RG1 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l91 lab=VR1}
-C {lab_pin.sym} 600 1230 0 0 {name=l92 lab=VG}
-C {lab_pin.sym} 580 1200 0 0 {name=l93 lab=VSS}
-T {20 k gate feed} 560 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 1200 0 0 {name=RG2 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 750 1170 0 0 {name=l94 lab=VR2}
-C {lab_pin.sym} 750 1230 0 0 {name=l95 lab=VG2}
-C {lab_pin.sym} 730 1200 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1200 0 0 {name=CG1 W=49 L=49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 900 1170 0 0 {name=l97 lab=VG}
-C {lab_pin.sym} 900 1230 0 0 {name=l98 lab=VSS}
-T {5 pF, 20 ohm at f0 so the gates are RF ground} 860 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1200 0 0 {name=CG2 W=49 L=49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1050 1170 0 0 {name=l99 lab=VG2}
-C {lab_pin.sym} 1050 1230 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MSW1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l101 lab=VR1}
-C {lab_pin.sym} 1180 1200 0 0 {name=l102 lab=FCH}
-C {lab_pin.sym} 1220 1230 0 0 {name=l103 lab=VG}
-C {lab_pin.sym} 1220 1200 0 0 {name=l104 lab=VSS}
-T {fast-charge bypass of RG1} 1160 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1200 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l105 lab=VR2}
-C {lab_pin.sym} 1380 1200 0 0 {name=l106 lab=FCH}
-C {lab_pin.sym} 1420 1230 0 0 {name=l107 lab=VG2}
-C {lab_pin.sym} 1420 1200 0 0 {name=l108 lab=VSS}
-T {fast-charge bypass of RG2} 1360 1250 0 0 0.2 0.2 {}
+T {replica loop for M2} -100 1480 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RD2A W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 1570 0 0 {name=l92 lab=VDD}
+C {lab_pin.sym} 0 1630 0 0 {name=l93 lab=RD2}
+C {lab_pin.sym} -20 1600 0 0 {name=l94 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 1600 0 0 {name=RD2B W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 120 1570 0 0 {name=l95 lab=VDD}
+C {lab_pin.sym} 120 1630 0 0 {name=l96 lab=RD2}
+C {lab_pin.sym} 100 1600 0 0 {name=l97 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MR2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 0 {name=l98 lab=RD2}
+C {lab_pin.sym} 380 1600 0 0 {name=l99 lab=VR2}
+C {lab_pin.sym} 420 1630 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 420 1600 0 0 {name=l101 lab=VSS}
+T {two fingers of M2, 1:11. L4 lifts S2 by only 7 mV, so no source resistor} 360 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MPC2 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 0 {name=l102 lab=RD2}
+C {lab_pin.sym} 780 1600 0 0 {name=l103 lab=VB}
+C {lab_pin.sym} 820 1630 0 0 {name=l104 lab=VR2}
+C {lab_pin.sym} 820 1600 0 0 {name=l105 lab=RD2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=CC2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 1570 0 0 {name=l106 lab=VR2}
+C {lab_pin.sym} 1000 1630 0 0 {name=l107 lab=VSS}
 
-T {power-down pull-downs} -100 1480 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l109 lab=VG}
-C {lab_pin.sym} -20 1600 0 0 {name=l110 lab=PD}
-C {lab_pin.sym} 20 1630 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 20 1600 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1600 0 0 {name=MPD2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 0 {name=l113 lab=VG2}
-C {lab_pin.sym} 180 1600 0 0 {name=l114 lab=PD}
-C {lab_pin.sym} 220 1630 0 0 {name=l115 lab=VSS}
-C {lab_pin.sym} 220 1600 0 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1570 0 0 {name=l117 lab=VR1}
-C {lab_pin.sym} 380 1600 0 0 {name=l118 lab=PD}
-C {lab_pin.sym} 420 1630 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 420 1600 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=MPD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1570 0 0 {name=l121 lab=VR2}
-C {lab_pin.sym} 580 1600 0 0 {name=l122 lab=PD}
-C {lab_pin.sym} 620 1630 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 620 1600 0 0 {name=l124 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MPD5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1570 0 0 {name=l125 lab=IBC}
-C {lab_pin.sym} 780 1600 0 0 {name=l126 lab=PD}
-C {lab_pin.sym} 820 1630 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 820 1600 0 0 {name=l128 lab=VSS}
-T {discharge in a few ns so a short PD pulse re-arms the fast charge} -40 1650 0 0 0.2 0.2 {}
+T {gate feeds and fast charge} -100 1880 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RG1 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l108 lab=VR1}
+C {lab_pin.sym} 0 2030 0 0 {name=l109 lab=VG}
+C {lab_pin.sym} -20 2000 0 0 {name=l110 lab=VSS}
+T {20 k gate feed} -40 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 2000 0 0 {name=RG2 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 150 1970 0 0 {name=l111 lab=VR2}
+C {lab_pin.sym} 150 2030 0 0 {name=l112 lab=VG2}
+C {lab_pin.sym} 130 2000 0 0 {name=l113 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 2000 0 0 {name=CG1 W=49 L=49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 300 1970 0 0 {name=l114 lab=VG}
+C {lab_pin.sym} 300 2030 0 0 {name=l115 lab=VSS}
+T {5 pF, 20 ohm at f0 so the gates are RF ground} 260 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 2000 0 0 {name=CG2 W=49 L=49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 450 1970 0 0 {name=l116 lab=VG2}
+C {lab_pin.sym} 450 2030 0 0 {name=l117 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MSW1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 0 {name=l118 lab=VR1}
+C {lab_pin.sym} 580 2000 0 0 {name=l119 lab=FCH}
+C {lab_pin.sym} 620 2030 0 0 {name=l120 lab=VG}
+C {lab_pin.sym} 620 2000 0 0 {name=l121 lab=VSS}
+T {bypasses RG1 while FCH is high. The loop then charges CG1 with up to 1 mA through MPC1} 560 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1970 0 0 {name=l122 lab=VR2}
+C {lab_pin.sym} 780 2000 0 0 {name=l123 lab=FCH}
+C {lab_pin.sym} 820 2030 0 0 {name=l124 lab=VG2}
+C {lab_pin.sym} 820 2000 0 0 {name=l125 lab=VSS}
+
+T {power-down pull-downs} -100 2280 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MPD1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l130 lab=VG}
+C {lab_pin.sym} -20 2400 0 0 {name=l131 lab=PD}
+C {lab_pin.sym} 20 2430 0 0 {name=l132 lab=VSS}
+C {lab_pin.sym} 20 2400 0 0 {name=l133 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2400 0 0 {name=MPD2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2370 0 0 {name=l134 lab=VG2}
+C {lab_pin.sym} 180 2400 0 0 {name=l135 lab=PD}
+C {lab_pin.sym} 220 2430 0 0 {name=l136 lab=VSS}
+C {lab_pin.sym} 220 2400 0 0 {name=l137 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l138 lab=VR1}
+C {lab_pin.sym} 380 2400 0 0 {name=l139 lab=PD}
+C {lab_pin.sym} 420 2430 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 420 2400 0 0 {name=l141 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MPD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 0 {name=l142 lab=VR2}
+C {lab_pin.sym} 580 2400 0 0 {name=l143 lab=PD}
+C {lab_pin.sym} 620 2430 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 620 2400 0 0 {name=l145 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MPD5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 0 {name=l146 lab=IBC}
+C {lab_pin.sym} 780 2400 0 0 {name=l147 lab=PD}
+C {lab_pin.sym} 820 2430 0 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 820 2400 0 0 {name=l149 lab=VSS}
+T {discharge in a few ns so a short PD pulse re-arms the fast charge} -40 2450 0 0 0.2 0.2 {}
