@@ -49,27 +49,6 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l14 lab=D2}
 C {lab_pin.sym} 1300 30 0 0 {name=l15 lab=VSS}
 T {D2 tank trim, device capacitance does the rest} 1240 50 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 1500 -120 0 0 0.35 0.35 {}
-C {capa.sym} 1500 0 0 0 {name=CW1 value=40f m=1}
-C {lab_pin.sym} 1500 -30 0 0 {name=l16 lab=IN}
-C {lab_pin.sym} 1500 30 0 0 {name=l17 lab=VSS}
-C {capa.sym} 1600 0 0 0 {name=CW2 value=30f m=1}
-C {lab_pin.sym} 1600 -30 0 0 {name=l18 lab=D1}
-C {lab_pin.sym} 1600 30 0 0 {name=l19 lab=VSS}
-C {capa.sym} 1700 0 0 0 {name=CW3 value=30f m=1}
-C {lab_pin.sym} 1700 -30 0 0 {name=l20 lab=S2}
-C {lab_pin.sym} 1700 30 0 0 {name=l21 lab=VSS}
-C {capa.sym} 1800 0 0 0 {name=CW4 value=30f m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l22 lab=D2}
-C {lab_pin.sym} 1800 30 0 0 {name=l23 lab=VSS}
-C {capa.sym} 1900 0 0 0 {name=CW5 value=10f m=1}
-C {lab_pin.sym} 1900 -30 0 0 {name=l24 lab=VG}
-C {lab_pin.sym} 1900 30 0 0 {name=l25 lab=VSS}
-C {capa.sym} 2000 0 0 0 {name=CW6 value=10f m=1}
-C {lab_pin.sym} 2000 -30 0 0 {name=l26 lab=VG2}
-C {lab_pin.sym} 2000 30 0 0 {name=l27 lab=VSS}
-T {estimated wire load, not a device} 1500 50 0 0 0.2 0.2 {}
-
 T {current mirror from the reference} -100 280 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MB0 L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l28 lab=IBC}

@@ -1,0 +1,581 @@
+# lna_core layout: kit device generators, rows above and below one routing channel
+
+# Device sizes, as in cells/lna_core.sch (W is the total width)
+set size(M1)    {W 140 L 0.15 nf 28}
+set size(M2)    {W 110 L 0.15 nf 22}
+set size(MR1)   {W 15 L 0.15 nf 3}
+set size(MR2)   {W 10 L 0.15 nf 2}
+set size(MB0)   {W 24 L 2 nf 4}
+set size(MBT)   {W 24 L 2 nf 4}
+set size(MBA1)  {W 24 L 2 nf 4}
+set size(MBA2)  {W 24 L 2 nf 4}
+set size(MPT)   {W 40 L 0.5 nf 4}
+set size(MPC1)  {W 40 L 0.5 nf 4}
+set size(MPC2)  {W 40 L 0.5 nf 4}
+set size(MPU)   {W 1 L 0.15 nf 1}
+set size(MSW1)  {W 4 L 0.15 nf 1}
+set size(MSW2)  {W 4 L 0.15 nf 1}
+set size(MPD1)  {W 1 L 0.15 nf 1}
+set size(MPD2)  {W 1 L 0.15 nf 1}
+set size(MPD3)  {W 1 L 0.15 nf 1}
+set size(MPD4)  {W 1 L 0.15 nf 1}
+set size(MPD5)  {W 1 L 0.15 nf 1}
+set size(RT1)   {W 1.41 L 8.5}
+set size(RT2)   {W 1.41 L 8.5}
+set size(RT3)   {W 1.41 L 8.5}
+set size(RT4)   {W 1.41 L 8.5}
+set size(RT5)   {W 1.41 L 8.5}
+set size(RT6)   {W 1.41 L 8.5}
+set size(RD1A)  {W 1.41 L 8.5}
+set size(RD1B)  {W 1.41 L 8.5}
+set size(RD1C)  {W 1.41 L 8.5}
+set size(RD2A)  {W 1.41 L 8.5}
+set size(RD2B)  {W 1.41 L 8.5}
+set size(RSH)   {W 5.73 L 4.5}
+set size(RS1)   {W 5.73 L 1.75}
+set size(RG1)   {W 0.69 L 40}
+set size(RG2)   {W 0.69 L 40}
+set size(C2)    {W 14 L 14}
+set size(CT)    {W 23 L 23}
+set size(CC1)   {W 20 L 20}
+set size(CC2)   {W 20 L 20}
+set size(CG1)   {W 49 L 49}
+set size(CG2)   {W 49 L 49}
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/lna_core.gds"}]
+
+# Generated cells, made before the units change to microns
+proc size_of {name key} { return [dict get $::size($name) $key] }
+
+proc finger_width {name} {
+    return [expr {[size_of $name W] / double([size_of $name nf])}]
+}
+
+proc make_mos {type w l nf} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+        w $w l $l nf $nf guard 0 topc 1 botc 1]
+}
+
+proc make_res {w l} {
+    set variant [string map {. p} [format %.2f $w]]
+    return [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$variant \
+        w $w l $l guard 0]
+}
+
+# MIMs above the generator's 30 um dialog limit are made without its check
+proc make_mim {w l} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+}
+
+set pmos {MPT MPC1 MPC2 MPU}
+foreach name [array names size] {
+    set w [size_of $name W]
+    set l [size_of $name L]
+    if {$name in $pmos} {
+        set cell($name) [make_mos pfet [finger_width $name] $l [size_of $name nf]]
+        continue
+    }
+    switch -glob $name {
+        M*  { set cell($name) [make_mos nfet [finger_width $name] $l [size_of $name nf]] }
+        R*  { set cell($name) [make_res $w $l] }
+        C*  { set cell($name) [make_mim $w $l] }
+    }
+}
+
+# Interleaved rows of M1 and M2: halves of the main device around the replica
+foreach {main replica} {M1 MR1 M2 MR2} {
+    set nf [size_of $main nf]
+    set w [finger_width $main]
+    set l [size_of $main L]
+    set half($main) [expr {$nf / 2}]
+    set cell(${main}a) [make_mos nfet $w $l $half($main)]
+    set cell(${main}b) [make_mos nfet $w $l [expr {$nf - $half($main)}]]
+    set cell(dummy_$main) [make_mos nfet $w $l 1]
+}
+set cell(dummy_MB) [make_mos nfet [finger_width MB0] [size_of MB0 L] 1]
+
+load lna_core -silent
+units microns
+snap internal
+drc off
+
+# Drawing helpers, in um
+proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc place {name x y} {
+    getcell $::cell($name) child 0 0 parent [grid $x] [grid $y]
+    if {[incr ::placed($name)] == 1} {
+        identify X$name
+    } else {
+        identify X${name}_$::placed($name)
+    }
+}
+
+# Via stack from layer `from` up to m3 at (x, y), pads centred on the point
+proc stack {from x y} {
+    set levels {li 0 m1 1 m2 2 m3 3}
+    set start [dict get $levels $from]
+    if {$start <= 0} {
+        rect li [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+    if {$start <= 1} {
+        rect m1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Stubs: m3 from a pin at (x, y) to the net's channel track, drawn once the
+# channel is laid out
+set stubs {}
+proc stub {net x y {pin m2} {width 0.45}} {
+    lappend ::stubs [list $net [grid $x] [grid $y] $pin $width]
+}
+
+# Guard ring through contact centres x1 y1 x2 y2, tap type psd or nsd
+proc ring {tap x1 y1 x2 y2} {
+    set contact [expr {$tap eq "psd" ? "psc" : "nsc"}]
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $tap [expr {$a - 0.205}] [expr {$b - 0.205}] [expr {$c + 0.205}] [expr {$d + 0.205}]
+        rect li [expr {$a - 0.165}] [expr {$b - 0.165}] [expr {$c + 0.165}] [expr {$d + 0.165}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect $contact [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect $contact [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
+    }
+}
+
+# MOS geometry: contact pitch, strip positions and gate contact rows
+proc pitch {l nf} {
+    set half [expr {($nf > 1 && $l < 0.185) ? 0.0925 : $l / 2.0}]
+    set half [expr {ceil($half / 0.005 - 1e-6) * 0.005}]
+    return [expr {2 * ($half + 0.145)}]
+}
+
+proc strips {cx l nf} {
+    set p [pitch $l $nf]
+    set result {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend result [expr {$cx + ($i - $nf / 2.0) * $p}]
+    }
+    return $result
+}
+
+proc half_width {l nf} { return [expr {$nf * [pitch $l $nf] / 2.0 + 0.145}] }
+
+# Source and drain straps on metal 2, via1 on every strip of the terminal,
+# widened to reach the stubs
+proc strap {xs ya yb pins} {
+    foreach x $xs {
+        rect via1 [expr {$x - 0.13}] [expr {$ya + 0.05}] [expr {$x + 0.13}] [expr {$yb - 0.05}]
+    }
+    set left [expr {[lindex $xs 0] - 0.2}]
+    set right [expr {[lindex $xs end] + 0.2}]
+    foreach x $pins {
+        set left [expr {min($left, $x - 0.3)}]
+        set right [expr {max($right, $x + 0.3)}]
+    }
+    rect m2 $left $ya $right $yb
+}
+
+# Gate pin above a metal 1 gate row at height gy
+proc gate_pin {net x gy} {
+    rect m1 [expr {$x - 0.25}] [expr {$gy - 0.115}] [expr {$x + 0.25}] [expr {$gy + 0.6}]
+    rect via1 [expr {$x - 0.13}] [expr {$gy + 0.03}] [expr {$x + 0.13}] [expr {$gy + 0.29}]
+    rect m2 [expr {$x - 0.3}] $gy [expr {$x + 0.3}] [expr {$gy + 0.75}]
+    stub $net $x [expr {$gy + 0.55}]
+}
+
+# Multi-finger device: source strap below, drain strap above, gate contacts
+# joined on metal 1, stubs spread over its width with the gate in the middle
+proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1}} {
+    set xs [strips $cx $l $nf]
+    set drains {}
+    set sources {}
+    set i 0
+    foreach x $xs {
+        if {$i % 2 == 0} { lappend drains $x } else { lappend sources $x }
+        incr i
+    }
+
+    set n [expr {$nsource + $ndrain + 1}]
+    set step [expr {max(0.9, ([lindex $xs end] - [lindex $xs 0]) / double($n))}]
+    set slots {}
+    for {set j 0} {$j < $n} {incr j} {
+        lappend slots [expr {$cx + ($j - ($n - 1) / 2.0) * $step}]
+    }
+    set source_pins [lrange $slots 0 [expr {$nsource - 1}]]
+    set gate_x [lindex $slots $nsource]
+    set drain_pins [lrange $slots [expr {$nsource + 1}] end]
+
+    set hw [expr {$w / 2.0}]
+    set ys [expr {$cy - $hw / 2.0 - 0.075}]
+    set yd [expr {$cy + $hw / 2.0 + 0.075}]
+    strap $sources [expr {$cy - $hw + 0.1}] [expr {$cy - 0.25}] $source_pins
+    strap $drains [expr {$cy + 0.25}] [expr {$cy + $hw - 0.1}] $drain_pins
+    foreach x $source_pins { stub $source $x $ys }
+    foreach x $drain_pins { stub $drain $x $yd }
+
+    # short fingers have their gate contacts on alternate ends
+    set p [pitch $l $nf]
+    set gy [expr {$cy + $hw + 0.275}]
+    set left [expr {[lindex $xs 0] - 0.53}]
+    set right [expr {[lindex $xs end] - $p / 2.0 + 0.145}]
+    rect m1 $left [expr {$gy - 0.115}] $right [expr {$gy + 0.115}]
+    if {$nf > 1 && $l < 0.26} {
+        set by [expr {$cy - $hw - 0.275}]
+        rect m1 $left [expr {$by - 0.115}] $right [expr {$by + 0.115}]
+        rect m1 $left [expr {$by - 0.115}] [expr {$left + 0.2}] [expr {$gy + 0.115}]
+    }
+    gate_pin $gate $gate_x $gy
+}
+
+# Single finger: drain jogs right and source left on metal 2, gate above
+proc narrow {cx cy w l gate source drain} {
+    set hw [expr {$w / 2.0}]
+    set p [pitch $l 1]
+    set xd [expr {$cx - $p / 2.0}]
+    set xs [expr {$cx + $p / 2.0}]
+    set h [expr {min($hw - 0.1, 0.35)}]
+    rect via1 [expr {$xd - 0.13}] [expr {$cy - $h}] [expr {$xd + 0.13}] [expr {$cy + $h}]
+    rect via1 [expr {$xs - 0.13}] [expr {$cy - $h}] [expr {$xs + 0.13}] [expr {$cy + $h}]
+    rect m2 [expr {$xd - 1.2}] [expr {$cy - $h - 0.05}] [expr {$xd + 0.13}] [expr {$cy + $h + 0.05}]
+    rect m2 [expr {$xs - 0.13}] [expr {$cy - $h - 0.05}] [expr {$xs + 1.2}] [expr {$cy + $h + 0.05}]
+    stub $drain [expr {$xd - 0.95}] $cy
+    stub $source [expr {$xs + 0.95}] $cy
+    gate_pin $gate $cx [expr {$cy + $hw + 0.275}]
+}
+
+# Dummy finger: source, drain and gate on one metal 2 patch to VSS
+proc dummy {cx cy w l} {
+    set hw [expr {$w / 2.0}]
+    set p [pitch $l 1]
+    set gy [expr {$cy + $hw + 0.275}]
+    foreach x [list [expr {$cx - $p / 2.0}] [expr {$cx + $p / 2.0}]] {
+        rect via1 [expr {$x - 0.13}] [expr {$cy - $hw + 0.15}] [expr {$x + 0.13}] [expr {$cy + $hw - 0.15}]
+    }
+    rect m2 [expr {$cx - $p / 2.0 - 0.13}] [expr {$cy - $hw + 0.1}] [expr {$cx + $p / 2.0 + 0.13}] [expr {$cy + $hw - 0.1}]
+    rect m1 [expr {$cx - 0.25}] [expr {$gy - 0.115}] [expr {$cx + 0.25}] [expr {$gy + 0.6}]
+    rect via1 [expr {$cx - 0.13}] [expr {$gy + 0.03}] [expr {$cx + 0.13}] [expr {$gy + 0.29}]
+    rect m2 [expr {$cx - 0.2}] [expr {$cy}] [expr {$cx + 0.2}] [expr {$gy + 0.34}]
+    stub VSS $cx $cy
+}
+
+# Resistor heads: metal 1 pads at each end of the body
+proc head_y {cy l end} {
+    return [expr {$cy + $end * (($l - 0.16) / 2.0 + 1.08)}]
+}
+
+proc res_pin {net x y} {
+    stack m1 $x $y
+    stub $net $x $y m3
+}
+
+proc jumper {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+}
+
+# MIM: top plate brought out on metal 4 towards the channel (dir -1 below,
+# +1 above), bottom plate taken from its contact side on metal 3
+proc mim {name cx cy top bottom dir} {
+    set w [size_of $name W]
+    set l [size_of $name L]
+    place $name $cx $cy
+    set xt [expr {$cx - $w / 2.0 + 1.5}]
+    set edge [expr {$cy + $dir * $l / 2.0}]
+    set yv [expr {$edge + $dir * 2.2}]
+    set y1 [expr {$edge - $dir * 1.0}]
+    rect m4 [expr {$xt - 0.4}] [expr {min($y1, $yv) - 0.3}] [expr {$xt + 0.4}] [expr {max($y1, $yv) + 0.3}]
+    rect via3 [expr {$xt - 0.2}] [expr {$yv - 0.2}] [expr {$xt + 0.2}] [expr {$yv + 0.2}]
+    rect m3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
+    stub $top $xt $yv m3 0.6
+    set xb [expr {$cx + $w / 2.0 + 0.55}]
+    stub $bottom $xb [expr {$edge - $dir * 0.5}] m3 0.6
+    return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
+}
+
+# Device rows in one guard ring. Elements: {mos KEY gate source drain
+# nsource ndrain}, {narrow KEY gate source drain} or {dummy KEY}.
+# side is +1 for a row above the channel (edge is its bottom), -1 below.
+proc group {x0 edge side tap ringnet elements} {
+    set wmax 0
+    foreach element $elements {
+        set wmax [expr {max($wmax, [lindex $::dims([lindex $element 1]) 0])}]
+    }
+    if {$side > 0} {
+        set cy [expr {$edge + 1.205 + $wmax / 2.0}]
+    } else {
+        set cy [expr {$edge - 1.705 - $wmax / 2.0}]
+    }
+    set ring_x1 [expr {$x0 + 0.205}]
+    set x [expr {$ring_x1 + 1.0}]
+
+    foreach element $elements {
+        lassign [concat $element {{} {} {} 1 1}] kind key gate source drain nsource ndrain
+        if {$kind eq "mos" && [llength $element] < 6} { lassign {1 1} nsource ndrain }
+        lassign $::dims($key) w l nf
+        set extent [expr {[half_width $l $nf] + 0.5}]
+        if {$kind eq "narrow"} { set extent [expr {max($extent, 1.55)}] }
+        if {$kind eq "mos" && $nf < 4} { set extent [expr {max($extent, 1.4)}] }
+        set cx [expr {$x + $extent}]
+        place $key $cx $cy
+        switch $kind {
+            mos    { mos $cx $cy $w $l $nf $gate $source $drain $nsource $ndrain }
+            narrow { narrow $cx $cy $w $l $gate $source $drain }
+            dummy  { dummy $cx $cy $w $l }
+        }
+        set x [expr {$cx + $extent + 0.5}]
+    }
+
+    set ring_x2 [expr {$x + 0.1}]
+    set ring_y1 [expr {$cy - $wmax / 2.0 - 1.0}]
+    set ring_y2 [expr {$cy + $wmax / 2.0 + 1.5}]
+    ring $tap $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    if {$tap eq "nsd"} {
+        rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+    }
+    set ry [expr {$side > 0 ? $ring_y1 : $ring_y2}]
+    stack li [expr {$ring_x1 + 0.35}] $ry
+    stub $ringnet [expr {$ring_x1 + 0.35}] $ry m3
+    return [expr {$ring_x2 + 0.205}]
+}
+
+# Finger sizes of every device and of the split halves and dummies
+foreach name [array names size] {
+    if {[string match M* $name]} {
+        set dims($name) [list [finger_width $name] [size_of $name L] [size_of $name nf]]
+    }
+}
+foreach main {M1 M2} {
+    lassign $dims($main) w l nf
+    set dims(${main}a) [list $w $l $half($main)]
+    set dims(${main}b) [list $w $l [expr {$nf - $half($main)}]]
+    set dims(dummy_$main) [list $w $l 1]
+}
+set dims(dummy_MB) [list [finger_width MB0] [size_of MB0 L] 1]
+
+# Channel: the lower half serves the row below, the upper half the row
+# above, and a net used by both rows is bridged at the left end
+set widths {VSS 1.5 VDD 1.0 D2 1.0 S2 1.0 D1 1.0 IN 1.0}
+set lower {VSS VDD IBC VB VT PD PDB FCH RD1 RD2 RS1 VR1 VR2 VG2 VG D2}
+set upper {VR1 VR2 RS1 RD1 RD2 VG2 VG VSS D2 S2 D1 IN}
+set y 0.5
+foreach side {B A} nets [list $lower $upper] {
+    foreach net $nets {
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.5}]
+        set track($net.$side) [expr {$y + $width / 2.0}]
+        set track_width($net.$side) $width
+        lappend tracks $net.$side
+        set y [expr {$y + $width + 0.5}]
+    }
+}
+set row_a [expr {$y + 1.0}]
+set row_b -1.0
+
+# Row above the channel: input and cascode devices with their replicas, MIMs
+set x 0
+set x [group $x $row_a 1 psd VSS {
+    {dummy dummy_M1} {mos M1a VG IN D1 3 3} {dummy dummy_M1}
+    {mos MR1 VR1 RS1 RD1} {dummy dummy_M1}
+    {mos M1b VG IN D1 3 3} {dummy dummy_M1}
+}]
+foreach {name top bottom} {C2 D1 S2} {
+    set w [size_of $name W]
+    set cx [expr {$x + 2.0 + $w / 2.0 + 0.93}]
+    lassign [mim $name $cx [expr {$row_a + [size_of $name L] / 2.0 + 2.5}] $top $bottom -1] left x
+}
+set x [group [expr {$x + 2.0}] $row_a 1 psd VSS {
+    {dummy dummy_M2} {mos M2a VG2 S2 D2 3 3} {dummy dummy_M2}
+    {mos MR2 VR2 VSS RD2} {dummy dummy_M2}
+    {mos M2b VG2 S2 D2 3 3} {dummy dummy_M2}
+}]
+foreach {name top bottom} {CT D2 VSS CC1 VR1 VSS CG1 VG VSS} {
+    set w [size_of $name W]
+    set cx [expr {$x + 2.0 + $w / 2.0 + 0.93}]
+    lassign [mim $name $cx [expr {$row_a + [size_of $name L] / 2.0 + 2.5}] $top $bottom -1] left x
+}
+
+# Row below the channel: D2 shunt, switches, mirrors, PMOS, resistors, MIMs
+proc resistor {name cx top_edge top bottom {jog 0}} {
+    set l [size_of $name L]
+    set cy [expr {$top_edge - ($l - 0.16) / 2.0 - 2.13}]
+    place $name $cx $cy
+    return $cy
+}
+
+set x 0
+set w [size_of RSH W]
+set cx [expr {$x + $w / 2.0 + 0.5}]
+set cy [resistor RSH $cx $row_b VDD D2]
+set l [size_of RSH L]
+res_pin VDD [expr {$cx - 1.5}] [head_y $cy $l 1]
+res_pin D2 [expr {$cx + 1.5}] [head_y $cy $l -1]
+set x [expr {$cx + $w / 2.0 + 1.5}]
+
+set x [group $x $row_b -1 psd VSS {
+    {narrow MSW1 FCH VG VR1} {narrow MSW2 FCH VG2 VR2}
+    {narrow MPD1 PD VSS VG} {narrow MPD2 PD VSS VG2} {narrow MPD3 PD VSS VR1}
+    {narrow MPD4 PD VSS VR2} {narrow MPD5 PD VSS IBC}
+}]
+set x [group [expr {$x + 1.0}] $row_b -1 psd VSS {
+    {dummy dummy_MB} {mos MB0 IBC VSS IBC} {mos MBT IBC VSS VB}
+    {mos MBA1 IBC VSS VR1} {mos MBA2 IBC VSS VR2} {dummy dummy_MB}
+}]
+foreach {name gate source drain body} {MPT VB VT VB VT  MPC1 VB RD1 VR1 RD1  MPC2 VB RD2 VR2 RD2} {
+    set x [group [expr {$x + 1.5}] $row_b -1 nsd $body [list [list mos $name $gate $source $drain]]]
+}
+set x [group [expr {$x + 1.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}}]
+
+# Resistor array: equal units, series chain for VT, parallel units for the
+# replica loads
+set units {RT1 RT2 RT3 RT4 RT5 RT6 RD1A RD1B RD1C RD2A RD2B}
+set pitch_r 2.8
+set x [expr {$x + 2.0}]
+foreach name $units {
+    set rx($name) [expr {$x + 1.0}]
+    set ry [resistor $name $rx($name) $row_b {} {}]
+    set x [expr {$x + $pitch_r}]
+}
+set l [size_of RT1 L]
+set top [head_y $ry $l 1]
+set bottom [head_y $ry $l -1]
+foreach {a b y} [list RT1 RT2 $bottom RT2 RT3 $top RT3 RT4 $bottom RT4 RT5 $top RT5 RT6 $bottom \
+                     RD1A RD1B $top RD1B RD1C $top RD1A RD1B $bottom RD1B RD1C $bottom \
+                     RD2A RD2B $top RD2A RD2B $bottom] {
+    jumper $rx($a) $rx($b) $y
+}
+res_pin VDD $rx(RT1) $top
+res_pin VT $rx(RT6) $top
+res_pin VDD $rx(RD1A) $top
+res_pin RD1 $rx(RD1B) $bottom
+res_pin VDD $rx(RD2A) $top
+res_pin RD2 $rx(RD2B) $bottom
+set x [expr {$x + 1.0}]
+
+set w [size_of RS1 W]
+set cx [expr {$x + $w / 2.0}]
+set cy [resistor RS1 $cx $row_b RS1 VSS]
+set l [size_of RS1 L]
+res_pin RS1 [expr {$cx - 1.5}] [head_y $cy $l 1]
+res_pin VSS [expr {$cx + 1.5}] [head_y $cy $l -1]
+set x [expr {$cx + $w / 2.0 + 1.5}]
+
+foreach {name top bottom} {RG1 VR1 VG RG2 VR2 VG2} {
+    set cx [expr {$x + 0.5}]
+    set cy [resistor $name $cx $row_b $top $bottom]
+    set l [size_of $name L]
+    res_pin $top $cx [head_y $cy $l 1]
+    set yb [head_y $cy $l -1]
+    rect m1 [expr {$cx - 0.25}] [expr {$yb - 0.25}] [expr {$cx + 1.25}] [expr {$yb + 0.25}]
+    res_pin $bottom [expr {$cx + 1.0}] $yb
+    set x [expr {$cx + 2.0}]
+}
+
+foreach {name top bottom} {CC2 VR2 VSS CG2 VG2 VSS} {
+    set w [size_of $name W]
+    set cx [expr {$x + 2.0 + $w / 2.0 + 0.93}]
+    lassign [mim $name $cx [expr {$row_b - [size_of $name L] / 2.0 - 2.5}] $top $bottom 1] left x
+}
+
+# Each stub goes to the track of its own row
+set keyed {}
+foreach stub $stubs {
+    lassign $stub net x y pin width
+    set key $net.[expr {$y > 0 ? "A" : "B"}]
+    if {![info exists track($key)]} {
+        puts stderr "no track for $key"
+        exit 1
+    }
+    lappend keyed [list $key $x $y $pin $width]
+}
+
+# Stubs must not touch one another
+set count [llength $keyed]
+for {set i 0} {$i < $count} {incr i} {
+    lassign [lindex $keyed $i] key_i x_i y_i pin_i w_i
+    set t_i $track($key_i)
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        lassign [lindex $keyed $j] key_j x_j y_j pin_j w_j
+        set t_j $track($key_j)
+        if {abs($x_i - $x_j) >= ($w_i + $w_j) / 2.0 + 0.31} continue
+        if {min(max($y_i, $t_i), max($y_j, $t_j)) + 0.6 < max(min($y_i, $t_i), min($y_j, $t_j))} continue
+        if {$key_i eq $key_j && $x_i == $x_j} continue
+        puts stderr "stub clash: $key_i at ($x_i, $y_i) and $key_j at ($x_j, $y_j)"
+        incr ::clashes
+    }
+}
+
+# Bridges between the halves, left of every stub
+set left 1e9
+foreach stub $keyed {
+    lassign $stub key x y pin width
+    lappend reach($key) $x
+    set left [expr {min($left, $x)}]
+}
+set bridge [expr {$left - 1.5}]
+foreach net $lower {
+    if {![info exists reach($net.A)] || ![info exists reach($net.B)]} continue
+    lappend reach($net.A) $bridge
+    lappend reach($net.B) $bridge
+    rect m3 [expr {$bridge - 0.3}] [expr {$track($net.B) - 0.3}] [expr {$bridge + 0.3}] [expr {$track($net.A) + 0.3}]
+    foreach side {A B} {
+        set t $track($net.$side)
+        rect via2 [expr {$bridge - 0.2}] [expr {$t - 0.15}] [expr {$bridge + 0.2}] [expr {$t + 0.15}]
+    }
+    set bridge [expr {$bridge - 1.0}]
+}
+
+# Tracks and stubs
+foreach key $tracks {
+    if {![info exists reach($key)]} {
+        puts stderr "unused track $key"
+        continue
+    }
+    set xs [lsort -real $reach($key)]
+    set y $track($key)
+    set width $track_width($key)
+    rect m2 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $width / 2.0}] \
+            [expr {[lindex $xs end] + 0.5}] [expr {$y + $width / 2.0}]
+}
+foreach stub $keyed {
+    lassign $stub key x y pin width
+    set t $track($key)
+    set hw [expr {$width / 2.0}]
+    set hv [expr {$hw - 0.075}]
+    rect m3 [expr {$x - $hw}] [expr {min($y, $t) - 0.2}] [expr {$x + $hw}] [expr {max($y, $t) + 0.2}]
+    rect via2 [expr {$x - $hv}] [expr {$t - 0.15}] [expr {$x + $hv}] [expr {$t + 0.15}]
+    if {$pin eq "m2"} {
+        rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# Ports on the tracks
+foreach net {IN D1 S2 D2 IBC VG PD PDB FCH VDD VSS} {
+    set key [expr {[info exists reach($net.B)] ? "$net.B" : "$net.A"}]
+    set x [lindex [lsort -real $reach($key)] 0]
+    set y $track($key)
+    box values [grid [expr {$x - 0.4}]] [grid [expr {$y - 0.1}]] [grid [expr {$x - 0.2}]] [grid [expr {$y + 0.1}]]
+    label $net c metal2
+    port make
+}
+
+if {[info exists clashes]} {
+    puts stderr "$clashes stub clashes"
+    exit 1
+}
+
+select top cell
+puts "lna_core bounding box [box values] um"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
