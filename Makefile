@@ -3,11 +3,12 @@
 CELLS := lna_core cgm_ref sf_buffer pd_ctrl vdd_decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlists test signoff sweep-bondwire sweep-ground record-noise clean
+.PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +18,24 @@ build/netlist/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Magic draws the core; stdin is closed so that a failing script cannot wait
+# at Magic's prompt
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1 \
+	  || { tail -20 build/layout/lna_core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/lna_core.log; echo "magic wrote no layout"; exit 1; }
+
+picture: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	  -r layout/picture.py
+	@echo "wrote $@"
 
 # Python packages for the post scripts and tests
 python: build/python.stamp
@@ -29,7 +48,7 @@ build/python.stamp: requirements.txt
 test: python
 	python3 -m pytest -q tests
 
-signoff: python netlists
+signoff: python netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Sweeps and records: signoff sim of BENCHES at every RF corner, written to

@@ -177,6 +177,7 @@ proc half_width {l nf} { return [expr {$nf * [pitch $l $nf] / 2.0 + 0.145}] }
 # widened to reach the stubs
 proc strap {xs ya yb pins} {
     foreach x $xs {
+        rect m1 [expr {$x - 0.13}] $ya [expr {$x + 0.13}] $yb
         rect via1 [expr {$x - 0.13}] [expr {$ya + 0.05}] [expr {$x + 0.13}] [expr {$yb - 0.05}]
     }
     set left [expr {[lindex $xs 0] - 0.2}]
@@ -231,13 +232,19 @@ proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1}} {
     set gy [expr {$cy + $hw + 0.275}]
     set left [expr {[lindex $xs 0] - 0.53}]
     set right [expr {[lindex $xs end] - $p / 2.0 + 0.145}]
+    set by [expr {$cy - $hw - 0.275}]
     rect m1 $left [expr {$gy - 0.115}] $right [expr {$gy + 0.115}]
+    rect m1 $left [expr {$by - 0.115}] $right [expr {$by + 0.115}]
     if {$nf > 1 && $l < 0.26} {
-        set by [expr {$cy - $hw - 0.275}]
-        rect m1 $left [expr {$by - 0.115}] $right [expr {$by + 0.115}]
         rect m1 $left [expr {$by - 0.115}] [expr {$left + 0.2}] [expr {$gy + 0.115}]
     }
     gate_pin $gate $gate_x $gy
+}
+
+# The unused lower gate contact of a single finger, grown to the minimum
+# metal 1 area
+proc bottom_contact {x by} {
+    rect m1 [expr {$x - 0.25}] [expr {$by - 0.115}] [expr {$x + 0.25}] [expr {$by + 0.115}]
 }
 
 # Single finger: drain jogs right and source left on metal 2, gate above
@@ -247,8 +254,11 @@ proc narrow {cx cy w l gate source drain} {
     set xd [expr {$cx - $p / 2.0}]
     set xs [expr {$cx + $p / 2.0}]
     set h [expr {min($hw - 0.1, 0.35)}]
-    rect via1 [expr {$xd - 0.13}] [expr {$cy - $h}] [expr {$xd + 0.13}] [expr {$cy + $h}]
-    rect via1 [expr {$xs - 0.13}] [expr {$cy - $h}] [expr {$xs + 0.13}] [expr {$cy + $h}]
+    foreach x [list $xd $xs] {
+        rect m1 [expr {$x - 0.13}] [expr {$cy - $h - 0.05}] [expr {$x + 0.13}] [expr {$cy + $h + 0.05}]
+        rect via1 [expr {$x - 0.13}] [expr {$cy - $h}] [expr {$x + 0.13}] [expr {$cy + $h}]
+    }
+    bottom_contact $cx [expr {$cy - $hw - 0.275}]
     rect m2 [expr {$xd - 1.2}] [expr {$cy - $h - 0.05}] [expr {$xd + 0.13}] [expr {$cy + $h + 0.05}]
     rect m2 [expr {$xs - 0.13}] [expr {$cy - $h - 0.05}] [expr {$xs + 1.2}] [expr {$cy + $h + 0.05}]
     stub $drain [expr {$xd - 0.95}] $cy
@@ -261,7 +271,9 @@ proc dummy {cx cy w l} {
     set hw [expr {$w / 2.0}]
     set p [pitch $l 1]
     set gy [expr {$cy + $hw + 0.275}]
+    bottom_contact $cx [expr {$cy - $hw - 0.275}]
     foreach x [list [expr {$cx - $p / 2.0}] [expr {$cx + $p / 2.0}]] {
+        rect m1 [expr {$x - 0.13}] [expr {$cy - $hw + 0.1}] [expr {$x + 0.13}] [expr {$cy + $hw - 0.1}]
         rect via1 [expr {$x - 0.13}] [expr {$cy - $hw + 0.15}] [expr {$x + 0.13}] [expr {$cy + $hw - 0.15}]
     }
     rect m2 [expr {$cx - $p / 2.0 - 0.13}] [expr {$cy - $hw + 0.1}] [expr {$cx + $p / 2.0 + 0.13}] [expr {$cy + $hw - 0.1}]
@@ -432,9 +444,9 @@ set x [group [expr {$x + 1.0}] $row_b -1 psd VSS {
     {mos MBA1 IBC VSS VR1} {mos MBA2 IBC VSS VR2} {dummy dummy_MB}
 }]
 foreach {name gate source drain body} {MPT VB VT VB VT  MPC1 VB RD1 VR1 RD1  MPC2 VB RD2 VR2 RD2} {
-    set x [group [expr {$x + 1.5}] $row_b -1 nsd $body [list [list mos $name $gate $source $drain]]]
+    set x [group [expr {$x + 2.5}] $row_b -1 nsd $body [list [list mos $name $gate $source $drain]]]
 }
-set x [group [expr {$x + 1.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}}]
+set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}}]
 
 # Resistor array: equal units, series chain for VT, parallel units for the
 # replica loads
