@@ -94,6 +94,12 @@ foreach {main replica} {M1 MR1 M2 MR2} {
 }
 set cell(dummy_MB) [make_mos nfet [finger_width MB0] [size_of MB0 L] 1]
 
+# Mirror devices drawn finger by finger for interdigitation
+set mirrors {MB0 MBT MBA1 MBA2}
+foreach name $mirrors {
+    set cell(unit_$name) [make_mos nfet [finger_width $name] [size_of $name L] 1]
+}
+
 load lna_core -silent
 units microns
 snap internal
@@ -375,6 +381,9 @@ foreach main {M1 M2} {
     set dims(dummy_$main) [list $w $l 1]
 }
 set dims(dummy_MB) [list [finger_width MB0] [size_of MB0 L] 1]
+foreach name $mirrors {
+    set dims(unit_$name) [list [finger_width $name] [size_of $name L] 1]
+}
 
 # Channel: the lower half serves the row below, the upper half the row
 # above, and a net used by both rows is bridged at the left end
@@ -439,10 +448,16 @@ set x [group $x $row_b -1 psd VSS {
     {narrow MPD1 PD VSS VG} {narrow MPD2 PD VSS VG2} {narrow MPD3 PD VSS VR1}
     {narrow MPD4 PD VSS VR2} {narrow MPD5 PD VSS IBC}
 }]
-set x [group [expr {$x + 1.0}] $row_b -1 psd VSS {
-    {dummy dummy_MB} {mos MB0 IBC VSS IBC} {mos MBT IBC VSS VB}
-    {mos MBA1 IBC VSS VR1} {mos MBA2 IBC VSS VR2} {dummy dummy_MB}
-}]
+# Mirror fingers in the order ABCD DCBA ABCD ..., dummies at both ends
+set drain {MB0 IBC MBT VB MBA1 VR1 MBA2 VR2}
+set fingers {}
+for {set i 0} {$i < [size_of MB0 nf]} {incr i} {
+    set order [expr {$i % 2 ? [lreverse $mirrors] : $mirrors}]
+    foreach name $order {
+        lappend fingers [list mos unit_$name IBC VSS [dict get $drain $name]]
+    }
+}
+set x [group [expr {$x + 1.0}] $row_b -1 psd VSS [concat {{dummy dummy_MB}} $fingers {{dummy dummy_MB}}]]
 foreach {name gate source drain body} {MPT VB VT VB VT  MPC1 VB RD1 VR1 RD1  MPC2 VB RD2 VR2 RD2} {
     set x [group [expr {$x + 2.5}] $row_b -1 nsd $body [list [list mos $name $gate $source $drain]]]
 }
