@@ -93,6 +93,7 @@ foreach {main replica} {M1 MR1 M2 MR2} {
     set cell(dummy_$main) [make_mos nfet $w $l 1]
 }
 set cell(dummy_MB) [make_mos nfet [finger_width MB0] [size_of MB0 L] 1]
+set cell(dummy_R) [make_res [size_of RT1 W] [size_of RT1 L]]
 
 # Mirror devices drawn finger by finger for interdigitation
 set mirrors {MB0 MBT MBA1 MBA2}
@@ -205,7 +206,7 @@ proc gate_pin {net x gy} {
 
 # Multi-finger device: source strap below, drain strap above, gate contacts
 # joined on metal 1, stubs spread over its width with the gate in the middle
-proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1}} {
+proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1} {width 0.45}} {
     set xs [strips $cx $l $nf]
     set drains {}
     set sources {}
@@ -216,7 +217,7 @@ proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1}} {
     }
 
     set n [expr {$nsource + $ndrain + 1}]
-    set step [expr {max(0.9, ([lindex $xs end] - [lindex $xs 0]) / double($n))}]
+    set step [expr {max(0.9, $width + 0.32, ([lindex $xs end] - [lindex $xs 0]) / double($n))}]
     set slots {}
     for {set j 0} {$j < $n} {incr j} {
         lappend slots [expr {$cx + ($j - ($n - 1) / 2.0) * $step}]
@@ -230,8 +231,8 @@ proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1}} {
     set yd [expr {$cy + $hw / 2.0 + 0.075}]
     strap $sources [expr {$cy - $hw + 0.1}] [expr {$cy - 0.25}] $source_pins
     strap $drains [expr {$cy + 0.25}] [expr {$cy + $hw - 0.1}] $drain_pins
-    foreach x $source_pins { stub $source $x $ys }
-    foreach x $drain_pins { stub $drain $x $yd }
+    foreach x $source_pins { stub $source $x $ys m2 $width }
+    foreach x $drain_pins { stub $drain $x $yd m2 $width }
 
     # short fingers have their gate contacts on alternate ends
     set p [pitch $l $nf]
@@ -339,8 +340,9 @@ proc group {x0 edge side tap ringnet elements} {
     set x [expr {$ring_x1 + 1.0}]
 
     foreach element $elements {
-        lassign [concat $element {{} {} {} 1 1}] kind key gate source drain nsource ndrain
+        lassign [concat $element {{} {} {} 1 1 0.45}] kind key gate source drain nsource ndrain width
         if {$kind eq "mos" && [llength $element] < 6} { lassign {1 1} nsource ndrain }
+        if {$kind eq "mos" && [llength $element] < 8} { set width 0.45 }
         lassign $::dims($key) w l nf
         set extent [expr {[half_width $l $nf] + 0.5}]
         if {$kind eq "narrow"} { set extent [expr {max($extent, 1.55)}] }
@@ -348,7 +350,7 @@ proc group {x0 edge side tap ringnet elements} {
         set cx [expr {$x + $extent}]
         place $key $cx $cy
         switch $kind {
-            mos    { mos $cx $cy $w $l $nf $gate $source $drain $nsource $ndrain }
+            mos    { mos $cx $cy $w $l $nf $gate $source $drain $nsource $ndrain $width }
             narrow { narrow $cx $cy $w $l $gate $source $drain }
             dummy  { dummy $cx $cy $w $l }
         }
@@ -406,9 +408,9 @@ set row_b -1.0
 # Row above the channel: input and cascode devices with their replicas, MIMs
 set x 0
 set x [group $x $row_a 1 psd VSS {
-    {dummy dummy_M1} {mos M1a VG IN D1 3 3} {dummy dummy_M1}
+    {dummy dummy_M1} {mos M1a VG IN D1 3 3 0.6} {dummy dummy_M1}
     {mos MR1 VR1 RS1 RD1} {dummy dummy_M1}
-    {mos M1b VG IN D1 3 3} {dummy dummy_M1}
+    {mos M1b VG IN D1 3 3 0.6} {dummy dummy_M1}
 }]
 foreach {name top bottom} {C2 D1 S2} {
     set w [size_of $name W]
@@ -416,9 +418,9 @@ foreach {name top bottom} {C2 D1 S2} {
     lassign [mim $name $cx [expr {$row_a + [size_of $name L] / 2.0 + 2.5}] $top $bottom -1] left x
 }
 set x [group [expr {$x + 2.0}] $row_a 1 psd VSS {
-    {dummy dummy_M2} {mos M2a VG2 S2 D2 3 3} {dummy dummy_M2}
+    {dummy dummy_M2} {mos M2a VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
     {mos MR2 VR2 VSS RD2} {dummy dummy_M2}
-    {mos M2b VG2 S2 D2 3 3} {dummy dummy_M2}
+    {mos M2b VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
 }]
 foreach {name top bottom} {CT D2 VSS CC1 VR1 VSS CG1 VG VSS} {
     set w [size_of $name W]
@@ -427,8 +429,8 @@ foreach {name top bottom} {CT D2 VSS CC1 VR1 VSS CG1 VG VSS} {
 }
 
 # Row below the channel: D2 shunt, switches, mirrors, PMOS, resistors, MIMs
-proc resistor {name cx top_edge top bottom {jog 0}} {
-    set l [size_of $name L]
+proc resistor {name cx top_edge {l {}}} {
+    if {$l eq ""} { set l [size_of $name L] }
     set cy [expr {$top_edge - ($l - 0.16) / 2.0 - 2.13}]
     place $name $cx $cy
     return $cy
@@ -437,7 +439,7 @@ proc resistor {name cx top_edge top bottom {jog 0}} {
 set x 0
 set w [size_of RSH W]
 set cx [expr {$x + $w / 2.0 + 0.5}]
-set cy [resistor RSH $cx $row_b VDD D2]
+set cy [resistor RSH $cx $row_b]
 set l [size_of RSH L]
 res_pin VDD [expr {$cx - 1.5}] [head_y $cy $l 1]
 res_pin D2 [expr {$cx + 1.5}] [head_y $cy $l -1]
@@ -465,12 +467,12 @@ set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}}]
 
 # Resistor array: equal units, series chain for VT, parallel units for the
 # replica loads
-set units {RT1 RT2 RT3 RT4 RT5 RT6 RD1A RD1B RD1C RD2A RD2B}
+set units {dummy_R RT1 RT2 RT3 RT4 RT5 RT6 RD1A RD1B RD1C RD2A RD2B dummy_R}
 set pitch_r 2.8
 set x [expr {$x + 2.0}]
 foreach name $units {
-    set rx($name) [expr {$x + 1.0}]
-    set ry [resistor $name $rx($name) $row_b {} {}]
+    lappend rx($name) [expr {$x + 1.0}]
+    set ry [resistor $name [expr {$x + 1.0}] $row_b [size_of RT1 L]]
     set x [expr {$x + $pitch_r}]
 }
 set l [size_of RT1 L]
@@ -487,11 +489,16 @@ res_pin VDD $rx(RD1A) $top
 res_pin RD1 $rx(RD1B) $bottom
 res_pin VDD $rx(RD2A) $top
 res_pin RD2 $rx(RD2B) $bottom
+foreach x $rx(dummy_R) {
+    res_pin VSS $x $top
+    rect m1 $x [expr {$bottom - 0.25}] [expr {$x + 1.15}] [expr {$bottom + 0.25}]
+    res_pin VSS [expr {$x + 0.9}] $bottom
+}
 set x [expr {$x + 1.0}]
 
 set w [size_of RS1 W]
 set cx [expr {$x + $w / 2.0}]
-set cy [resistor RS1 $cx $row_b RS1 VSS]
+set cy [resistor RS1 $cx $row_b]
 set l [size_of RS1 L]
 res_pin RS1 [expr {$cx - 1.5}] [head_y $cy $l 1]
 res_pin VSS [expr {$cx + 1.5}] [head_y $cy $l -1]
@@ -499,7 +506,7 @@ set x [expr {$cx + $w / 2.0 + 1.5}]
 
 foreach {name top bottom} {RG1 VR1 VG RG2 VR2 VG2} {
     set cx [expr {$x + 0.5}]
-    set cy [resistor $name $cx $row_b $top $bottom]
+    set cy [resistor $name $cx $row_b]
     set l [size_of $name L]
     res_pin $top $cx [head_y $cy $l 1]
     set yb [head_y $cy $l -1]
