@@ -19,12 +19,12 @@ C {iopin.sym} -400 -230 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 
 T {signal path} -100 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=140 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term lifts Rin to about 33 ohm at 3.3 mA while gm+gmb stays high for noise. 5 um fingers} -60 50 0 0 0.2 0.2 {}
+T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term adds to 1/(gm+gmb). 20 fingers put Rin near 39 ohm at tt, 28 at ff_cold and 46 at ss_hot} -60 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=D2}
@@ -33,10 +33,10 @@ C {lab_pin.sym} 420 30 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
 T {second common-gate stage, same finger and current density as M1. More gm here lowers M2 noise at ss_hot} 340 50 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=D1}
 C {lab_pin.sym} 700 30 0 0 {name=l10 lab=S2}
-T {0.4 pF, sets alpha near 1.8 with L1, L4 and k} 640 50 0 0 0.2 0.2 {}
+T {0.3 pF. Larger detunes the D1-S2 network at cap high and M2 noise triples at ss_hot} 640 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RSH W=5.73 L=4.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=l11 lab=D2}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 420 1170 0 0 {name=l79 lab=RD1}
 C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=VR1}
 C {lab_pin.sym} 420 1230 0 0 {name=l81 lab=RS1}
 C {lab_pin.sym} 420 1200 0 0 {name=l82 lab=VSS}
-T {three fingers of M1, 1:9.3, placed among M1's} 360 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=1.75 mult=1 model=res_high_po spiceprefix=X}
+T {three fingers of M1, 1:6.7, placed among M1's} 360 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=1.1 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l83 lab=RS1}
 C {lab_pin.sym} 600 1230 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 580 1200 0 0 {name=l85 lab=VSS}
-T {9.3 times the 17.8 ohm that M1's source sees at DC (L2 with the 50 ohm source)} 540 1250 0 0 0.2 0.2 {}
+T {6.7 times the 21 ohm that M1 source sees at DC (L2 with the 50 ohm source)} 540 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPC1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l86 lab=RD1}
 C {lab_pin.sym} 780 1200 0 0 {name=l87 lab=VB}
