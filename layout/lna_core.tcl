@@ -1,7 +1,7 @@
 # lna_core layout: kit device generators, rows above and below one routing channel
 
 # Device sizes, as in cells/lna_core.sch (W is the total width)
-set size(M1)    {W 140 L 0.15 nf 28}
+set size(M1)    {W 100 L 0.15 nf 20}
 set size(M2)    {W 110 L 0.15 nf 22}
 set size(MR1)   {W 15 L 0.15 nf 3}
 set size(MR2)   {W 10 L 0.15 nf 2}
@@ -32,10 +32,10 @@ set size(RD1C)  {W 1.41 L 8.5}
 set size(RD2A)  {W 1.41 L 8.5}
 set size(RD2B)  {W 1.41 L 8.5}
 set size(RSH)   {W 5.73 L 4.5}
-set size(RS1)   {W 5.73 L 1.75}
+set size(RS1)   {W 5.73 L 1.1}
 set size(RG1)   {W 0.69 L 40}
 set size(RG2)   {W 0.69 L 40}
-set size(C2)    {W 14 L 14}
+set size(C2)    {W 12 L 12}
 set size(CT)    {W 23 L 23}
 set size(CC1)   {W 20 L 20}
 set size(CC2)   {W 20 L 20}
