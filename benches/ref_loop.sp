@@ -1,0 +1,35 @@
+* Hohna reference: loop gain of the drain-equalizing loop, broken at the core PMOS gates
+* Run by python3 -m hohna.loop, which adds the models, the cells and cgm_ref_loop,
+* the reference with the gates of MP1 and MP2 moved to the port FORWARD.
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vpdb pdb 0 {vdd}
+
+* loads at the bias voltages of the blocks they feed
+Vibc ibc 0 0.85
+Vibb ibb 0 0.9
+Vibd ibd 0 1.0
+
+xref ibc ibb ibd pd pdb vdd 0 forward cgm_ref_loop
+
+* probe between the amplifier output PG and the moved gates
+Vprobe forward xref.pg dc 0 ac 1
+Iprobe 0 forward dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 1k 10g
+let vforward = v(forward)
+let vreturn = v(xref.pg)
+wrdata loop_voltage.txt vforward vreturn
+
+alter Vprobe acmag = 0
+alter Iprobe acmag = 1
+ac dec 40 1k 10g
+let iprobe = i(vprobe)
+wrdata loop_current.txt iprobe
+.endc
+.end

@@ -1,0 +1,195 @@
+"""Loop gain and phase margin of a loop that closes inside a cell."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hohna.errors import MeasurementError
+from hohna.wrdata import read_table
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def open_gates(netlist, cell, net, devices, port):
+    """Copy of subckt `cell`, named CELL_loop, whose `devices` take their gate from `port`."""
+    lines = _logical_lines(netlist)
+    starts = [index for index, line in enumerate(lines)
+              if line.split()[:2] and [word.lower() for word in line.split()[:2]]
+              == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise MeasurementError(f"subckt {cell} appears {len(starts)} times in the netlist")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines))
+            if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"]
+    if not ends:
+        raise MeasurementError(f"subckt {cell} has no .ends")
+    body = lines[start + 1:ends[0]]
+
+    header = lines[start].split()
+    if port.lower() in (word.lower() for word in header[2:]):
+        raise MeasurementError(f"{cell} already has a port {port}")
+    copied = [" ".join([".subckt", f"{cell}_loop", *header[2:], port])]
+
+    wanted = {name.lower() for name in devices}
+    found = set()
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() in wanted:
+            if len(words) < 5 or words[2].lower() != net.lower():
+                raise MeasurementError(f"{words[0]} in {cell} has no gate on {net}")
+            words[2] = port
+            found.add(words[0].lower())
+            line = " ".join(words)
+        copied.append(line)
+    missing = sorted(wanted - found)
+    if missing:
+        raise MeasurementError(f"no device {', '.join(missing)} in {cell}")
+    copied.append(f".ends {cell}_loop")
+    return "\n".join(copied) + "\n"
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and current injection ratios Tv and Ti."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequency, loop):
+    """DC loop gain in dB, unity-gain frequency and the least phase margin.
+
+    The loop gain is positive at low frequency for negative feedback. Where the
+    magnitude crosses unity more than once, the worst margin is returned.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or len(frequency) != len(loop):
+        raise MeasurementError("the loop gain needs two or more points, one per frequency")
+    if not np.all(np.isfinite(loop)):
+        raise MeasurementError("the loop gain holds non-finite values")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequencies are not in increasing order")
+
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 90:
+        raise MeasurementError(
+            f"loop gain phase is {phase[0]:.0f} degrees at the lowest frequency, "
+            "the loop is positive feedback there")
+    magnitude = 20 * np.log10(np.abs(loop))
+    if magnitude[0] <= 0:
+        raise MeasurementError("loop gain is below unity at the lowest frequency")
+
+    crossings = np.nonzero(np.sign(magnitude[:-1]) != np.sign(magnitude[1:]))[0]
+    if len(crossings) == 0:
+        raise MeasurementError("loop gain does not fall to unity within the sweep")
+    margins = []
+    for index in crossings:
+        share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        log_f = np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append((180 + angle, 10 ** log_f))
+    margin, unity = min(margins)
+    return magnitude[0], unity, margin
+
+
+def loop_gain(folder):
+    """Loop gain from the tables that the loop deck writes.
+
+    The deck joins the moved gates (forward) to their old net (return) through
+    Vprobe and runs twice: a voltage in Vprobe, then a unit current into the
+    forward side. Middlebrook's double injection sees the loading on both sides
+    of the split, so no side has to be a pure gate or a pure source.
+    """
+    voltage = read_table(folder / "loop_voltage.txt", "frequency")
+    current = read_table(folder / "loop_current.txt", "frequency")
+    if len(voltage.scale) != len(current.scale) or not np.allclose(voltage.scale, current.scale):
+        raise MeasurementError("the two injection runs have different frequencies")
+
+    # Voltage injection: Tv = -v(return) / v(forward)
+    forward = voltage.column("vforward")
+    back = voltage.column("vreturn")
+    if np.any(forward == 0):
+        raise MeasurementError("no signal on the forward side of the probe")
+    tv = -back / forward
+
+    # Current injection into the forward side: Ti = -i(return) / i(forward)
+    probe = current.column("iprobe")
+    ti = probe / (1 - probe)
+    return voltage.scale, middlebrook(tv, ti)
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set, run this as a signoff command bench")
+    return value
+
+
+def run(args):
+    folder = Path(args.dir or _environment("SIGNOFF_DIR"))
+    header = Path(_environment("SIGNOFF_HEADER"))
+    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    template = Path(args.deck)
+    if not template.is_file():
+        raise MeasurementError(f"{template}: missing")
+
+    opened = open_gates(netlist.read_text(), args.cell, args.net, args.devices.split(","), args.port)
+    (folder / f"{args.cell}_loop.spice").write_text(opened)
+    title, _, body = template.read_text().partition("\n")
+    deck = folder / "loop.sp"
+    deck.write_text("\n".join([
+        title,
+        f".include {header.resolve()}",
+        f".include {netlist.resolve()}",
+        f".include {args.cell}_loop.spice",
+        body]))
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+    with open(folder / "loop.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, check=False)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}), see loop.log")
+
+    frequency, loop = loop_gain(folder)
+    dc_db, unity, margin = phase_margin(frequency, loop)
+    print(f"ref_loop_db = {dc_db:.4g}")
+    print(f"ref_unity_mhz = {unity / 1e6:.4g}")
+    print(f"ref_pm_deg = {margin:.4g}")
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m hohna.loop", description=__doc__)
+    parser.add_argument("deck", help="loop deck, without models or cells")
+    parser.add_argument("--cell", required=True, help="subckt that holds the loop")
+    parser.add_argument("--net", required=True, help="net where the loop is broken")
+    parser.add_argument("--devices", required=True, help="devices whose gates move, comma-separated")
+    parser.add_argument("--port", default="LOOP", help="new port for the moved gates")
+    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    return parser
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        run(args)
+    except (MeasurementError, OSError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
