@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Constant-gm reference, K = 4} -440 -1760 0 0 0.4 0.4 {}
-T {The core units are M1's fingers at half width, so a unit's gm follows 1/R1.
+T {The core units are M1's own 5 um fingers, so a unit's gm follows 1/R1.
 The amplifier holds D2 at the diode voltage NG, so MB1 to MB16 see the same
 Vds as MA1 to MA4 at every supply.} -440 -1720 0 0 0.2 0.2 {}
 T {Ports} -440 -1600 0 0 0.3 0.3 {}
@@ -18,23 +18,23 @@ C {iopin.sym} -400 -1360 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -1320 0 0 {name=p7 lab=VSS}
 
 T {Core, diode side} -40 100 0 0 0.3 0.3 {}
-T {2.5 x 0.15 units at M1's current density, 59 uA each at tt} -40 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MA1 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {5 x 0.15 units, the model bin of M1's fingers, at half M1's current density (59 uA each at tt)} -40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MA1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=NG}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MA2 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MA2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l5 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 180 200 0 0 {name=l6 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 220 230 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MA3 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MA3 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l9 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 380 200 0 0 {name=l10 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MA4 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MA4 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l13 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 580 200 0 0 {name=l14 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 620 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
@@ -42,91 +42,91 @@ C {lab_pin.sym} 620 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
 
 T {Core, resistor side} 760 100 0 0 0.3 0.3 {}
 T {16 units, K = 4, each its own instance for common centroid} 760 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB1 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MB1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l17 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 200 0 0 {name=l18 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 820 230 0 1 {name=l19 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 820 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MB2 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MB2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l21 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 980 200 0 0 {name=l22 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1020 230 0 1 {name=l23 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1020 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MB3 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MB3 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l25 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1180 200 0 0 {name=l26 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1220 230 0 1 {name=l27 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1220 200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MB4 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MB4 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l29 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1380 200 0 0 {name=l30 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1420 230 0 1 {name=l31 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1420 200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MB5 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MB5 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l33 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1580 200 0 0 {name=l34 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1620 230 0 1 {name=l35 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1620 200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB6 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=MB6 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l37 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1780 200 0 0 {name=l38 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1820 230 0 1 {name=l39 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1820 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MB7 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=MB7 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l41 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1980 200 0 0 {name=l42 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2020 230 0 1 {name=l43 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2020 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MB8 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MB8 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l45 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2180 200 0 0 {name=l46 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2220 230 0 1 {name=l47 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2220 200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MB9 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=MB9 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 470 0 1 {name=l49 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 780 500 0 0 {name=l50 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 820 530 0 1 {name=l51 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 820 500 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MB10 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MB10 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 1 {name=l53 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 980 500 0 0 {name=l54 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1020 530 0 1 {name=l55 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1020 500 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MB11 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MB11 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l57 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1180 500 0 0 {name=l58 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1220 530 0 1 {name=l59 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1220 500 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MB12 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 500 0 0 {name=MB12 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 470 0 1 {name=l61 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1380 500 0 0 {name=l62 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1420 530 0 1 {name=l63 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1420 500 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MB13 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MB13 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 1 {name=l65 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1580 500 0 0 {name=l66 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1620 530 0 1 {name=l67 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1620 500 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MB14 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 500 0 0 {name=MB14 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 470 0 1 {name=l69 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1780 500 0 0 {name=l70 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1820 530 0 1 {name=l71 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 1820 500 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=MB15 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 500 0 0 {name=MB15 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 470 0 1 {name=l73 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1980 500 0 0 {name=l74 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2020 530 0 1 {name=l75 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2020 500 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=MB16 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 500 0 0 {name=MB16 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 470 0 1 {name=l77 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 2180 500 0 0 {name=l78 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 2220 530 0 1 {name=l79 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2220 500 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2500 200 0 0 {name=R1 W=5.73 L=5.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 200 0 0 {name=R1 W=5.73 L=4.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 170 0 1 {name=l81 sig_type=std_logic lab=RS}
 C {lab_pin.sym} 2500 230 0 1 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2480 200 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {about 390 ohm, sets 236 uA
+T {about 310 ohm, sets 236 uA
 per branch at tt} 2440 260 0 0 0.2 0.2 {}
 
 T {Core sources} -40 -300 0 0 0.3 0.3 {}

@@ -7,8 +7,11 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from hohna.contributions import noise_shares
 from hohna.errors import MeasurementError
+from hohna.loop import phase_margin
 from hohna.noise import noise_figures, source_noise_psd
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
@@ -93,6 +96,24 @@ def wakeup(args, folder):
     return figures
 
 
+def replica_loops(args, folder):
+    figures = {}
+    for loop in args.loops:
+        for fch in (0, 1):
+            closed = read_table(folder / f"loop{loop}_open0_fch{fch}.txt", "frequency")
+            opened = read_table(folder / f"loop{loop}_open1_fch{fch}.txt", "frequency")
+            if len(closed.scale) != len(opened.scale) or not np.allclose(closed.scale, opened.scale):
+                raise MeasurementError(f"loop {loop}: the two runs have different frequencies")
+            loop_gain = opened.column(args.vector) / closed.column(args.vector) - 1
+            dc_db, unity, margin = phase_margin(closed.scale, loop_gain)
+            suffix = "_fch" if fch else ""
+            figures[f"loop{loop}{suffix}_db"] = dc_db
+            figures[f"loop{loop}{suffix}_unity_mhz"] = unity / 1e6
+            figures[f"loop{loop}{suffix}_pm_deg"] = margin
+    figures["pm_min_deg"] = min(value for name, value in figures.items() if name.endswith("pm_deg"))
+    return figures
+
+
 def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
@@ -140,6 +161,12 @@ def _parser():
     bench.add_argument("--run", nargs=2, action="append", metavar=("FILE", "RELEASE"),
                        help="release run and its release time in s")
     bench.set_defaults(measure=wakeup)
+
+    bench = benches.add_parser("bias_loop", parents=[common],
+                               help="replica loop gain, without and with the fast charge")
+    bench.add_argument("--loops", type=int, nargs="+", default=[1, 2], help="loop numbers")
+    bench.add_argument("--vector", default="z", help="impedance vector in each table")
+    bench.set_defaults(measure=replica_loops)
     return parser
 
 

@@ -46,6 +46,30 @@ pd_ctrl's PMOS at L = 0.15 um leaked 140 nA at ff, 85 C, 1.98 V. It is now L = 0
 
 With M2 at 2.0 mA (W = 90 um) the noise figure was 5.23 dB at ss_hot. The noise bench showed M2's own channel noise close to M1's there. Widening M2 to 120 um (2.6 mA at tt) brought ss_hot to 4.96 dB and tt to 3.31 dB, at 1.1 mW more supply power, and the D2 shunt was lowered (RSH 4.5 um long) to take back about 1 dB of the extra gain.
 
-## ff_cold: low input resistance and K below 1 (open)
+## ff_cold: low input resistance and K below 1
 
-At ff_cold the input resistance falls to 18 ohm and S11 to -6.2 dB, and K falls to 0.73 near 1.5 GHz. The gamma bench shows why the match moves so far: at the same 3.3 mA M1's gm is 52 mS at ff_cold against 38 mS at tt, and the reference gives 12% more current there, so M1 draws 4.0 mA. A reference with its core at L = 0.15 um, and one at L = 1 um, were tried in experiment runs and neither held M1's gm better over the corners, because at 1.62 V the PMOS threshold of about 1 V leaves the reference short of headroom at ss and the core devices do not sit in the region where the constant-gm relation holds. With the reference replaced by ideal 20 uA sources Rin at ff_cold was still 19 ohm, so the bias alone is not the cause. The ground sweep (doc/records) shows that K at ff_cold needs 0.1 nH or less of VSS inductance. Both rows stand in the pending list until the corners are closed.
+At ff_cold the first design's input resistance fell to 18 ohm and S11 to -6.2 dB, and K fell to 0.73 near 1.5 GHz. The gamma bench showed why the match moved so far: at the same 3.3 mA M1's gm is 52 mS at ff_cold against 38 mS at tt, and the reference gave 12% more current there, so M1 drew 4.0 mA. The bias held a current, not M1's gm. The fix is the constant-gm bias described in the notes below. With M1's gm held, K at ff_cold rose to about 1.4 with the same 0.15 nH of VSS inductance, and the ground path needed no port of its own.
+
+## Scratch runs without signoff's start-up file gave other currents
+
+A scratch deck run with plain ngspice gave a 2.5 um finger 218 uA where the same deck under `signoff sim` gave 175 uA. signoff's .spiceinit sets `ngbehavior=hsa`, and with it the kit's nfet_01v8 picks its model bin by finger width (W/nf). Every scratch run now carries a copy of that file. Under it, 5 um fingers track a finger of M1 within about 1% in gm/I at every corner, whether drawn as nf = 1 or as one multi-finger device, while 2.5 um fingers fall in another bin and differ by up to 17% at ff, -20 C. Every device that must copy M1 (the reference core, both replicas) is therefore built of 5 um fingers. Note also that W = 6, nf = 2 (3 um fingers) fails at ff with a negative mobility, so that finger width is avoided.
+
+## A replica with its drain at Vgs does not track M1
+
+At a fixed current density, gm/I of a 5 um finger with its drain at 0.75 V differs from M1's (drain near 1.75 V) by 4% at tt and 15% at ff, -20 C. Each replica now sits in a small loop that holds its drain about 0.25 V below VDD: a res_high_po from VDD feeds the replica's drain, a PMOS common-gate device whose gate is level-shifted from VT = VDD - IT x RT closes the loop onto the replica's gate, and the replica's current is the resistor ratio RT/RD times IT minus the loop's sink current. Both are mirrored from the reference, so the replica runs at a fixed multiple of the reference's current density. The loop gain is about 40 dB with a phase margin near 76 degrees, and above 100 degrees while the fast charge puts CG1 on the loop node (the bias_loop bench). The loop also charges CG1 with up to 1 mA after a power-down release, so the extra charging leg of the first design was removed.
+
+## VB starved the level-shift sink at ss_cold
+
+With the level-shift PMOS devices in one well on VDD, their body effect put VB at 0.16 V at ss_cold and the sink below it lost 20% of its current, which moved the replica's drain. MPT, MPC1 and MPC2 now sit in wells on their own sources and are 40 um wide at L = 0.5 um, which lifts VB to 0.31 V at ss_cold; the sink still carries about 4% less than its diode there.
+
+## The replica's source resistor copied the wrong DC drop
+
+The replica's source resistor first copied L2's loss resistance alone. Every bench feeds RFIN from a 50 ohm source with a DC path, so M1's source sat at L2's resistance in parallel with 50 ohm, and M1 drew about 40% more than the width ratio gave. RS1 now copies that parallel resistance, 21 ohm with the final L2. A source that blocks DC would lift M1's source by about 30 mV and lower its current, which the datasheet must state.
+
+## C2 set the noise at ss_hot
+
+With M1's gm held, the noise figure at ss_hot was 4.7 dB with M2's share of F - 1 at 0.57, three times its share at tt. C2 (0.4 pF) put the D1 and S2 network near the edge of its tuning, and the MIM at cap high pushed it over: C2 of 0.58 pF gave 7.0 dB at ss_hot. With C2 at 0.29 pF M2's share at ss_hot fell to 0.1 and the noise figure to 3.8 dB, but the input resistance at ff_cold fell to 21 ohm, because the D1 load term of Rin falls with C2.
+
+## The match window at ff_cold
+
+The input resistance at ff_cold fell 11% further than M1's gm alone explains, because the load term of Rin, Z_D1/ro, falls with M2's gm and with the MIM corner. With C2 at 0.29 pF the input was narrowed from 28 to 20 fingers, which raises Rin by about a fifth at every corner, and L2 went from 28 to 37 nH to tune out the smaller device capacitance. Rin then runs from about 28 ohm at ff_cold to 46 ohm at ss_hot, with S11 near -10 dB at ff_cold and the noise figure near 4.5 dB at ss_hot. The window is narrow at both ends, as the revised plan's review predicted.
