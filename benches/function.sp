@@ -1,5 +1,4 @@
 * Hohna function: power-up from zero supply with PD low and a -30 dBm tone at 1.575 GHz
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include macro/hohna_lna.spice
 .include benches/fixture.spice

@@ -1,5 +1,4 @@
 * Hohna noise figure at 1.575 GHz from .noise, source referred to 290 K
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include macro/hohna_lna.spice
 .include benches/fixture.spice

@@ -1,5 +1,4 @@
 * Hohna supply current in power-down, after a supply ramp with PD high
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include macro/hohna_lna.spice
 .include benches/fixture.spice

@@ -1,5 +1,4 @@
 * Hohna S-parameters from 10 MHz to 10 GHz, with M1's operating point
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include macro/hohna_lna.spice
 .include benches/fixture.spice

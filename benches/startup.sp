@@ -1,5 +1,4 @@
 * Hohna reference start-up: slow supply ramp with PD low, then a PD pulse
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include benches/fixture.spice
 

@@ -1,5 +1,4 @@
 * Hohna wake-up: release from settled power-down, and release after a 100 ns PD pulse
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include macro/hohna_lna.spice
 .include benches/fixture.spice
