@@ -1,5 +1,4 @@
 * Hohna reference start-up: slow supply ramp, PD pulse, supply sag and a forced collapse
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include macro/coils.spice
 .include benches/fixture.spice
 
