@@ -75,9 +75,17 @@ def noise_shares(path, source_psd):
 
     shares = {name: 0.0 for name, _ in GROUPS}
     shares["other"] = 0.0
+    found = set()
     for name, density in totals.items():
         group = next((group for group, pattern in GROUPS if re.search(pattern, name + ".")), "other")
         shares[group] += density ** 2 * scale
+        found.add(group)
+
+    # An extracted core renumbers its devices, and a block that matches nothing is not silent
+    missing = [group for group in ("m1", "m2") if group not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no device of {', '.join(missing)}; "
+                               "the split needs the schematic's instance names")
 
     figures = {"f_minus_1": excess}
     figures.update({f"share_{group}": value for group, value in shares.items()})

@@ -76,3 +76,10 @@ def test_missing_printout_fails(post, tmp_path):
     write_case(tmp_path)
     (tmp_path / "contributions.txt").unlink()
     assert post.failed("noise", "--contributions", "contributions.txt")
+
+
+def test_renumbered_core_devices_fail(post, tmp_path):
+    # An extracted core names its devices x1, x2, ..., so M1 and M2 cannot be found
+    write_case(tmp_path, PRINTOUT.replace(".xcore.xm1.", ".xcore.x17.").replace(".xcore.xm2.", ".xcore.x40."))
+    post("noise", "--contributions", "contributions.txt")
+    assert post.code == 1
