@@ -7,12 +7,14 @@ import re
 import sys
 from pathlib import Path
 
+from hohna.blocker import Level, blocker_figures
 from hohna.contributions import noise_shares
 from hohna.errors import MeasurementError
 from hohna.noise import noise_figures, source_noise_psd
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
 from hohna.twoport import sparam_figures
+from hohna.twotone import TwoTone, iip3_figures
 from hohna.wrdata import read_table
 
 CARRIER = 1.575e9
@@ -93,6 +95,21 @@ def wakeup(args, folder):
     return figures
 
 
+def twotone(args, folder):
+    table = read_table(folder / args.file, "time")
+    run = TwoTone(table, args.output, args.source, args.tones[0], args.tones[1], args.periods)
+    return iip3_figures(run, args.rs, args.rl, args.floor_margin)
+
+
+def blocker(args, folder):
+    paths = sorted(folder.glob(args.files))
+    if not paths:
+        raise MeasurementError(f"{folder}: no files match {args.files}")
+    levels = [Level(read_table(path, "time"), args.source, args.frequency, args.rs)
+              for path in paths]
+    return blocker_figures(levels, args.nominal, args.limit)
+
+
 def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
@@ -140,6 +157,34 @@ def _parser():
     bench.add_argument("--run", nargs=2, action="append", metavar=("FILE", "RELEASE"),
                        help="release run and its release time in s")
     bench.set_defaults(measure=wakeup)
+
+    bench = benches.add_parser("twotone", parents=[common],
+                               help="gain, IM3 and IIP3 from a two-tone transient")
+    bench.add_argument("--file", default="twotone.txt")
+    bench.add_argument("--output", default="v(rfout)", help="output vector")
+    bench.add_argument("--source", default="v(emf)", help="source EMF vector, both tones")
+    bench.add_argument("--tones", type=float, nargs=2, default=[1.575e9, 1.580e9],
+                       metavar=("LOW", "HIGH"), help="tone frequencies in Hz")
+    bench.add_argument("--periods", type=int, default=2,
+                       help="window length in periods of the tone spacing, at the end of the run")
+    bench.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
+    bench.add_argument("--rl", type=float, default=50.0, help="load resistance in ohm")
+    bench.add_argument("--floor-margin", type=float, default=20.0,
+                       help="least distance in dB of each IM3 line above the numerical floor")
+    bench.set_defaults(measure=twotone)
+
+    bench = benches.add_parser("blocker", parents=[common],
+                               help="peak device voltages and safe level under a blocker")
+    bench.add_argument("--files", default="blocker_*.txt",
+                       help="pattern of the runs, one a level, in the run folder")
+    bench.add_argument("--source", default="v(emf)", help="source EMF vector")
+    bench.add_argument("--frequency", type=float, default=1.75e9, help="blocker in Hz")
+    bench.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
+    bench.add_argument("--nominal", type=float, default=0.0,
+                       help="level in dBm whose peaks are printed")
+    bench.add_argument("--limit", type=float, default=1.98,
+                       help="largest terminal voltage allowed, in V")
+    bench.set_defaults(measure=blocker)
     return parser
 
 
