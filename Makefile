@@ -5,7 +5,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all python netlists test signoff sweep-bondwire sweep-ground record-noise clean
+.PHONY: all python netlists test signoff sweep-bondwire sweep-ground record-noise \
+  record-twotone record-blocker record-crossings clean
 
 all: netlists
 
@@ -32,19 +33,25 @@ test: python
 signoff: python netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Sweeps and records: signoff sim of BENCHES at every RF corner, written to
-# doc/records/FILE whether the figures pass or not
+# Sweeps and records: signoff sim of each bench at each corner, written to
+# doc/records/FILE whether the figures pass or not. The arguments are the benches,
+# the options and the file, then optionally a configuration and its corners, which
+# replace signoff/hohna.toml and the RF corners and add the row verdicts.
 RF_CORNERS := tt ss_hot ss_cold ff_cold
+CROSSINGS := ff_hot_1v62 ff_hot_1v98 ss_cold_1v98 tt_cold_1v98 tt_hot_1v62 \
+  ff_cold_rchigh ss_hot_rclow
 BONDWIRE := --at lbond=0.5n,1n,1.5n,2n
 GROUND := --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n
+RECORD_OUT := build/records
 
 define record
 	@mkdir -p doc/records
-	@{ echo "# Written by make $@: signoff sim of $(1) at every corner $(2)"; \
-	  for corner in $(RF_CORNERS); do \
+	@{ echo "# Written by make $@: signoff sim $(or $(4),signoff/hohna.toml) of $(1) at $(or $(5),$(RF_CORNERS)) $(2)"; \
+	  for corner in $(or $(5),$(RF_CORNERS)); do \
 	    for bench in $(1); do \
-	      signoff sim signoff/hohna.toml $$bench --corner $$corner $(2) \
-	        | grep -v mismatch | grep "^$$bench " || exit 1; \
+	      signoff sim $(or $(4),signoff/hohna.toml) $$bench --corner $$corner \
+	        --out $(RECORD_OUT)/$@ $(2) \
+	        | grep -v mismatch | grep -E "^($$bench$(if $(4),|row)) " || exit 1; \
 	    done; \
 	  done; } > doc/records/$(3)
 	@cat doc/records/$(3)
@@ -58,6 +65,16 @@ sweep-ground: python netlists
 
 record-noise: python netlists
 	$(call record,noise gamma,,noise_record.txt)
+
+record-twotone: python netlists
+	$(call record,twotone,,twotone_record.txt)
+
+record-blocker: python netlists
+	$(call record,blocker,,blocker_record.txt)
+
+# each block's shortest bench at the crossings, judged by the locked rows
+record-crossings: python netlists
+	$(call record,sparam noise startup wakeup pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
 
 clean:
 	rm -rf build

@@ -66,6 +66,9 @@ make test       # installs the Python packages and runs the tests
 ```
 
 `signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K in doc/records. `make record-noise` records the noise split and M1's gamma there too.
+`make record-twotone` records the gain, IM3 and IIP3 of a transient two-tone run (-40 dBm per tone at 1.575 and 1.580 GHz) at every RF corner.
+`make record-blocker` records the peak terminal voltages of M1, M2, the follower and its sink under a 0 dBm blocker at 1.75 GHz at every RF corner, with the largest input power that keeps them all within 1.98 V.
+`make record-crossings` runs the shortest bench of each block at the corner crossings in records/crossings.toml and records every figure with the locked row's verdict.
 
 ## Ports
 
