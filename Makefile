@@ -76,23 +76,23 @@ define record
 	@cat doc/records/$(3)
 endef
 
-sweep-bondwire: python netlists
+sweep-bondwire: python netlists layout
 	$(call record,sparam,$(BONDWIRE),bondwire_sweep.txt)
 
-sweep-ground: python netlists
+sweep-ground: python netlists layout
 	$(call record,sparam,$(GROUND),ground_sweep.txt)
 
-record-noise: python netlists
+record-noise: python netlists layout
 	$(call record,noise gamma,,noise_record.txt)
 
-record-twotone: python netlists
+record-twotone: python netlists layout
 	$(call record,twotone,,twotone_record.txt)
 
-record-blocker: python netlists
+record-blocker: python netlists layout
 	$(call record,blocker,,blocker_record.txt)
 
 # each block's shortest bench at the crossings, judged by the locked rows
-record-crossings: python netlists
+record-crossings: python netlists layout
 	$(call record,sparam noise startup wakeup pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
 
 clean:
