@@ -135,11 +135,11 @@ C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=VR1}
 C {lab_pin.sym} 420 1230 0 0 {name=l81 lab=RS1}
 C {lab_pin.sym} 420 1200 0 0 {name=l82 lab=VSS}
 T {three fingers of M1, 1:6.7, placed among M1's} 360 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=1.1 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=1.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l83 lab=RS1}
 C {lab_pin.sym} 600 1230 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 580 1200 0 0 {name=l85 lab=VSS}
-T {6.7 times the 21 ohm that M1 source sees at DC (L2 with the 50 ohm source)} 540 1250 0 0 0.2 0.2 {}
+T {6.7 times the 23 ohm that M1 source sees at DC (L2 with the 50 ohm source)} 540 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPC1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l86 lab=RD1}
 C {lab_pin.sym} 780 1200 0 0 {name=l87 lab=VB}
@@ -192,13 +192,13 @@ T {5 pF, 20 ohm at f0 so the gates are RF ground} 260 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 2000 0 0 {name=CG2 W=49 L=49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 450 1970 0 0 {name=l116 lab=VG2}
 C {lab_pin.sym} 450 2030 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MSW1 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MSW1 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 0 {name=l118 lab=VR1}
 C {lab_pin.sym} 580 2000 0 0 {name=l119 lab=FCH}
 C {lab_pin.sym} 620 2030 0 0 {name=l120 lab=VG}
 C {lab_pin.sym} 620 2000 0 0 {name=l121 lab=VSS}
 T {bypasses RG1 while FCH is high. The loop then charges CG1 with up to 1 mA through MPC1} 560 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=MSW2 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=MSW2 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 0 {name=l122 lab=VR2}
 C {lab_pin.sym} 780 2000 0 0 {name=l123 lab=FCH}
 C {lab_pin.sym} 820 2030 0 0 {name=l124 lab=VG2}

@@ -43,12 +43,12 @@ keeps the IBD wire and the
 mirror drain in cgm_ref off
 DETECT, so the detector
 answers within a few ns.} 140 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p20 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 180 200 0 0 {name=p21 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 220 230 0 1 {name=p22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 200 0 1 {name=p23 sig_type=std_logic lab=VSS}
-T {L = 0.4, W = 1. The held gm takes VG down
+T {L = 0.4, W = 1.5. The held gm takes VG down
 to 0.76 V at ff_cold, and a minimum width
 then never tripped there} 140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -13,8 +13,8 @@ set size(MPT)   {W 40 L 0.5 nf 4}
 set size(MPC1)  {W 40 L 0.5 nf 4}
 set size(MPC2)  {W 40 L 0.5 nf 4}
 set size(MPU)   {W 1 L 0.15 nf 1}
-set size(MSW1)  {W 4 L 0.15 nf 1}
-set size(MSW2)  {W 4 L 0.15 nf 1}
+set size(MSW1)  {W 12 L 0.15 nf 1}
+set size(MSW2)  {W 12 L 0.15 nf 1}
 set size(MPD1)  {W 1 L 0.15 nf 1}
 set size(MPD2)  {W 1 L 0.15 nf 1}
 set size(MPD3)  {W 1 L 0.15 nf 1}
@@ -32,7 +32,7 @@ set size(RD1C)  {W 1.41 L 8.5}
 set size(RD2A)  {W 1.41 L 8.5}
 set size(RD2B)  {W 1.41 L 8.5}
 set size(RSH)   {W 5.73 L 4.5}
-set size(RS1)   {W 5.73 L 1.1}
+set size(RS1)   {W 5.73 L 1.5}
 set size(RG1)   {W 0.69 L 40}
 set size(RG2)   {W 0.69 L 40}
 set size(C2)    {W 12 L 12}

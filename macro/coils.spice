@@ -6,7 +6,7 @@
 .param q = 10
 .param twopi = 6.283185307
 .param l1 = 16n
-.param l2 = 37n
+.param l2 = 44n
 .param l3 = 7n
 .param l4 = 3n
 .param k14 = 0.8
