@@ -1,6 +1,7 @@
-* Hohna reference: loop gain of the drain-equalizing loop, broken at the core PMOS gates
-* Run by python3 -m hohna.loop, which adds the models, the cells and cgm_ref_loop,
-* the reference with the gates of MP1 and MP2 moved to the port FORWARD.
+* Hohna reference: loop gain of one of its loops, broken at the gates on one net
+* Run by python3 -m hohna.loop, which adds the models, the cells and cgm_ref_loop (the
+* reference with the listed gates moved to the port FORWARD), and puts that net in place of
+* the marker in braces below.
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -13,8 +14,8 @@ Vibd ibd 0 1.0
 
 xref ibc ibb ibd pd pdb vdd 0 forward cgm_ref_loop
 
-* probe between the amplifier output PG and the moved gates
-Vprobe forward xref.pg dc 0 ac 1
+* probe between the net and the moved gates
+Vprobe forward xref.{net} dc 0 ac 1
 Iprobe 0 forward dc 0 ac 0
 
 .control
@@ -23,7 +24,7 @@ set wr_vecnames
 op
 ac dec 40 1k 10g
 let vforward = v(forward)
-let vreturn = v(xref.pg)
+let vreturn = v(xref.{net})
 wrdata loop_voltage.txt vforward vreturn
 
 alter Vprobe acmag = 0

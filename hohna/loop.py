@@ -148,6 +148,9 @@ def run(args):
     opened = open_gates(netlist.read_text(), args.cell, args.net, args.devices.split(","), args.port)
     (folder / f"{args.cell}_loop.spice").write_text(opened)
     title, _, body = template.read_text().partition("\n")
+    if "{net}" not in body:
+        raise MeasurementError(f"{template}: no {{net}} marks the return side of the probe")
+    body = body.replace("{net}", args.net.lower())
     deck = folder / "loop.sp"
     deck.write_text("\n".join([
         title,

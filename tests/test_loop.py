@@ -144,3 +144,17 @@ def test_open_gates_moves_only_the_named_gates():
 def test_open_gates_refuses_a_wrong_split(cell, devices, message):
     with pytest.raises(MeasurementError, match=message):
         open_gates(NETLIST, cell, "PG", devices, "FORWARD")
+
+
+def test_deck_without_the_net_marker_fails(tmp_path, monkeypatch):
+    from hohna.loop import main
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell A B\nXM1 A G B B nfet\n.ends\n")
+    deck = tmp_path / "loop.sp"
+    deck.write_text("* loop\nVprobe forward xref.pg dc 0 ac 1\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert main([str(deck), "--cell", "cell", "--net", "G", "--devices", "XM1",
+                 "--dir", str(tmp_path)]) == 1
