@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
-  record-twotone record-blocker record-crossings clean
+  record-twotone record-blocker record-crossings record-loops clean
 
 all: netlists layout
 
@@ -59,8 +59,8 @@ signoff: python netlists layout
 RF_CORNERS := tt ss_hot ss_cold ff_cold
 CROSSINGS := ff_hot_1v62 ff_hot_1v98 ss_cold_1v98 tt_cold_1v98 tt_hot_1v62 \
   ff_cold_rchigh ss_hot_rclow
-BONDWIRE := --at lbond=0.5n,1n,1.5n,2n
-GROUND := --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n
+BONDWIRE := --samples 0 --at lbond=0.5n,1n,1.5n,2n
+GROUND := --samples 0 --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n
 RECORD_OUT := build/records
 
 define record
@@ -83,7 +83,11 @@ sweep-ground: python netlists layout
 	$(call record,sparam,$(GROUND),ground_sweep.txt)
 
 record-noise: python netlists layout
-	$(call record,noise gamma,,noise_record.txt)
+	$(call record,noise_split gamma,--schematic,noise_record.txt)
+
+# stability of the replica loops and of the reference's two loops, and gm R of its units
+record-loops: python netlists layout
+	$(call record,bias_loop ref_loop ref_loop_ng reference,--samples 0,loop_record.txt)
 
 record-twotone: python netlists layout
 	$(call record,twotone,,twotone_record.txt)

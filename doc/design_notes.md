@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing the macro, with its cause and the fix. Figures come from `signoff sim` runs of the project's benches on the schematic at the corner named, unless an entry says otherwise.
+Each entry is a failure met while designing the macro, with its cause and the fix. Figures come from `signoff sim` runs of the project's benches at the corner named, on the schematic before the core was drawn and on the extracted core after, unless an entry says otherwise. Some entries of the gm-holding work were explored with the reference replaced by bench current sources scaled to the constant-gm values, and say so.
 
 ## S-parameter measures crash ngspice
 
@@ -68,8 +68,28 @@ The replica's source resistor first copied L2's loss resistance alone. Every ben
 
 ## C2 set the noise at ss_hot
 
-With M1's gm held, the noise figure at ss_hot was 4.7 dB with M2's share of F - 1 at 0.57, three times its share at tt. C2 (0.4 pF) put the D1 and S2 network near the edge of its tuning, and the MIM at cap high pushed it over: C2 of 0.58 pF gave 7.0 dB at ss_hot. With C2 at 0.29 pF M2's share at ss_hot fell to 0.1 and the noise figure to 3.8 dB, but the input resistance at ff_cold fell to 21 ohm, because the D1 load term of Rin falls with C2.
+In an exploration run with the reference replaced by scaled bench currents and M1's gm held, the noise figure at ss_hot was 4.7 dB with M2's share of F - 1 at 0.57, three times its share at tt. C2 (0.4 pF) put the D1 and S2 network near the edge of its tuning, and the MIM at cap high pushed it over: C2 of 0.58 pF gave 7.0 dB at ss_hot. With C2 at 0.29 pF M2's share at ss_hot fell to 0.1 and the noise figure to 3.8 dB, but the input resistance at ff_cold fell to 21 ohm, because the D1 load term of Rin falls with C2.
 
 ## The match window at ff_cold
 
-The input resistance at ff_cold fell 11% further than M1's gm alone explains, because the load term of Rin, Z_D1/ro, falls with M2's gm and with the MIM corner. With C2 at 0.29 pF the input was narrowed from 28 to 20 fingers, which raises Rin by about a fifth at every corner, and L2 went from 28 to 37 nH to tune out the smaller device capacitance. Rin then runs from about 28 ohm at ff_cold to 46 ohm at ss_hot, with S11 near -10 dB at ff_cold and the noise figure near 4.5 dB at ss_hot. The window is narrow at both ends, as the revised plan's review predicted.
+The input resistance at ff_cold fell 11% further than M1's gm alone explains, because the load term of Rin, Z_D1/ro, falls with M2's gm and with the MIM corner. With C2 at 0.29 pF the input was narrowed from 28 to 20 fingers, which raises Rin by about a fifth at every corner, and L2 went from 28 to 37 nH to tune out the smaller device capacitance. In the same kind of exploration run Rin then ran from about 28 ohm at ff_cold to 46 ohm at ss_hot, with S11 near -10 dB at ff_cold and the noise figure near 4.5 dB at ss_hot. The window is narrow at both ends, as the revised plan's review predicted.
+
+## A reference core with its drains at Vgs gave M1 15% too much gm at ff_cold
+
+The first constant-gm reference held its resistor-side drain at the diode's voltage, near 0.8 V. It kept gm x R of its own units within 1.2% over the four corners, yet on the extracted core M1's gm at ff_cold came out 34% above tt, where the resistor corner alone gives 17%, and S11 there was -8.8 dB. At ff, -20 C a 5 um finger at Vds = 0.84 V has 20% less gm/I than M1's finger at 1.85 V (8% less at tt), so a reference that is right for its own units is wrong for M1. The reference now holds both core drains at VTR, about 0.3 V below VDD, with two PMOS common-gate loops of the same kind as the replica loops: MCA from the diode-side drain into NG, and MCB from the resistor-side drain into the PMOS gates. The resistor-side branch carries a quarter of the diode-side current through four units, so the diode side runs at M1's density while the reference costs 1.25 times its diode current. M1's gm at ff_cold is now 28% above tt, and the remaining excess comes from the reference units moving towards weak inversion at ff, -20 C, which raises gm x R there by about 8%.
+
+## The first drain amplifier had no room for its output
+
+A five-transistor NMOS amplifier with its inputs at the high core drains put its tail near 0.85 V, above the 0.4 to 0.8 V that the PMOS gates need, so the pair's output device ran with its drain below its source and the resistor-side drain sat 0.1 to 0.2 V off. A second common-gate loop (MCB) replaced it.
+
+## The loop bias closed a positive loop at PG
+
+The sinks of the two reference loops were first mirrored from PG through a small PMOS and an NMOS diode. PG then fed its own sink, which formed a local positive loop, and the loop-gain bench read -180 degrees at low frequency. The sinks now take their gate from NG, and a second start-up kick (MS5) pulls VBR down together with the PG kick, because VBR otherwise floats high in the collapsed state and keeps MCA off.
+
+## The level detector never tripped at ff_cold
+
+With M1's gm held, VG at ff_cold settled at 0.76 V, where the detector's 0.42 um NMOS could not sink the 5.8 uA from IBD, so FCH stayed high and the gate filters were bypassed for good. The detector device is now 1.5 um wide and IBD 5 uA, which trips at every corner (DETECT at 0.07 V or less once settled).
+
+## The fast-charge switches hardly conduct at ss
+
+MSW1 and MSW2 pass about 0.88 V at ss with a 1.62 V gate and their body on VSS, so their threshold with body effect is near their gate drive, and widening them from 4 to 12 um changed little. At ss the replica loops still charge CG1 and CG2 through RG1 and RG2 in about 0.1 us, and the wake-up there is 0.34 us against a limit of 1 us. A switch that works at ss would need a boosted gate, which was not built.
