@@ -115,8 +115,9 @@ C {sky130_fd_pr/pfet_01v8.sym} 600 -560 0 0 {name=MPTR L=0.5 W=10 nf=1 mult=1 mo
 C {lab_pin.sym} 620 -590 0 1 {name=l211 sig_type=std_logic lab=VTR}
 C {lab_pin.sym} 580 -560 0 0 {name=l212 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 620 -530 0 1 {name=l213 sig_type=std_logic lab=VBR}
-C {lab_pin.sym} 620 -560 0 1 {name=l214 sig_type=std_logic lab=VTR}
-T {level shift, matched to MCA and MCB} 560 -500 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -560 0 1 {name=l214 sig_type=std_logic lab=VDD}
+T {level shift, matched to MCA and MCB. Their wells sit on VDD, because
+in power-down PG rises above D2 and a well on D2 would conduct} 560 -500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -560 0 0 {name=MTS L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -590 0 1 {name=l215 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 780 -560 0 0 {name=l216 sig_type=std_logic lab=NG}
@@ -126,7 +127,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1000 -560 0 0 {name=MCA L=0.5 W=10 nf=1 mult=1 mo
 C {lab_pin.sym} 1020 -590 0 1 {name=l219 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 980 -560 0 0 {name=l220 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 1020 -530 0 1 {name=l221 sig_type=std_logic lab=NG}
-C {lab_pin.sym} 1020 -560 0 1 {name=l222 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1020 -560 0 1 {name=l222 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -560 0 0 {name=MLS L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -590 0 1 {name=l223 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 1180 -560 0 0 {name=l224 sig_type=std_logic lab=NG}
@@ -140,7 +141,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1600 -560 0 0 {name=MCB L=0.5 W=10 nf=1 mult=1 mo
 C {lab_pin.sym} 1620 -590 0 1 {name=l229 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1580 -560 0 0 {name=l230 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 1620 -530 0 1 {name=l231 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1620 -560 0 1 {name=l232 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1620 -560 0 1 {name=l232 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -560 0 0 {name=MLB L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -590 0 1 {name=l233 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1780 -560 0 0 {name=l234 sig_type=std_logic lab=NG}
