@@ -15,7 +15,7 @@ Rs emf rfin 50
 RL rfout 0 50
 xfix rfin rfout pdin vsup hohna_fixture
 
-.save v(emf) v(rfin) v(xfix.vdd) v(xfix.vss) v(xfix.xdut.d1) v(xfix.xdut.vg)
+.save v(emf) v(xfix.rfpin) v(xfix.vdd) v(xfix.vss) v(xfix.xdut.d1) v(xfix.xdut.vg)
 .save v(xfix.xdut.s2) v(xfix.xdut.d2) v(xfix.xdut.xcore.vg2)
 .save v(xfix.xdut.xbuf.source) v(xfix.xdut.xbuf.sink_gate)
 .control
@@ -29,8 +29,8 @@ foreach level -60 -50 -40 -30 -25 -20 -15 -10 -5 0
   tran 10p 200n 0 10p
 
   * M1: drain D1, gate VG, source RFIN
-  let vds_m1 = v(xfix.xdut.d1) - v(rfin)
-  let vgs_m1 = v(xfix.xdut.vg) - v(rfin)
+  let vds_m1 = v(xfix.xdut.d1) - v(xfix.rfpin)
+  let vgs_m1 = v(xfix.xdut.vg) - v(xfix.rfpin)
   let vgd_m1 = v(xfix.xdut.vg) - v(xfix.xdut.d1)
 
   * M2: drain D2, gate VG2, source S2

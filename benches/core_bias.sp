@@ -7,7 +7,8 @@ Ibc vdd ibc 20u
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Vfch fch 0 0
-Rs in 0 50
+
+* The source blocks DC as the board does, so L2 alone carries M1's current.
 
 xcoils in d1 s2 d2 vdd 0 hohna_coils
 xcore in d1 s2 d2 ibc vg pd pdb fch vdd 0 lna_core

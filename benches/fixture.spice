@@ -16,5 +16,8 @@ Rvss nvss 0 0.1
 * PD pin driven by a kit inverter
 xdrv PDIN 0 0 VSUP VSUP PD sky130_fd_sc_hd__inv_2
 
-xdut RFIN RFOUT PD VDD VSS hohna_lna
+* The board blocks DC at RFIN, so L2 alone carries M1's current, as the bias assumes.
+Cdc RFIN RFPIN 1n
+
+xdut RFPIN RFOUT PD VDD VSS hohna_lna
 .ends

@@ -12,7 +12,7 @@ xfix rfin rfout pdin vsup hohna_fixture
 .control
 op
 let m1_id_ma = 1e3 * l.xfix.xdut.xcoils.l1#branch
-let m1_vs_mv = 1e3 * v(rfin)
+let m1_vs_mv = 1e3 * v(xfix.rfpin)
 let m2_id_ma = 1e3 * l.xfix.xdut.xcoils.l3#branch
 let p_op_mw = -1e3 * v(vsup) * i(vsup)
 echo "m1_id_ma = $&m1_id_ma"

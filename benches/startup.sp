@@ -36,7 +36,8 @@ Lvss vss nvss {lgnd}
 Rvss nvss 0 0.1
 xdrv pdin 0 0 vsup vsup pd sky130_fd_sc_hd__inv_2
 
-Rs rfin 0 50
+Rs rfsrc 0 50
+Cdc rfsrc rfin 1n
 RL rfout 0 50
 xdut rfin rfout pd vdd vss hohna_probed
 

@@ -135,11 +135,11 @@ C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=VR1}
 C {lab_pin.sym} 420 1230 0 0 {name=l81 lab=RS1}
 C {lab_pin.sym} 420 1200 0 0 {name=l82 lab=VSS}
 T {three fingers of M1, 1:6.7, placed among M1's} 360 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=1.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=4 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 600 1170 0 0 {name=l83 lab=RS1}
 C {lab_pin.sym} 600 1230 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 580 1200 0 0 {name=l85 lab=VSS}
-T {6.7 times the 23 ohm that M1 source sees at DC (L2 with the 50 ohm source)} 540 1250 0 0 0.2 0.2 {}
+T {6.9 times the loss resistance of L2, which alone carries M1 current to VSS} 540 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPC1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 0 {name=l86 lab=RD1}
 C {lab_pin.sym} 780 1200 0 0 {name=l87 lab=VB}

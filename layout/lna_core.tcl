@@ -32,7 +32,7 @@ set size(RD1C)  {W 1.41 L 8.5}
 set size(RD2A)  {W 1.41 L 8.5}
 set size(RD2B)  {W 1.41 L 8.5}
 set size(RSH)   {W 5.73 L 4.5}
-set size(RS1)   {W 5.73 L 1.5}
+set size(RS1)   {W 5.73 L 4}
 set size(RG1)   {W 0.69 L 40}
 set size(RG2)   {W 0.69 L 40}
 set size(C2)    {W 12 L 12}
