@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the
-specification and the plan, and a second review of the plan followed. Each row
-below is a failing case that they showed, the fix taken into the design, and
-the test or run that covers it. "Open" rows are also in the pending list of
-the sign-off configuration.
+specification and the plan, and a second review of the plan followed. The
+revision that holds M1's gm rather than its current was reviewed too (R15 to
+R19), and the bias built for it was then given to one reviewer who had only
+the specification and the change (R20 to R24). Each row below is a failing
+case that was shown, the fix taken into the design, and the test or run that
+covers it. "Open" rows are also in the pending list of the sign-off
+configuration. Figures named "extracted" come from the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -22,11 +25,14 @@ the sign-off configuration.
        lowers gm, and S21 lands near 9.7 dB at ss_hot.
      - blocker
      - D2 carries a res_high_po shunt (RSH) for a loaded Q near 3, with a
-       1.1 pF MIM trim. The corners with cap high or low give S21 of 15.5
-       to 18.7 dB, but the cap corner has not been run on its own yet.
-     - Rows s21 and function at every corner (met on the schematic, least
-       S21 at ss_hot). The recorded run at both cap corners before the core
-       is drawn comes with the corner work.
+       1.1 pF MIM trim, and the constant-gm bias removes most of the gm
+       loss at res high.
+     - Rows s21 and function at every corner (extracted, least S21 16.7 dB
+       at ss_hot). The kit ties the cap corner to the res corner, so the
+       crossings with passives against transistors stand in for the cap
+       corners alone: ff at -20 C with res and cap high, and ss at 85 C with
+       res and cap low, in doc/records/crossings_record.txt
+       (``make record-crossings``). Closed.
    * - R2
      - 1 nH of supply bond wire with 30 pF of decoupling resonates at
        919 MHz and closes a loop from the follower back into D2.
@@ -47,11 +53,13 @@ the sign-off configuration.
      - The noise budget left out the D2 load term, and NF reaches 4.5 to
        4.8 dB at ss_hot before extraction.
      - major
-     - M2 runs at 2.6 mA, which lowered its own noise share, and the noise
-       bench writes every device's contribution beside the figure.
-     - Rows nf and nf_typical (met on the schematic, 4.96 dB at ss_hot), and
-       doc/records/noise_record.txt (``make record-noise``) with M1's gamma
-       and the split of F - 1 at every corner.
+     - M2's gm is held with M1's, and C2 went from 0.4 to 0.29 pF, which
+       cut M2's share of F - 1 at ss_hot from 0.57 to 0.06. M1's own
+       channel noise is now about three quarters of F - 1 at every corner.
+     - Rows nf and nf_typical (extracted, 4.50 dB at ss_hot and 3.53 dB at
+       tt), and doc/records/noise_record.txt (``make record-noise``, on the
+       schematic, because the extracted core renumbers its devices) with
+       M1's gamma and the split of F - 1 at every corner. Closed.
    * - R5
      - A common-gate input is not 1/(gm + gmb). With Z_D1 near 275 ohm and a
        short M1 the plan's sizes gave about 48 ohm.
@@ -93,8 +101,15 @@ the sign-off configuration.
      - A 0 dBm phone blocker at 1.75 GHz can take Vds of M1 and M2 near 3 V
        at ff_cold.
      - minor
-     - A recorded blocker transient that reports peak Vds and Vgd.
-     - Open: the blocker run comes with the corner work.
+     - A recorded blocker transient that reports peak Vds, Vgs and Vgd of
+       M1, M2, the follower and its sink, and the largest input that keeps
+       them within 1.98 V. The fix belongs to the gain step that follows
+       this macro.
+     - doc/records/blocker_record.txt (``make record-blocker``). At 0 dBm
+       M2's Vds peaks at 3.13 V at tt and 3.37 V at ff_cold. The largest
+       safe input is -21.6 dBm at tt and -13.9 dBm at ss. At ff_cold M2's
+       quiescent Vds is already within 20 mV of 1.98 V, so the record gives
+       -42 dBm there. Recorded, and stated for the datasheet.
    * - R11
      - Raising the interstage current gain for noise lowers IIP3.
      - minor
@@ -109,8 +124,12 @@ the sign-off configuration.
      - Every bench has a stated VSS inductance of 0.15 nH with ports
        referred to board ground, and ``make sweep-ground`` records S21, S11
        and K from 0.05 to 0.3 nH.
-     - Row stability and doc/records/ground_sweep.txt. Open: K is below 1
-       at ff_cold with 0.15 nH, and above 1 there only at 0.1 nH or less.
+     - Row stability (extracted, least K 1.48 at ff_cold with 0.15 nH) and
+       doc/records/ground_sweep.txt. With M1's gm held, K at ff_cold stays
+       above 1 up to 0.2 nH (1.04) and falls to 0.59 at 0.3 nH, where S11
+       there is also -8.0 dB, so the package must keep the VSS inductance
+       at 0.15 nH or less. No separate ground for the output stage was
+       needed. Closed.
    * - R13
      - Cubic terms fitted to DC sweeps miss the follower's main distortion,
        where the load current must come out of the sink's bias current, so
@@ -130,4 +149,107 @@ the sign-off configuration.
        (ff_cold, none at ss_cold). t_wake is the last time the
        gain is outside 1 dB of the settled gain of a separate run with PD
        low throughout.
-     - Row wakeup (met on the schematic at every corner).
+     - Row wakeup (extracted, worst 0.35 us at ss_hot).
+   * - R15
+     - With gm held to 1/R, Rin centred on 50 ohm at tt becomes about
+       57 ohm at ss_hot, and the noise figure there about 6 dB.
+     - blocker
+     - Rin is held near 39 ohm at tt (20 input fingers), not centred on
+       50 ohm. It runs from 28 ohm at ff_cold to 47 ohm at ss_hot.
+     - Rows nf and s11 at every corner (extracted, 4.50 dB at ss_hot and
+       -9.9 dB at ff_cold) and doc/records/crossings_record.txt.
+   * - R16
+     - The window between S11 at ff_cold and the noise figure at ss_hot is
+       narrower than the res corners alone, because mismatch, supply and
+       extraction also move Rin.
+     - major
+     - The noise margin at ss_hot came from C2 (0.29 pF), which takes M2's
+       share of F - 1 there from 0.57 to 0.06, not from Rin. The D1 load
+       term still widens the spread: Rin at ss_hot is 1.67 times Rin at
+       ff_cold, against 1.36 for the resistor corners alone.
+     - Rows nf and s11, s11_mismatch (worst -13.1 dB at tt), the crossings
+       record, and doc/design_notes.md for the steps.
+   * - R17
+     - A minimum-length reference core of single fingers amplifies offset
+       and supply, and its drain follows VDD.
+     - major
+     - The reference core is four 5 um fingers of M1's own model bin on the
+       diode side and four on the resistor side at a quarter of the current
+       (K = 4), and two PMOS common-gate loops hold both core drains about
+       0.3 V below VDD, where M1's drain sits. gm x R of the diode side is
+       4.03 at tt, 4.03 at ss_hot, 3.98 at ss_cold and 4.32 at ff_cold.
+     - Rows startup (least 16.2 uA, ss_cold, also after a forced collapse
+       with the supply up), s11, stability and s11_mismatch, and
+       doc/records/loop_record.txt (``make record-loops``): the PG loop has
+       at least 68 degrees of phase margin and the NG loop at least 66.
+   * - R18
+     - A level-shifted replica diode parks its drain at a fixed voltage, so
+       M1's current still follows VDD.
+     - major
+     - Each replica sits in a loop that holds its drain at VT, about 0.25 V
+       below VDD, and its current is a ratio of matched resistor units times
+       a mirrored current.
+     - doc/records/loop_record.txt: the replica loops have about 35 dB or more of
+       loop gain and 83 degrees or more of phase margin, with and without
+       FCH forced high. The power and S-parameter figures at 1.62 and
+       1.98 V are in the crossings record.
+   * - R19
+     - A reference of M1's unit fingers at M1's density draws about 0.5 mA,
+       and the bias about 1.5 mA in all.
+     - minor
+     - The budget carries it. The resistor-side branch carries a quarter of
+       the diode-side current, so the reference costs 1.25 times its diode
+       current.
+     - Row power (extracted, 18.8 mW at tt).
+   * - R20
+     - The first constant-gm reference (2.5 um single fingers, drains at
+       Vgs) gave M1 24% more gm at ff_cold than the resistor corner allows,
+       so S11 at ff_cold was -8.2 dB and K 0.92 on the schematic.
+     - blocker
+     - 5 um fingers in M1's model bin, and both core drains held near VDD
+       (R17). M1's gm at ff_cold is now 19% above tt, of which the resistor
+       corner and its temperature coefficient give 17%.
+     - Rows s11 and stability at ff_cold (extracted, -9.9 dB and 1.48).
+   * - R21
+     - Mismatch spread M1's current by about 10% (one sigma) at tt, against
+       the plan's 3%, and the noise figure at ss_hot over seeds reached
+       5.0 dB on the schematic.
+     - major
+     - The larger 5 um core units bring it to 5.9% over ten samples at tt.
+       Reaching 3% would take about four times the reference's and the
+       replicas' area and current, which the power row does not allow.
+     - Rows s21_mismatch and s11_mismatch (worst 16.5 dB and -13.1 dB at
+       tt). Open in the pending list (m1_current_sigma). The noise figure
+       is not run over mismatch in CI.
+   * - R22
+     - RS1 copied L2 in parallel with the bench's 50 ohm source, so the bias
+       depended on the DC resistance of whatever drives RFIN: -21% of M1's
+       current with a DC-blocked source, +75% and 21.1 mW with a
+       DC-grounded one.
+     - major
+     - RFIN must be AC coupled, as the port table says. The board fixture
+       of every bench has a 1 nF DC block, and RS1 copies L2's loss
+       resistance alone.
+     - Every row through benches/fixture.spice, and the startup and
+       core_bias benches with their own DC blocks.
+   * - R23
+     - The fast-charge pulse never ended at ff_cold, where the held gm takes
+       VG below the detector's trip, and at ss the NMOS switches across RG1
+       and RG2 hardly conduct at 0.88 V with a 1.62 V gate.
+     - minor
+     - The detector device is 1.5 um wide and IBD 5 uA, which trips at
+       every corner. The switches are 12 um wide, but at ss they still
+       leave RG1 and RG2 in the path, and the replica loops charge the
+       gates through them in about 0.1 us. A boosted switch gate was not
+       built.
+     - Row wakeup (extracted, worst 0.35 us at ss_hot).
+   * - R24
+     - MBT, which sinks the level-shift current, runs near its saturation
+       edge at ss, -20 C and 1.62 V, and carries about 4% less than its
+       diode.
+     - minor
+     - MPT, MPC1 and MPC2 sit in wells on their own sources and are 40 um
+       wide, which lifts VB to about 0.31 V. The remaining error lowers M1's
+       current at ss_cold by a few percent, inside the margin of every row
+       there.
+     - Rows at ss_cold and the crossing ss at -20 C and 1.98 V.

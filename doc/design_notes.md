@@ -93,3 +93,11 @@ With M1's gm held, VG at ff_cold settled at 0.76 V, where the detector's 0.42 um
 ## The fast-charge switches hardly conduct at ss
 
 MSW1 and MSW2 pass about 0.88 V at ss with a 1.62 V gate and their body on VSS, so their threshold with body effect is near their gate drive, and widening them from 4 to 12 um changed little. At ss the replica loops still charge CG1 and CG2 through RG1 and RG2 in about 0.1 us, and the wake-up there is 0.34 us against a limit of 1 us. A switch that works at ss would need a boosted gate, which was not built.
+
+## A well on a loop node leaked 275 uA in power-down
+
+The first version of the reference's drain loops had MCB's well on its own source, the resistor-side drain D2. In power-down D2 is pulled to VSS while PG rises towards VDD, so MCB's drain junction to its well was forward biased, held PG near 1.07 V against its pull-up, and left the core PMOS devices half on: 275 uA at ff, 85 C. The wells of MCA, MCB and MPTR now sit on VDD, and the power-down current is 0.067 uA there. The replica loops' level-shift devices keep their wells on their sources, because their drains never rise above them.
+
+## The bias followed the source's DC path
+
+With RS1 copying L2 in parallel with the bench's 50 ohm source, a DC-blocked source lowered M1's current by 21% and a DC-grounded one raised it by 75%, to 21.1 mW at tt (a review run on the schematic). RFIN is now AC coupled on the board, every bench fixture carries a 1 nF DC block, and RS1 copies L2's loss resistance alone. M1's source then sits near 105 mV at tt, and M1's gm at ff_cold came out 19% above tt rather than 28%, which moved S11 at ff_cold from -9.6 to -9.9 dB on the extracted core.
