@@ -8,7 +8,7 @@
 * Grounding the drain also takes MPC's source degeneration away, so the low-frequency loop gain
 * reads a little high, while the crossover, where the gate capacitance rules, is unaffected.
 * The second half of the runs forces FCH high, which puts CG1 and CG2 on the loop nodes as
-* during a wake-up.
+* during a wake-up where MSW1 and MSW2 conduct. At ss they hardly do, and the two halves agree.
 Vsup vsup 0 {vdd}
 Vpd pdin 0 {vdd}
 Rs rfin 0 50

@@ -104,6 +104,14 @@ def phase_margin(frequency, loop):
     return magnitude[0], unity, margin
 
 
+def paired_runs(first, second):
+    """Two ac tables that must share one frequency scale."""
+    tables = read_table(first, "frequency"), read_table(second, "frequency")
+    if len(tables[0].scale) != len(tables[1].scale) or not np.allclose(tables[0].scale, tables[1].scale):
+        raise MeasurementError(f"{first} and {second} have different frequencies")
+    return tables
+
+
 def loop_gain(folder):
     """Loop gain from the tables that the loop deck writes.
 
@@ -112,10 +120,7 @@ def loop_gain(folder):
     forward side. Middlebrook's double injection sees the loading on both sides
     of the split, so no side has to be a pure gate or a pure source.
     """
-    voltage = read_table(folder / "loop_voltage.txt", "frequency")
-    current = read_table(folder / "loop_current.txt", "frequency")
-    if len(voltage.scale) != len(current.scale) or not np.allclose(voltage.scale, current.scale):
-        raise MeasurementError("the two injection runs have different frequencies")
+    voltage, current = paired_runs(folder / "loop_voltage.txt", folder / "loop_current.txt")
 
     # Voltage injection: Tv = -v(return) / v(forward)
     forward = voltage.column("vforward")

@@ -7,12 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from hohna.blocker import Level, blocker_figures
 from hohna.contributions import noise_shares
 from hohna.errors import MeasurementError
-from hohna.loop import phase_margin
+from hohna.loop import paired_runs, phase_margin
 from hohna.noise import noise_figures, source_noise_psd
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
@@ -102,10 +100,8 @@ def replica_loops(args, folder):
     figures = {}
     for loop in args.loops:
         for fch in (0, 1):
-            closed = read_table(folder / f"loop{loop}_open0_fch{fch}.txt", "frequency")
-            opened = read_table(folder / f"loop{loop}_open1_fch{fch}.txt", "frequency")
-            if len(closed.scale) != len(opened.scale) or not np.allclose(closed.scale, opened.scale):
-                raise MeasurementError(f"loop {loop}: the two runs have different frequencies")
+            closed, opened = paired_runs(folder / f"loop{loop}_open0_fch{fch}.txt",
+                                         folder / f"loop{loop}_open1_fch{fch}.txt")
             loop_gain = opened.column(args.vector) / closed.column(args.vector) - 1
             dc_db, unity, margin = phase_margin(closed.scale, loop_gain)
             suffix = "_fch" if fch else ""
