@@ -101,3 +101,11 @@ The first version of the reference's drain loops had MCB's well on its own sourc
 ## The bias followed the source's DC path
 
 With RS1 copying L2 in parallel with the bench's 50 ohm source, a DC-blocked source lowered M1's current by 21% and a DC-grounded one raised it by 75%, to 21.1 mW at tt (a review run on the schematic). RFIN is now AC coupled on the board, every bench fixture carries a 1 nF DC block, and RS1 copies L2's loss resistance alone. M1's source then sits near 105 mV at tt, and M1's gm at ff_cold came out 19% above tt rather than 28%, which moved S11 at ff_cold from -9.6 to -9.9 dB on the extracted core.
+
+## Layout script failures
+
+Drawing lna_core met these, each fixed in layout/lna_core.tcl: the pull-downs MPD1 to MPD5 came out as PMOS because a name pattern chose the device type, so the PMOS list is now explicit; a 0.26 um via1 on a 0.23 um strip broke via.5a, so metal 1 is widened under every via1; unused lower gate contacts left metal 1 islands under the minimum area, so each gets a bar or patch; PMOS rings 1.1 um apart broke the n-well spacing, so the gap is 2.5 um; stubs of the two device rows crossed in the shared channel, so each row has its own half with bridges at one end; switching Magic to micron units before the generators ran broke them, so every cell is generated first; and a 4-finger switch in the narrow-device style drew metal 1 too close (met1.2) and failed LVS, so MSW1 and MSW2 are single 12 um fingers.
+
+## Measurement script failures
+
+The reference's first loop-gain break, at one input of its amplifier, left another path closed and read -180 degrees at DC; the break is now at every gate on the loop's net. Its gm x R figure first divided by a zero current at t = 0 and took a pfet's current with the wrong sign; it now averages over the settled window and divides afterwards. In the blocker bench `wrdata blocker_$level.txt` made ngspice read `level.txt` as the variable name; the name is now `{$level}`. A two-tone test with a memoryless cubic read 0.05 dB off the closed form at reltol = 1e-4, which is ngspice's per-step tolerance, so the test's tolerance was set from measurement while the LNA runs were shown to move by less than 0.01 dB with tighter settings.
