@@ -1,32 +1,19 @@
 """Loop gain and phase margin of a loop that closes inside a cell."""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from hohna.command import bench_files, logical_lines
 from hohna.errors import MeasurementError
 from hohna.wrdata import read_table
 
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
-
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def open_gates(netlist, cell, net, devices, port):
     """Copy of subckt `cell`, named CELL_loop, whose `devices` take their gate from `port`."""
-    lines = _logical_lines(netlist)
+    lines = logical_lines(netlist)
     starts = [index for index, line in enumerate(lines)
               if line.split()[:2] and [word.lower() for word in line.split()[:2]]
               == [".subckt", cell.lower()]]
@@ -135,17 +122,8 @@ def loop_gain(folder):
     return voltage.scale, middlebrook(tv, ti)
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set, run this as a signoff command bench")
-    return value
-
-
 def run(args):
-    folder = Path(args.dir or _environment("SIGNOFF_DIR"))
-    header = Path(_environment("SIGNOFF_HEADER"))
-    netlist = Path(_environment("SIGNOFF_NETLIST"))
+    folder, header, netlist = bench_files(args.dir)
     template = Path(args.deck)
     if not template.is_file():
         raise MeasurementError(f"{template}: missing")
@@ -163,7 +141,6 @@ def run(args):
         f".include {netlist.resolve()}",
         f".include {args.cell}_loop.spice",
         body]))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
     with open(folder / "loop.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,

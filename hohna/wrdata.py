@@ -104,7 +104,7 @@ def read_table(path, scale, min_rows=2):
         raise MeasurementError(f"{path}: {scale} holds non-finite values")
     if np.any(np.diff(values) < 0):
         raise MeasurementError(f"{path}: {scale} is not in increasing order")
-    if values[-1] <= values[0]:
+    if len(values) > 1 and values[-1] <= values[0]:
         raise MeasurementError(f"{path}: {scale} does not advance")
 
     columns = {scale: values}

@@ -1,0 +1,710 @@
+"""Model bench: parameters of the model from the netlist that signoff simulates.
+
+One run of the macro gives the operating point, S21 and S11, and the noise figure
+of the transistors. The kit devices of the signal path are then simulated alone
+at their terminal voltages, for their small-signal parameters and noise, and
+swept at DC for the distortion terms. The parameter file goes to the run folder,
+and the model's figures are printed beside the transistors'.
+"""
+
+import argparse
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hohna import model
+from hohna.command import bench_files, environment, logical_lines
+from hohna.errors import MeasurementError
+from hohna.noise import noise_figure_db
+from hohna.wrdata import read_table
+
+F0 = 1.575e9
+LOW_FREQUENCY = 1e6
+
+# Macro nodes of the model, as the benches' fixture names them
+MACRO_NODES = {
+    "board": "rfin", "out": "rfout",
+    "in": "xfix.rfpin", "d1": "xfix.xdut.d1", "s2": "xfix.xdut.s2", "d2": "xfix.xdut.d2",
+    "vg": "xfix.xdut.vg", "vg2": "xfix.xdut.xcore.vg2", "vdd": "xfix.vdd", "vss": "xfix.vss",
+    "src": "xfix.xdut.xbuf.source", "sink_gate": "xfix.xdut.xbuf.sink_gate",
+}
+
+# Cell nets on the model's nodes; every other net is taken as AC ground
+CELL_NODES = {
+    "lna_core": {"in": "in", "d1": "d1", "s2": "s2", "d2": "d2", "vg": "vg", "vg2": "vg2",
+                 "vdd": "vdd", "vss": "vss"},
+    "sf_buffer": {"d2": "d2", "source": "src", "sink_gate": "sink_gate", "out": "out",
+                  "vdd": "vdd", "vss": "vss"},
+}
+
+# Signal devices: cell, gate net, the two channel nets, which of them is the source
+GROUPS = {
+    "m1": ("lna_core", "vg", ("in", "d1"), "in"),
+    "m2": ("lna_core", "vg2", ("s2", "d2"), "s2"),
+    "m3": ("sf_buffer", "d2", ("vdd", "source"), "source"),
+    "m4": ("sf_buffer", "sink_gate", ("source", "vss"), "vss"),
+}
+ROLES = ("drain", "gate", "source", "bulk")
+
+# DC sweeps about the operating point: source and drain of M1 and M2, gate of the follower
+SOURCE_SPAN = 0.06
+DRAIN_SPAN = 0.15
+SWEEP_POINTS = 13
+FOLLOWER_SPAN = 0.12
+FOLLOWER_POINTS = 49
+FIT_DEGREE = 5
+FOLLOWER_LOAD = 50.0
+RETURN_SPAN = 0.1
+
+# Drain sense resistor of the noise runs, small enough to leave the drain where it was
+SENSE_OHM = 1e-3
+
+MACRO_DECK = """\
+* Hohna model bench: operating point, S-parameters and noise of the macro
+.include {header}
+.include {netlist}
+.include {root}/macro/coils.spice
+.include {root}/macro/hohna_lna.spice
+.include {root}/benches/fixture.spice
+
+Vsup vsup 0 {{vdd}}
+Vpd pdin 0 {{vdd}}
+
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+xfix rfin rfout pdin vsup hohna_fixture
+
+* second copy for .noise, port resistors silent
+Vs nemf 0 dc 0 ac 1
+Rs nemf nin 50 noisy=0
+RL nout 0 50 noisy=0
+xnoise nin nout pdin vsup hohna_fixture
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+{echoes}
+sp lin 3 {low} {high} 0
+wrdata sparam.txt s_1_1 s_2_1
+noise v(nout) Vs lin 3 {low} {high}
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+class Device:
+    """One kit device line of a cell, with its terminal nets."""
+
+    def __init__(self, cell, line):
+        words = line.split()
+        self.cell = cell
+        self.line = line
+        self.name = words[0]
+        models = [index for index, word in enumerate(words)
+                  if index > 0 and word.lower().startswith("sky130_fd_pr__")]
+        if not models:
+            raise MeasurementError(f"{cell}: no kit model on the line of {self.name}")
+        self.model = words[models[0]].lower()
+        self.nets = [word.lower() for word in words[1:models[0]]]
+        self.parameters = words[models[0] + 1:]
+
+    @property
+    def kind(self):
+        if "fet" in self.model:
+            return "mosfet"
+        if "__res_" in self.model:
+            return "resistor"
+        if "__cap_" in self.model:
+            return "capacitor"
+        return "other"
+
+
+def subcircuits(netlist_text):
+    """Bodies of every .subckt, by lower-case name, as logical lines."""
+    cells = {}
+    name = None
+    for line in logical_lines(netlist_text):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            cells[name] = {"ports": [word.lower() for word in words[2:]], "lines": []}
+        elif keyword == ".ends":
+            name = None
+        elif name is not None and not keyword.startswith("*"):
+            cells[name]["lines"].append(line)
+    return cells
+
+
+def cell_lines(cells, cell):
+    if cell not in cells:
+        raise MeasurementError(f"the netlist has no subckt {cell}")
+    return cells[cell]["lines"]
+
+
+def signal_devices(cells):
+    """M1, M2, the follower and its sink, each as the list of its fingers or instances."""
+    groups = {}
+    for name, (cell, gate, channel, _) in GROUPS.items():
+        found = []
+        for line in cell_lines(cells, cell):
+            if not line[0].lower() == "x":
+                continue
+            device = Device(cell, line)
+            if device.kind != "mosfet" or len(device.nets) != 4:
+                continue
+            if device.nets[1] == gate and {device.nets[0], device.nets[2]} == set(channel):
+                found.append(device)
+        if not found:
+            raise MeasurementError(f"{cell}: no transistor with its gate on {gate} "
+                                   f"and its channel on {' and '.join(channel)}")
+        groups[name] = found
+    return groups
+
+
+def group_roles(name, device):
+    """Net of each role of a signal device: drain, gate, source, bulk."""
+    _, gate, channel, source = GROUPS[name]
+    drain = channel[0] if channel[1] == source else channel[1]
+    return {"drain": drain, "gate": gate, "source": source, "bulk": device.nets[3]}
+
+
+def passive_devices(cells):
+    """Kit resistors and capacitors with a terminal on a model node."""
+    passives = []
+    for cell, nodes in CELL_NODES.items():
+        for line in cell_lines(cells, cell):
+            if line[0].lower() != "x":
+                continue
+            device = Device(cell, line)
+            if device.kind not in ("resistor", "capacitor"):
+                continue
+            a, b = device.nets[:2]
+            if a in nodes or b in nodes:
+                if nodes.get(a, model.GROUND) != nodes.get(b, model.GROUND):
+                    passives.append(device)
+    return passives
+
+
+def parasitic_capacitors(cells):
+    """Plain capacitors of the netlist (extracted, or wire loads), mapped to model nodes."""
+    found = []
+    for cell, nodes in CELL_NODES.items():
+        for line in cell_lines(cells, cell):
+            words = line.split()
+            if words[0][0].lower() != "c" or len(words) < 4:
+                continue
+            a = nodes.get(words[1].lower(), model.GROUND)
+            b = nodes.get(words[2].lower(), model.GROUND)
+            if a == b:
+                continue
+            found.append([a, b, spice_number(words[3], f"{cell}: {words[0]}")])
+    return found
+
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text, where):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise MeasurementError(f"{where}: {text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def spice_value(text, parameters, where):
+    """A number, or an expression in braces over .param values."""
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        names = {name: value for name, value in parameters.items()}
+        expression = text[1:-1]
+        for word in re.findall(r"[a-z_]\w*", expression.lower()):
+            if word not in names:
+                raise MeasurementError(f"{where}: {text} uses {word}, which is not a .param")
+        return float(eval(expression.lower(), {"__builtins__": {}}, names))  # noqa: S307
+    return spice_number(text, where)
+
+
+def read_elements(path, names):
+    """.param values and the values of the named elements of a SPICE file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    parameters, values = {}, {}
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".param":
+            name, _, text = " ".join(words[1:]).partition("=")
+            parameters[name.strip().lower()] = spice_value(text, parameters, f"{path}: {name}")
+        elif words[0].lower() in names:
+            if len(words) < 4:
+                raise MeasurementError(f"{path}: {words[0]} has no value")
+            values[words[0].lower()] = spice_value(" ".join(words[3:]), parameters,
+                                                   f"{path}: {words[0]}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no element {', '.join(missing)}")
+    return parameters, values
+
+
+def board_and_coils(root):
+    """Fixture and coil values from the files that the benches include."""
+    _, fixture = read_elements(root / "benches/fixture.spice",
+                               ("cdc", "lvdd", "rvdd", "lvss", "rvss"))
+    coil_parameters, coils = read_elements(root / "macro/coils.spice",
+                                           ("l1", "l2", "l3", "l4", "k14"))
+    for key in ("f0", "q"):
+        if key not in coil_parameters:
+            raise MeasurementError(f"macro/coils.spice: no .param {key}")
+    loss = 2 * math.pi * coil_parameters["f0"] / coil_parameters["q"]
+    board = {"source_ohm": 50.0, "load_ohm": 50.0, "dc_block_f": fixture["cdc"],
+             "vdd_bond_h": fixture["lvdd"], "vdd_bond_ohm": fixture["rvdd"],
+             "vss_bond_h": fixture["lvss"], "vss_bond_ohm": fixture["rvss"]}
+    coil_values = {key: coils[key] for key in ("l1", "l2", "l3", "l4", "k14")}
+    for index in (1, 2, 3, 4):
+        coil_values[f"r{index}"] = loss * coils[f"l{index}"]
+    return board, coil_values
+
+
+# Simulations
+
+class Bench:
+    def __init__(self, folder, header, netlist, root):
+        self.folder = folder
+        self.header = header.resolve()
+        self.netlist = netlist.resolve()
+        self.root = root.resolve()
+
+    def run(self, name, text):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(text)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=stream,
+                                  stderr=subprocess.STDOUT, check=False)
+        output = log.read_text(errors="replace")
+        if done.returncode != 0:
+            raise MeasurementError(f"ngspice failed on {deck.name} (exit {done.returncode}), "
+                                   f"see {log.name}")
+        for pattern in ("error", "singular matrix", "timestep too small", "no convergence"):
+            for line in output.lower().splitlines():
+                if pattern in line and "warning" not in line:
+                    raise MeasurementError(f"{deck.name}: ngspice says '{line.strip()}'")
+        return output
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def echoed(output, prefix, names, where):
+    """Values printed as 'PREFIX NAME VALUE' lines."""
+    values = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == prefix:
+            try:
+                values[words[1]] = float(words[2])
+            except ValueError as error:
+                raise MeasurementError(f"{where}: unreadable line '{line}'") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{where}: no value for {', '.join(missing)}")
+    return values
+
+
+def macro_run(bench):
+    echoes = []
+    for node, path in MACRO_NODES.items():
+        if path:
+            echoes.append(f"let op_{node} = v({path})")
+            echoes.append(f'echo "op {node} $&op_{node}"')
+    output = bench.run("macro", MACRO_DECK.format(
+        header=bench.header, netlist=bench.netlist, root=bench.root, echoes="\n".join(echoes),
+        low=F0 - 5e6, high=F0 + 5e6))
+    voltages = echoed(output, "op", [node for node, path in MACRO_NODES.items() if path],
+                      "macro.log")
+
+    table = read_table(bench.folder / "sparam.txt", "frequency")
+    centre = int(np.argmin(abs(table.scale - F0)))
+    if abs(table.scale[centre] - F0) > 1:
+        raise MeasurementError("sparam.txt has no point at 1.575 GHz")
+    s21 = table.column("s_2_1")[centre]
+    s11 = table.column("s_1_1")[centre]
+    noise = read_table(bench.folder / "noise.txt", "frequency")
+    density = noise.real("inoise_spectrum")[centre]
+    return voltages, {"gain_sim_db": 20 * math.log10(abs(s21)),
+                      "s11_sim_db": 20 * math.log10(abs(s11)),
+                      "nf_sim_db": float(noise_figure_db(density, 50.0, model.REFERENCE_TEMPERATURE))}
+
+
+def _wrapper(name, nets, devices):
+    """Subckt of the devices alone, whose ports are their nets."""
+    lines = [f".subckt {name} {' '.join(nets)}"]
+    lines += [device.line for device in devices]
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def device_nets(devices):
+    nets = []
+    for device in devices:
+        for net in device.nets:
+            if net not in nets:
+                nets.append(net)
+    return nets
+
+
+def node_voltage(voltages, cell, net):
+    node = CELL_NODES[cell].get(net)
+    if node is None:
+        raise MeasurementError(f"{cell}: net {net} of a signal device is not a model node")
+    return voltages[node]
+
+
+def small_signal(bench, voltages, groups, passives):
+    """Admittance matrices of each signal device group and passive, alone at its bias."""
+    lines = [f"* Hohna model bench: signal devices alone at their bias\n{bench.includes()}"]
+    terminals = {}
+    for name, devices in groups.items():
+        cell = devices[0].cell
+        nets = device_nets(devices)
+        lines.append(_wrapper(f"group_{name}", nets, devices))
+        lines.append(f"x{name} {' '.join(f'{name}_{net}' for net in nets)} group_{name}")
+        terminals[name] = nets
+        for net in nets:
+            lines.append(f"V{name}_{net} {name}_{net} 0 dc {node_voltage(voltages, cell, net)} ac 0")
+    for index, device in enumerate(passives):
+        name = f"p{index}"
+        nets = device_nets([device])
+        lines.append(_wrapper(f"part_{name}", nets, [device]))
+        lines.append(f"x{name} {' '.join(f'{name}_{net}' for net in nets)} part_{name}")
+        terminals[name] = nets
+        for net in nets:
+            node = CELL_NODES[device.cell].get(net)
+            level = voltages[node] if node else _quiet_level(voltages, device)
+            lines.append(f"V{name}_{net} {name}_{net} 0 dc {level} ac 0")
+
+    # One ac run per terminal position, every part driven at once
+    sources = [f"V{name}_{net}" for name, nets in terminals.items() for net in nets]
+    width = max(len(nets) for nets in terminals.values())
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for name, devices in groups.items():
+        drain = group_roles(name, devices[0])["drain"]
+        control.append(f"let dc_{name} = i(V{name}_{drain})")
+        control.append(f'echo "dc {name} $&dc_{name}"')
+    for position in range(width):
+        driven = [f"V{name}_{nets[position]}" for name, nets in terminals.items()
+                  if position < len(nets)]
+        for source in sources:
+            control.append(f"alter {source} acmag = {1 if source in driven else 0}")
+        for label, frequency in (("low", LOW_FREQUENCY), ("f0", F0)):
+            control.append(f"ac lin 1 {frequency} {frequency}")
+            control.append(f"wrdata ac{position}_{label}.txt "
+                           + " ".join(f"i({source})" for source in sources))
+    control += [".endc", ".end"]
+    output = bench.run("devices", "\n".join(lines + control) + "\n")
+
+    matrices = {name: np.zeros((2, len(nets), len(nets)), dtype=complex)
+                for name, nets in terminals.items()}
+    for position in range(width):
+        for which, (label, frequency) in enumerate((("low", LOW_FREQUENCY), ("f0", F0))):
+            table = read_table(bench.folder / f"ac{position}_{label}.txt", "frequency", min_rows=1)
+            if len(table.scale) != 1 or not np.isclose(table.scale[0], frequency):
+                raise MeasurementError(f"ac{position}_{label}.txt is not at {frequency:g} Hz alone")
+            for name, nets in terminals.items():
+                if position >= len(nets):
+                    continue
+                for row, net in enumerate(nets):
+                    # current into the part is minus the source's current
+                    matrices[name][which, row, position] = \
+                        -table.column(f"i(v{name}_{net})".lower())[0]
+    currents = echoed(output, "dc", list(groups), "devices.log")
+    return terminals, matrices, currents
+
+
+def _quiet_level(voltages, device):
+    """DC level for a terminal on an AC-ground bias net: that of its partner."""
+    for net in device.nets:
+        node = CELL_NODES[device.cell].get(net)
+        if node:
+            return voltages[node]
+    raise MeasurementError(f"{device.name} touches no model node")
+
+
+def transistor_parameters(name, device, nets, matrices):
+    """gm, gmb, gds at low frequency and the capacitances at f0 of a device group."""
+    roles = group_roles(name, device)
+    index = {role: nets.index(roles[role]) for role in ROLES}
+    low, high = matrices
+    omega = 2 * math.pi * F0
+    values = {role: CELL_NODES[device.cell].get(roles[role], model.GROUND) for role in ROLES}
+    values["gm"] = low[index["drain"], index["gate"]].real
+    values["gds"] = low[index["drain"], index["drain"]].real
+
+    # A bulk tied to the source (the sink) has no gmb, and its capacitances sit
+    # with the source's
+    tied = index["bulk"] == index["source"]
+    values["gmb"] = 0.0 if tied else low[index["drain"], index["bulk"]].real
+    for key in model.CAPACITANCES:
+        first, second = (model.TERMINALS[letter] for letter in key[2:])
+        values[key] = -high[index[first], index[second]].imag / omega
+        if index[first] == index[second] or (tied and "bulk" in (first, second)):
+            values[key] = 0.0
+    return values
+
+
+def passive_parameters(index, device, nets, matrices):
+    low, high = matrices
+    omega = 2 * math.pi * F0
+    nodes = CELL_NODES[device.cell]
+    entry = {"name": f"{device.cell}.{device.name}",
+             "a": nodes.get(nets[0], model.GROUND), "b": nodes.get(nets[1], model.GROUND),
+             "body": nodes.get(nets[2], model.GROUND) if len(nets) > 2 else model.GROUND}
+    entry["conductance"] = -low[0, 1].real
+    entry["capacitance"] = -(high[0, 1] + high[1, 0]).imag / (2 * omega)
+    entry["capacitance_a"] = (high[0, 0] + high[0, 1]).imag / omega
+    entry["capacitance_b"] = (high[1, 1] + high[1, 0]).imag / omega
+    return entry
+
+
+def decap_parameters(bench, voltages, cells):
+    """vdd_decap alone: its admittance at f0 as a capacitance behind a resistance."""
+    if "vdd_decap" not in cells:
+        raise MeasurementError("the netlist has no subckt vdd_decap")
+    deck = "\n".join([
+        f"* Hohna model bench: supply decoupling alone\n{bench.includes()}",
+        f"Vdd dd 0 dc {voltages['vdd'] - voltages['vss']} ac 1",
+        "xdecap dd 0 vdd_decap",
+        ".control", "set wr_singlescale", "set wr_vecnames", f"ac lin 1 {F0} {F0}",
+        "wrdata decap.txt i(vdd)", ".endc", ".end"])
+    bench.run("decap", deck + "\n")
+    table = read_table(bench.folder / "decap.txt", "frequency", min_rows=1)
+    impedance = 1 / -table.column("i(vdd)")[0]
+    omega = 2 * math.pi * F0
+    if impedance.imag >= 0:
+        raise MeasurementError("vdd_decap is not capacitive at 1.575 GHz")
+    return {"resistance": impedance.real, "capacitance": -1 / (omega * impedance.imag)}
+
+
+def drain_noise(bench, voltages, groups):
+    """Short-circuit drain noise current density of each group, from .noise."""
+    lines = [f"* Hohna model bench: drain noise of the signal devices\n{bench.includes()}"]
+    control = [".control"]
+    for number, (name, devices) in enumerate(groups.items()):
+        cell = devices[0].cell
+        nets = device_nets(devices)
+        roles = group_roles(name, devices[0])
+        lines.append(_wrapper(f"group_{name}", nets, devices))
+        ports = []
+        for net in nets:
+            level = node_voltage(voltages, cell, net)
+            if net == roles["drain"]:
+                ports.append(f"{name}_sense")
+                lines.append(f"Rsense_{name} {name}_sense {name}_{net} {SENSE_OHM} noisy=0")
+            else:
+                ports.append(f"{name}_{net}")
+            ac = " ac 1" if net == roles["gate"] else ""
+            lines.append(f"V{name}_{net} {name}_{net} 0 dc {level}{ac}")
+        lines.append(f"x{name} {' '.join(ports)} group_{name}")
+        control.append(f"noise v({name}_sense) V{name}_{roles['gate']} lin 1 {F0} {F0}")
+        control.append(f"let density_{name} = onoise_spectrum")
+        control.append(f'echo "noise {name} $&density_{name}"')
+    control += [".endc", ".end"]
+    output = bench.run("noise_devices", "\n".join(lines + control) + "\n")
+    values = echoed(output, "noise", list(groups), "noise_devices.log")
+    return {name: (value / SENSE_OHM) ** 2 for name, value in values.items()}
+
+
+def fit_polynomial(x, y, values, degree=FIT_DEGREE):
+    """Least-squares polynomial in x and y up to `degree`, as {(i, j): coefficient}."""
+    x, y, values = (np.asarray(item, dtype=float).ravel() for item in (x, y, values))
+    if not (x.size == y.size == values.size) or x.size == 0:
+        raise MeasurementError("sweep points and values differ in number")
+    scale_x = max(np.max(np.abs(x)), 1e-12)
+    scale_y = max(np.max(np.abs(y)), 1e-12) if np.any(y) else 1.0
+    powers = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)
+              if np.any(y) or j == 0]
+    basis = np.column_stack([(x / scale_x) ** i * (y / scale_y) ** j for i, j in powers])
+    if basis.shape[0] < basis.shape[1]:
+        raise MeasurementError("too few sweep points for the fit")
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return {power: value / scale_x ** power[0] / scale_y ** power[1]
+            for power, value in zip(powers, coefficients)}
+
+
+def channel_terms(polynomial):
+    return {key: float(polynomial.get(power, 0.0)) for key, power in model.CHANNEL_TERMS.items()}
+
+
+def distortion(bench, voltages, groups):
+    """Distortion terms of M1 and M2 in their source and drain voltages, and of the follower."""
+    lines = [f"* Hohna model bench: DC sweeps of the signal devices\n{bench.includes()}"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    offsets = np.linspace(-DRAIN_SPAN, DRAIN_SPAN, SWEEP_POINTS)
+    for name in ("m1", "m2"):
+        devices = groups[name]
+        nets = device_nets(devices)
+        roles = group_roles(name, devices[0])
+        lines.append(_wrapper(f"group_{name}", nets, devices))
+        lines.append(f"x{name} {' '.join(f'{name}_{net}' for net in nets)} group_{name}")
+        for net in nets:
+            lines.append(f"V{name}_{net} {name}_{net} 0 dc "
+                         f"{node_voltage(voltages, devices[0].cell, net)}")
+        drain = node_voltage(voltages, devices[0].cell, roles["drain"])
+        source = node_voltage(voltages, devices[0].cell, roles["source"])
+        step = 2 * SOURCE_SPAN / (SWEEP_POINTS - 1)
+        for number, offset in enumerate(offsets):
+            control.append(f"alter V{name}_{roles['drain']} dc = {drain + offset}")
+            control.append(f"dc V{name}_{roles['source']} {source - SOURCE_SPAN} "
+                           f"{source + SOURCE_SPAN + step / 2} {step}")
+            control.append(f"wrdata sweep_{name}_{number}.txt i(V{name}_{roles['drain']})")
+
+    # Follower and sink, with 50 ohm returned to the quiescent output and to steps about it
+    follower, sink = groups["m3"], groups["m4"]
+    for name, devices in (("m3", follower), ("m4", sink)):
+        nets = device_nets(devices)
+        lines.append(_wrapper(f"group_{name}", nets, devices))
+        ports = ["f_out" if net == "source" else f"f_{net}" for net in nets]
+        lines.append(f"xf{name} {' '.join(ports)} group_{name}")
+    for net in sorted(set(device_nets(follower) + device_nets(sink)) - {"source"}):
+        lines.append(f"Vf_{net} f_{net} 0 dc {node_voltage(voltages, 'sf_buffer', net)}")
+    lines.append(f"Rfit f_out f_return {FOLLOWER_LOAD}")
+    lines.append(f"Vf_return f_return 0 dc {voltages['src']}")
+    gate = voltages["d2"]
+    step = 2 * FOLLOWER_SPAN / (FOLLOWER_POINTS - 1)
+    returns = voltages["src"] + np.linspace(-RETURN_SPAN, RETURN_SPAN, SWEEP_POINTS)
+    for number, level in enumerate(returns):
+        control.append(f"alter Vf_return dc = {level}")
+        control.append(f"dc Vf_d2 {gate - FOLLOWER_SPAN} {gate + FOLLOWER_SPAN + step / 2} {step}")
+        control.append(f"wrdata sweep_follower_{number}.txt v(f_out)")
+    control += [".endc", ".end"]
+    bench.run("sweeps", "\n".join(lines + control) + "\n")
+
+    terms = {}
+    for name in ("m1", "m2"):
+        roles = group_roles(name, groups[name][0])
+        source = node_voltage(voltages, groups[name][0].cell, roles["source"])
+        xs, xd, currents = [], [], []
+        for number, offset in enumerate(offsets):
+            table = read_table(bench.folder / f"sweep_{name}_{number}.txt", "v-sweep")
+            current = -table.real(f"i(v{name}_{roles['drain']})".lower())
+            if len(current) != SWEEP_POINTS:
+                raise MeasurementError(f"sweep_{name}_{number}.txt has {len(current)} points")
+            xs.append(table.scale - source)
+            xd.append(np.full(len(current), offset))
+            currents.append(current)
+        polynomial = fit_polynomial(np.concatenate(xs), np.concatenate(xd), np.concatenate(currents))
+        terms[name] = channel_terms(polynomial)
+        terms[name]["fit_gds"] = float(polynomial[(0, 1)])
+        terms[name]["fit_gs"] = float(polynomial[(1, 0)])
+
+    gates, outputs, currents = [], [], []
+    for number, level in enumerate(returns):
+        table = read_table(bench.folder / f"sweep_follower_{number}.txt", "v-sweep")
+        output = table.real("v(f_out)")
+        if len(output) != FOLLOWER_POINTS:
+            raise MeasurementError(f"sweep_follower_{number}.txt has {len(output)} points")
+        gates.append(table.scale - gate)
+        outputs.append(output - voltages["src"])
+        currents.append((output - level) / FOLLOWER_LOAD)
+    polynomial = fit_polynomial(np.concatenate(gates), np.concatenate(outputs),
+                                np.concatenate(currents))
+    terms["follower"] = {key: float(polynomial.get(power, 0.0))
+                         for key, power in model.FOLLOWER_TERMS.items()}
+    terms["follower"]["load_ohm"] = FOLLOWER_LOAD
+    terms["follower"]["fit_gm"] = float(polynomial[(1, 0)])
+    terms["follower"]["fit_go"] = float(polynomial[(0, 1)])
+    return terms
+
+
+def parameters_at_corner(bench, netlist_text, temperature):
+    cells = subcircuits(netlist_text)
+    voltages, transistors_sim = macro_run(bench)
+    groups = signal_devices(cells)
+    passives = passive_devices(cells)
+    terminals, matrices, currents = small_signal(bench, voltages, groups, passives)
+
+    noise = drain_noise(bench, voltages, groups)
+    transistors = {}
+    for name, devices in groups.items():
+        values = transistor_parameters(name, devices[0], terminals[name], matrices[name])
+        values["drain_noise"] = noise[name]
+        values["fingers"] = len(devices)
+        values["id_a"] = abs(currents[name])
+        transistors[name] = values
+    passive_entries = [passive_parameters(index, device, terminals[f"p{index}"],
+                                          matrices[f"p{index}"])
+                       for index, device in enumerate(passives)]
+    board, coils = board_and_coils(bench.root)
+    parameters = {
+        "temperature_c": temperature,
+        "frequency_hz": F0,
+        "operating_point_v": voltages,
+        "board": board,
+        "coils": coils,
+        "decap": decap_parameters(bench, voltages, cells),
+        "transistors": transistors,
+        "passives": passive_entries,
+        "parasitics": parasitic_capacitors(cells),
+        "distortion": distortion(bench, voltages, groups),
+    }
+    return parameters, transistors_sim
+
+
+def run(args):
+    folder, header, netlist = bench_files(args.dir)
+    temperature = float(environment("SIGNOFF_TEMP"))
+    bench = Bench(folder, header, netlist, Path.cwd())
+
+    parameters, transistors = parameters_at_corner(bench, netlist.read_text(), temperature)
+    path = folder / "model_params.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    figures = model.figures(model.load_parameters(path))
+
+    print(f"gain_db = {figures['gain_db']:.5g}")
+    print(f"gain_sim_db = {transistors['gain_sim_db']:.5g}")
+    print(f"gain_err_db = {abs(figures['gain_db'] - transistors['gain_sim_db']):.4g}")
+    print(f"s11_db = {figures['s11_db']:.4g}")
+    print(f"s11_sim_db = {transistors['s11_sim_db']:.4g}")
+    print(f"nf_db = {figures['nf_db']:.4g}")
+    print(f"nf_sim_db = {transistors['nf_sim_db']:.4g}")
+    for name in ("alpha", "iip3_dbm", "iip3_m1_dbm", "iip3_m2_dbm", "iip3_follower_dbm",
+                 "ip1db_dbm", "blocker_1db_dbm", "desense_db"):
+        if math.isfinite(figures[name]):
+            print(f"{name} = {figures[name]:.4g}")
+        elif name == "iip3_dbm":
+            raise MeasurementError("the model gives no third-order product")
+        else:
+            print(f"model: {name} is not printed, the cubic terms give no such level",
+                  file=sys.stderr)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hohna.model_bench",
+                                     description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    try:
+        run(args)
+    except (MeasurementError, OSError, np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
