@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
-  record-twotone record-blocker record-crossings record-loops clean
+  record-twotone record-model record-blocker record-crossings record-loops clean
 
 all: netlists layout
 
@@ -91,6 +91,13 @@ record-loops: python netlists layout
 
 record-twotone: python netlists layout
 	$(call record,twotone,,twotone_record.txt)
+
+# model bench at every corner, and its IIP3 against the transistor two-tone record
+record-model: python netlists layout
+	$(call record,model,,model_record.txt)
+	python3 -m hohna.records doc/records/model_record.txt doc/records/twotone_record.txt \
+	  > doc/records/model_iip3_error.txt
+	@cat doc/records/model_iip3_error.txt
 
 record-blocker: python netlists layout
 	$(call record,blocker,,blocker_record.txt)

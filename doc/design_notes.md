@@ -109,3 +109,11 @@ Drawing lna_core met these, each fixed in layout/lna_core.tcl: the pull-downs MP
 ## Measurement script failures
 
 The reference's first loop-gain break, at one input of its amplifier, left another path closed and read -180 degrees at DC; the break is now at every gate on the loop's net. Its gm x R figure first divided by a zero current at t = 0 and took a pfet's current with the wrong sign; it now averages over the settled window and divides afterwards. In the blocker bench `wrdata blocker_$level.txt` made ngspice read `level.txt` as the variable name; the name is now `{$level}`. A two-tone test with a memoryless cubic read 0.05 dB off the closed form at reltol = 1e-4, which is ngspice's per-step tolerance, so the test's tolerance was set from measurement while the LNA runs were shown to move by less than 0.01 dB with tighter settings.
+
+## The model's gain drifted 0.45 dB from the extracted core
+
+The first model stamped each transistor with two-terminal capacitances, the symmetric part of its admittance matrix. On the schematic its S21 agreed within 0.01 dB, but on the extracted core it read 0.2 dB low at tt and 0.45 dB low at ss. Adding D2's 69 fF of extracted wiring raised the transistors' S21 by 0.22 dB and the model's by only 0.13 dB, so the D2 tank's tuning was off. In a saturated MOSFET Cgs seen from the gate differs from Csg seen from the source, and the follower's bootstrapped input depends on exactly that difference. The model now stamps the device's twelve capacitances c_xy = -dQx/dVy, one-sided, as the kit's charge model gives them, and S21 agrees within 0.02 dB at every corner (doc/records/model_record.txt).
+
+## A follower cubic from a single load line read IIP3 1.2 dB high
+
+The follower was first fitted as a voltage transfer, its output against its gate with 50 ohm returned to the quiescent output, and its excess output injected as a current through that DC load. At 5 MHz, the tone spacing, Cout blocks the load, so the second-order output there is larger than on the DC load line, and it mixes with the tones in the follower's own square law. The model read -5.9 dBm at tt against the transistors' -7.1 dBm. The fit now also steps the return voltage of the 50 ohm load, so the follower and sink give their net output current in both the gate and the output voltage, and the network supplies the load at every mixing frequency. The model's IIP3 is now within 0.2 dB of the two-tone record at every corner (doc/records/model_iip3_error.txt).
