@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
-  record-twotone record-blocker record-crossings record-loops clean
+  record-twotone record-blocker record-crossings record-loops datasheet datasheet-transistors clean
 
 all: netlists layout
 
@@ -98,6 +98,30 @@ record-blocker: python netlists layout
 # each block's shortest bench at the crossings, judged by the locked rows
 record-crossings: python netlists layout
 	$(call record,sparam noise startup wakeup pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
+
+# Datasheet plots in doc/plots and Touchstone files in build/touchstone, from runs at every
+# RF corner with one signoff sim folder a bench. The model runs first, because it is the
+# run most likely to be missing.
+DATASHEET_OUT := build/datasheet
+DATASHEET_BENCHES := sparam noise_sweep wakeup
+comma := ,
+space := $(subst x, ,x)
+
+define datasheet_runs
+	@for bench in $(1); do \
+	  signoff sim signoff/hohna.toml $$bench --corner $(subst $(space),$(comma),$(RF_CORNERS)) \
+	    --samples 0 -j 2 --out $(DATASHEET_OUT)/$$bench || exit 1; \
+	done
+endef
+
+datasheet: python netlists layout picture
+	$(call datasheet_runs,model $(DATASHEET_BENCHES))
+	python3 -m hohna.datasheet $(DATASHEET_OUT) doc/plots
+
+# every plot but the gain against input level, while the model bench is not built
+datasheet-transistors: python netlists layout picture
+	$(call datasheet_runs,$(DATASHEET_BENCHES))
+	python3 -m hohna.datasheet $(DATASHEET_OUT) doc/plots --without-model
 
 clean:
 	rm -rf build

@@ -69,16 +69,27 @@ def run_figure_name(name):
     return f"t_wake_{stem}_us"
 
 
-def wakeup(args, folder):
+class Release:
+    """One release run, its gain track and its wake-up time."""
+
+    def __init__(self, figure, track, release, wake_us):
+        self.figure = figure
+        self.track = track
+        self.release = release
+        self.wake_us = wake_us
+
+
+def release_runs(args, folder):
+    """Settled gain of the reference run, and every release run measured against it."""
     if not args.run:
         raise MeasurementError("wakeup needs at least one --run FILE RELEASE")
     reference = _track(args, folder, args.reference).settled(args.tail, args.steady_db)
 
     # Each release run
-    wakes = {}
+    runs = []
     for name, release in args.run:
         figure = run_figure_name(name)
-        if figure in wakes:
+        if figure in [run.figure for run in runs]:
             raise MeasurementError(f"two runs give the figure {figure}")
         track = _track(args, folder, name)
         if not track.time[0] <= release < track.time[-1]:
@@ -88,10 +99,15 @@ def wakeup(args, folder):
                 f"{track.path}: gain is still more than {args.limit_db:g} dB "
                 f"from the reference at the end of the run")
         last = track.last_outside(reference, args.limit_db, after=release)
-        wakes[figure] = 0.0 if last is None else (last - release) * 1e6
+        wake_us = 0.0 if last is None else (last - release) * 1e6
+        runs.append(Release(figure, track, release, wake_us))
+    return reference, runs
 
-    figures = {"t_wake_us": max(wakes.values())}
-    figures.update(wakes)
+
+def wakeup(args, folder):
+    reference, runs = release_runs(args, folder)
+    figures = {"t_wake_us": max(run.wake_us for run in runs)}
+    figures.update({run.figure: run.wake_us for run in runs})
     figures["gain_ref_db"] = reference
     return figures
 
@@ -222,11 +238,16 @@ def _release_runs(parser, args):
     args.run = runs
 
 
-def main(argv=None):
+def parse_arguments(argv=None):
     parser = _parser()
     args = parser.parse_args(argv)
     if args.bench == "wakeup":
         _release_runs(parser, args)
+    return args
+
+
+def main(argv=None):
+    args = parse_arguments(argv)
     try:
         figures = args.measure(args, run_folder(args.dir))
         for name, value in figures.items():

@@ -1,0 +1,475 @@
+"""Datasheet plots, Touchstone files and figures from signoff sim runs of the extracted core."""
+
+import argparse
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from hohna.errors import MeasurementError
+from hohna.noise import noise_figure_db
+from hohna.post import parse_arguments, release_runs
+from hohna.sweep import band_values, require_cover, value_at
+from hohna.touchstone import read_s2p
+from hohna.twoport import magnitude_db
+from hohna.wrdata import read_table
+
+# signoff writes this line into a run's cells.spice when the core comes from its layout
+EXTRACTED = "* lna_core, extracted by Magic"
+
+SPARAM_SPAN = (0.5e9, 3.0e9)
+NOISE_SPAN = (1.2e9, 2.0e9)
+WAKE_SPAN_US = (-0.1, 1.1)
+WAKE_FLOOR_DB = -12.0
+LEVELS_DBM = np.linspace(-40.0, 0.0, 81)
+COMPRESSION_DB = 1.0
+
+SIZE_INCHES = (8, 5)
+DPI = 100
+LIMIT_COLOUR = "black"
+BAND_COLOUR = "0.88"
+
+# Figure name, its worst (highest or lowest) and its format
+FIGURES = [
+    ("s21_db", min, "{:.2f}"),
+    ("s11_band_db", max, "{:.2f}"),
+    ("s22_db", max, "{:.2f}"),
+    ("s12_db", max, "{:.2f}"),
+    ("nf_db", max, "{:.2f}"),
+    ("nf_band_db", max, "{:.2f}"),
+    ("t_wake_us", max, "{:.3f}"),
+    ("p1db_in_dbm", min, "{:.2f}"),
+]
+
+
+# Configuration
+
+class Corner:
+    def __init__(self, entry):
+        self.name = entry["name"]
+        self.process = entry["process"]
+        self.vdd = float(entry["vdd"])
+        self.temp = float(entry["temp"])
+        self.passives = entry.get("res", "typical")
+
+    def describe(self):
+        return (f"corner {self.name}: {self.process} process, VDD {self.vdd:g} V, "
+                f"{self.temp:g} C, res_high_po and MIM {self.passives}")
+
+
+class Configuration:
+    """Corners, rows and bench options of a signoff configuration with its includes."""
+
+    def __init__(self, path, root):
+        self.path = Path(path)
+        self.root = Path(root)
+        self.corners = []
+        self.rows = {}
+        self.benches = {}
+        self._read(self.path, [])
+        if not self.corners:
+            raise MeasurementError(f"{self.path}: no corners")
+
+    def _read(self, path, seen):
+        if path.resolve() in seen:
+            raise MeasurementError(f"{path}: included twice")
+        seen.append(path.resolve())
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MeasurementError(f"{path}: unreadable ({error})") from error
+        include = data.get("include", [])
+        for name in [include] if isinstance(include, str) else include:
+            self._read(self.root / name, seen)
+        try:
+            self.corners += [Corner(entry) for entry in data.get("corner", [])]
+        except (KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"{path}: corner entry without {error}") from error
+        self.rows.update({row["name"]: row for row in data.get("spec", [])})
+        self.benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+
+    def limit(self, row, bound):
+        try:
+            return float(self.rows[row][bound])
+        except KeyError as error:
+            raise MeasurementError(f"{self.path}: row {row} has no {bound} bound") from error
+
+    def post_options(self, bench):
+        """The options that hohna.post reads for `bench`, as the configuration gives them."""
+        command = self.benches.get(bench, {}).get("post", "")
+        words = shlex.split(command)
+        if words[:3] != ["python3", "-m", "hohna.post"]:
+            raise MeasurementError(f"{self.path}: bench {bench} has no hohna.post command")
+        try:
+            return parse_arguments(words[3:])
+        except SystemExit as error:
+            raise MeasurementError(f"{self.path}: post of bench {bench} cannot be read") from error
+
+
+# Run folders
+
+def run_folder(runs, bench, corner, extracted=True):
+    """Folder that `signoff sim ... --out RUNS/BENCH` wrote for `corner`."""
+    folder = Path(runs) / bench / "spec" / bench / corner
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no run of bench {bench} at {corner}")
+    if extracted:
+        cells = folder / "cells.spice"
+        if not cells.is_file():
+            raise MeasurementError(f"{cells}: missing")
+        if EXTRACTED not in (line.strip() for line in cells.read_text().splitlines()):
+            raise MeasurementError(f"{folder}: lna_core was simulated from its schematic, "
+                                   "the datasheet needs the extracted core")
+    return folder
+
+
+def worst(figures, name, pick):
+    """Corner and value of the worst `name` over `figures`, a dict of each corner's figures."""
+    corners = [corner for corner in figures if name in figures[corner]]
+    if not corners:
+        raise MeasurementError(f"no corner has {name}")
+    corner = pick(corners, key=lambda corner: figures[corner][name])
+    return corner, figures[corner][name]
+
+
+# S-parameters
+
+def sparam_figures(network, source, f0, band):
+    frequency = network.f
+    s = network.s
+    return {
+        "s21_db": value_at(frequency, magnitude_db(s[:, 1, 0]), f0, source),
+        "s11_band_db": float(band_values(frequency, magnitude_db(s[:, 0, 0]), *band, source).max()),
+        "s22_db": value_at(frequency, magnitude_db(s[:, 1, 1]), f0, source),
+        "s12_db": value_at(frequency, magnitude_db(s[:, 0, 1]), f0, source),
+    }
+
+
+def read_networks(runs, corners, options):
+    networks = {}
+    for corner in corners:
+        path = run_folder(runs, "sparam", corner.name) / options.file
+        network = read_s2p(path, z0=options.z0)
+        require_cover(network.f, *SPARAM_SPAN, path)
+        networks[corner.name] = network
+    return networks
+
+
+def touchstone_text(path, corner):
+    """The run's Touchstone file behind a comment line that names its corner and source."""
+    comment = (f"! Hohna LNA macro, {corner.describe()}, from signoff sim of the sparam bench "
+               "with the extracted lna_core and the other blocks from their schematics")
+    return comment + "\n" + Path(path).read_text()
+
+
+# Noise figure
+
+class NoiseSweep:
+    def __init__(self, path, options):
+        table = read_table(path, "frequency")
+        density = table.real("inoise_spectrum")
+        if np.any(density < 0):
+            raise MeasurementError(f"{path}: inoise_spectrum is negative")
+        require_cover(table.scale, *NOISE_SPAN, path)
+        self.path = path
+        self.frequency = table.scale
+        self.power = density ** 2
+        self.rs = options.rs
+        self.t0 = options.t0
+
+    def nf_db(self, power):
+        return float(noise_figure_db(np.sqrt(power), self.rs, self.t0))
+
+    def figures(self, f0, band):
+        at_carrier = value_at(self.frequency, self.power, f0, self.path)
+        in_band = band_values(self.frequency, self.power, *band, self.path).max()
+        return {"nf_db": self.nf_db(at_carrier), "nf_band_db": self.nf_db(in_band)}
+
+    def curve_db(self):
+        return noise_figure_db(np.sqrt(self.power), self.rs, self.t0)
+
+
+def read_noise(runs, corners, options):
+    return {corner.name: NoiseSweep(run_folder(runs, "noise_sweep", corner.name) / options.file,
+                                    options)
+            for corner in corners}
+
+
+# Wake-up
+
+def read_wakeups(runs, corners, options):
+    """Each corner's settled gain and release runs."""
+    return {corner.name: release_runs(options, run_folder(runs, "wakeup", corner.name))
+            for corner in corners}
+
+
+# Gain against input level, from the model
+
+def read_model(runs, corners, levels):
+    """S21 in dB at every level and corner from the model and each corner's parameters."""
+    try:
+        from hohna.model import gain_against_input, load_parameters
+    except ImportError as error:
+        raise MeasurementError(f"the gain against input level needs hohna.model ({error})") from error
+
+    curves = {}
+    for corner in corners:
+        path = run_folder(runs, "model", corner.name, extracted=False) / "model_params.json"
+        if not path.is_file():
+            raise MeasurementError(f"{path}: missing")
+        try:
+            parameters = load_parameters(path)
+            gain = np.asarray(gain_against_input(parameters, levels), dtype=float)
+        except (OSError, KeyError, TypeError, ValueError) as error:
+            raise MeasurementError(f"{path}: the model cannot use it ({error})") from error
+        if gain.shape != levels.shape or not np.all(np.isfinite(gain)):
+            raise MeasurementError(f"{path}: the model gave no finite gain at every level")
+        curves[corner.name] = gain
+    return curves
+
+
+def input_compression_dbm(levels, gain_db, drop_db=COMPRESSION_DB):
+    """Input level at which the gain has fallen `drop_db` below its value at the lowest level.
+
+    None when it does not fall that far within `levels`.
+    """
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("input levels are not in increasing order")
+    target = gain_db[0] - drop_db
+    below = np.flatnonzero(gain_db <= target)
+    if below.size == 0:
+        return None
+    index = below[0]
+    fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
+# Plots
+
+def _figure(rows=1, columns=1):
+    figure = Figure(figsize=SIZE_INCHES, dpi=DPI)
+    FigureCanvasAgg(figure)
+    return figure, figure.subplots(rows, columns, squeeze=False).ravel()
+
+
+def _save(figure, path):
+    # No software tag, so that an unchanged plot is an unchanged file
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    return path
+
+
+def _band(axes, band):
+    axes.axvspan(band[0] / 1e9, band[1] / 1e9, color=BAND_COLOUR, label="1.559 to 1.606 GHz")
+
+
+def plot_sparameter(path, networks, row, column, title, band, limit=None):
+    """One S-parameter in dB against frequency, a line per corner.
+
+    `limit` is (low, high, value, label) in Hz and dB, drawn as a red segment, or as a
+    marker where low and high are one frequency.
+    """
+    figure, (axes,) = _figure()
+    _band(axes, band)
+    for corner, network in networks.items():
+        inside = (network.f >= SPARAM_SPAN[0]) & (network.f <= SPARAM_SPAN[1])
+        axes.plot(network.f[inside] / 1e9, magnitude_db(network.s[inside, row, column]), label=corner)
+    if limit:
+        low, high, value, label = limit
+        if low == high:
+            axes.plot(low / 1e9, value, "v", color=LIMIT_COLOUR, markersize=9, label=label)
+        else:
+            axes.plot([low / 1e9, high / 1e9], [value, value], color=LIMIT_COLOUR, linewidth=3,
+                      label=label)
+    axes.set_xlim(SPARAM_SPAN[0] / 1e9, SPARAM_SPAN[1] / 1e9)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel(f"{title} (dB)")
+    axes.set_title(f"{title}, extracted lna_core, 50 ohm ports")
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize="small")
+    return _save(figure, path)
+
+
+def plot_noise(path, sweeps, band, f0, limit_db, stretch_db):
+    figure, (axes,) = _figure()
+    _band(axes, band)
+    for corner, sweep in sweeps.items():
+        axes.plot(sweep.frequency / 1e9, sweep.curve_db(), label=corner)
+    axes.plot(f0 / 1e9, limit_db, "v", color=LIMIT_COLOUR, markersize=9,
+              label=f"limit {limit_db:g} dB at 1.575 GHz")
+    axes.plot(f0 / 1e9, stretch_db, "v", color=LIMIT_COLOUR, markerfacecolor="none", markersize=9,
+              label=f"stretch {stretch_db:g} dB at tt")
+    axes.set_xlim(NOISE_SPAN[0] / 1e9, NOISE_SPAN[1] / 1e9)
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Noise figure (dB)")
+    axes.set_title("Noise figure from .noise, source at 290 K, extracted lna_core")
+    axes.grid(True, alpha=0.4)
+
+    # Room above the curves for the legend, which would otherwise hide the limit
+    low, high = axes.get_ylim()
+    axes.set_ylim(low, high + 0.35 * (high - low))
+    axes.legend(fontsize="small", ncol=3, loc="upper center")
+    return _save(figure, path)
+
+
+def plot_wakeup(path, wakeups, limit_db, limit_us):
+    """Gain against its settled value after the release, one panel per release run."""
+    first = next(iter(wakeups.values()))[1]
+    figure, panels = _figure(1, len(first))
+    for index, axes in enumerate(panels):
+        axes.axhspan(-limit_db, limit_db, color=BAND_COLOUR, label=f"within {limit_db:g} dB")
+        for corner, (reference, runs) in wakeups.items():
+            run = runs[index]
+            time_us = (run.track.time - run.release) * 1e6
+            inside = (time_us >= WAKE_SPAN_US[0]) & (time_us <= WAKE_SPAN_US[1])
+            gain = np.maximum(run.track.gain_db[inside] - reference, WAKE_FLOOR_DB)
+            axes.plot(time_us[inside], gain, label=f"{corner}, {run.wake_us:.2f} us")
+        axes.axvline(limit_us, color=LIMIT_COLOUR, linewidth=2, label=f"limit {limit_us:g} us")
+        axes.set_xlim(*WAKE_SPAN_US)
+        axes.set_ylim(WAKE_FLOOR_DB, 3)
+        axes.set_xlabel("Time after PD release (us)")
+        axes.set_title(f"{first[index].track.path.name}, PD released at "
+                       f"{first[index].release * 1e6:g} us", fontsize="medium")
+        axes.grid(True, alpha=0.4)
+        axes.legend(fontsize="small", loc="lower right")
+    panels[0].set_ylabel("Gain less settled gain (dB)")
+    figure.suptitle("Wake-up at 1.575 GHz, -30 dBm tone, extracted lna_core")
+    return _save(figure, path)
+
+
+def plot_compression(path, levels, curves, compression):
+    figure, (axes,) = _figure()
+    for corner, gain in curves.items():
+        lines = axes.plot(levels, gain, label=corner)
+        if compression[corner] is not None:
+            axes.plot(compression[corner], np.interp(compression[corner], levels, gain), "o",
+                      color=lines[0].get_color())
+    axes.set_xlim(levels[0], levels[-1])
+    axes.set_xlabel("Available input power (dBm)")
+    axes.set_ylabel("S21 (dB)")
+    axes.set_title(f"Gain at 1.575 GHz against input level, model; dots at {COMPRESSION_DB:g} dB "
+                   "compression", fontsize="medium")
+    axes.grid(True, alpha=0.4)
+    axes.legend(fontsize="small")
+    return _save(figure, path)
+
+
+# Figures table
+
+def figures_text(figures):
+    names = [name for name, _, _ in FIGURES if any(name in row for row in figures.values())]
+    lines = ["# Hohna datasheet figures at 1.575 GHz from signoff sim: S-parameters, noise and "
+             "wake-up of the extracted lna_core, noise from .noise with the source at 290 K, "
+             "input compression from the model",
+             "corner " + " ".join(names)]
+    formats = {name: text for name, _, text in FIGURES}
+    for corner, row in figures.items():
+        cells = [formats[name].format(row[name]) if row.get(name) is not None else "none"
+                 for name in names]
+        lines.append(" ".join([corner] + cells))
+    for name, pick, text in FIGURES:
+        if name not in names:
+            continue
+        measured = {corner: row for corner, row in figures.items() if row.get(name) is not None}
+        if measured:
+            corner, value = worst(measured, name, pick)
+            lines.append(f"worst {name} = {text.format(value)} at {corner}")
+    return "\n".join(lines) + "\n"
+
+
+# Command
+
+def _arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m hohna.datasheet", description=__doc__)
+    parser.add_argument("runs", help="folder of the signoff sim runs, one --out folder per bench")
+    parser.add_argument("plots", help="folder for the PNG plots")
+    parser.add_argument("--config", default="signoff/hohna.toml")
+    parser.add_argument("--root", default=".", help="project root, for the configuration's includes")
+    parser.add_argument("--touchstone", default="build/touchstone",
+                        help="folder for each corner's Touchstone file")
+    parser.add_argument("--without-model", action="store_true",
+                        help="leave out the gain against input level while the model is missing")
+    return parser.parse_args(argv)
+
+
+def make_datasheet(args):
+    """Read every run, then write every file. Returns the paths written."""
+    configuration = Configuration(args.config, args.root)
+    corners = configuration.corners
+    sparam = configuration.post_options("sparam")
+    noise = configuration.post_options("noise_sweep")
+    wake = configuration.post_options("wakeup")
+    band = tuple(sparam.match_band)
+
+    # Every input first, so that no file is written from part of the runs
+    networks = read_networks(args.runs, corners, sparam)
+    sweeps = read_noise(args.runs, corners, noise)
+    wakeups = read_wakeups(args.runs, corners, wake)
+    curves = {} if args.without_model else read_model(args.runs, corners, LEVELS_DBM)
+
+    # Figures
+    figures = {}
+    for corner in corners:
+        name = corner.name
+        source = run_folder(args.runs, "sparam", name) / sparam.file
+        row = sparam_figures(networks[name], source, sparam.f0, band)
+        row.update(sweeps[name].figures(noise.f0, band))
+        row["t_wake_us"] = max(run.wake_us for run in wakeups[name][1])
+        if curves:
+            row["p1db_in_dbm"] = input_compression_dbm(LEVELS_DBM, curves[name])
+        figures[name] = row
+
+    # Plots
+    s21_min = configuration.limit("s21", "min")
+    s11_max = configuration.limit("s11", "max")
+    plots = Path(args.plots)
+    plots.mkdir(parents=True, exist_ok=True)
+    written = [
+        plot_sparameter(plots / "sparam_s21.png", networks, 1, 0, "S21", band,
+                        (sparam.f0, sparam.f0, s21_min, f"limit: at least {s21_min:g} dB at 1.575 GHz")),
+        plot_sparameter(plots / "sparam_s11.png", networks, 0, 0, "S11", band,
+                        (band[0], band[1], s11_max, f"limit: at most {s11_max:g} dB in band")),
+        plot_sparameter(plots / "sparam_s22.png", networks, 1, 1, "S22", band),
+        plot_noise(plots / "noise_figure.png", sweeps, band, noise.f0,
+                   configuration.limit("nf", "max"), configuration.limit("nf_typical", "max")),
+        plot_wakeup(plots / "wakeup.png", wakeups, wake.limit_db, configuration.limit("wakeup", "max")),
+    ]
+    if curves:
+        compression = {name: row["p1db_in_dbm"] for name, row in figures.items()}
+        written.append(plot_compression(plots / "gain_compression.png", LEVELS_DBM, curves,
+                                        compression))
+
+    # Touchstone files and the figures table
+    touchstone = Path(args.touchstone)
+    touchstone.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        path = touchstone / f"hohna_{corner.name}.s2p"
+        source = run_folder(args.runs, "sparam", corner.name) / sparam.file
+        path.write_text(touchstone_text(source, corner))
+        written.append(path)
+    path = Path(args.runs) / "figures.txt"
+    path.write_text(figures_text(figures))
+    written.append(path)
+    return written
+
+
+def main(argv=None):
+    args = _arguments(argv)
+    try:
+        written = make_datasheet(args)
+    except MeasurementError as error:
+        print(f"hohna.datasheet: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    if args.without_model:
+        print("left out the gain against input level (--without-model)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

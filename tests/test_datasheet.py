@@ -1,0 +1,361 @@
+import json
+import math
+import shutil
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+from matplotlib import image
+
+from conftest import CASES, db, tone_run, write_s2p, write_wrdata
+from hohna import datasheet
+from hohna.errors import MeasurementError
+from hohna.noise import source_noise_psd
+from hohna.touchstone import read_s2p
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = CASES / "datasheet.toml"
+SWEEP = np.linspace(10e6, 10e9, 400)
+NOISE_SWEEP = np.linspace(1.2e9, 2.0e9, 41)
+HOP_US = 1e6 / 1.575e9
+NOISE_OPTIONS = types.SimpleNamespace(rs=50.0, t0=290.0)
+
+# Unequal figures at the two corners of the test configuration
+CORNERS = {
+    "tt": {"s21": 5.0, "s11": 0.1, "s12": 0.01, "s22": 0.5, "excess": 1.0, "wake": (0.20, 0.25)},
+    "ss_hot": {"s21": 4.0, "s11": 0.2, "s12": 0.02, "s22": 0.25, "excess": 2.0, "wake": (0.30, 0.10)},
+}
+
+
+def constant_network(s21, s11, s12, s22, frequency=SWEEP):
+    s = np.empty((frequency.size, 2, 2), complex)
+    s[:, 0, 0] = s11
+    s[:, 1, 0] = s21
+    s[:, 0, 1] = s12
+    s[:, 1, 1] = -1j * s22
+    return s
+
+
+def write_noise(path, excess, frequency=NOISE_SWEEP):
+    """Noise file whose F - 1 at each frequency is `excess`, source of 50 ohm at 290 K."""
+    density = np.sqrt(source_noise_psd(50, 290) * np.broadcast_to(excess, frequency.shape))
+    write_wrdata(path, ["frequency", "inoise_spectrum", "onoise_spectrum"],
+                 [frequency, density, 10 * density])
+
+
+def settled(time):
+    return np.full_like(time, 15.0)
+
+
+def released(at, ready):
+    return lambda time: np.where(time < at + ready * 1e-6, -25.0, 14.7)
+
+
+def folder(runs, bench, corner, extracted=True):
+    path = runs / bench / "spec" / bench / corner
+    path.mkdir(parents=True)
+    if extracted:
+        (path / "cells.spice").write_text("* The cells of bench x\n* lna_core, extracted by Magic\n")
+    return path
+
+
+def make_runs(runs, corners):
+    for corner, values in corners.items():
+        path = folder(runs, "sparam", corner)
+        write_s2p(path / "sparam.s2p", SWEEP,
+                  constant_network(values["s21"], values["s11"], values["s12"], values["s22"]))
+        write_noise(folder(runs, "noise_sweep", corner) / "noise_sweep.txt", values["excess"])
+        path = folder(runs, "wakeup", corner)
+        tone_run(path / "wake_ref.txt", 0.3e-6, settled)
+        for name, at, ready in [("wake_settled.txt", 0.1e-6, values["wake"][0]),
+                                ("wake_pulse.txt", 0.15e-6, values["wake"][1])]:
+            tone_run(path / name, 0.6e-6, released(at, ready))
+        folder(runs, "model", corner, extracted=False)
+        (runs / "model" / "spec" / "model" / corner / "model_params.json").write_text(
+            f'{{"corner": "{corner}"}}\n')
+
+
+@pytest.fixture(scope="module")
+def built_runs(tmp_path_factory):
+    runs = tmp_path_factory.mktemp("runs")
+    make_runs(runs, CORNERS)
+    return runs
+
+
+@pytest.fixture
+def runs(built_runs, tmp_path):
+    copy = tmp_path / "runs"
+    shutil.copytree(built_runs, copy)
+    return copy
+
+
+@pytest.fixture
+def fake_model(monkeypatch):
+    """hohna.model stand-in: S21 of 15 dB (tt) or 13 dB (ss_hot) that compresses at a known level."""
+    module = types.ModuleType("hohna.model")
+    intercept = {"tt": -10.0, "ss_hot": -20.0}
+    small_signal = {"tt": 15.0, "ss_hot": 13.0}
+
+    def load_parameters(path):
+        corner = json.loads(Path(path).read_text())["corner"]
+        return {"intercept": intercept[corner], "gain": small_signal[corner]}
+
+    def gain_against_input(parameters, levels):
+        ratio = 10 ** ((np.asarray(levels) - parameters["intercept"]) / 10)
+        return parameters["gain"] - 10 * np.log10(1 + ratio)
+
+    module.load_parameters = load_parameters
+    module.gain_against_input = gain_against_input
+    monkeypatch.setitem(sys.modules, "hohna.model", module)
+    return intercept
+
+
+def arguments(runs, tmp_path, *extra):
+    return ["--config", str(CONFIG), "--root", str(ROOT), str(runs), str(tmp_path / "plots"),
+            "--touchstone", str(tmp_path / "touchstone"), *extra]
+
+
+def compression_level(intercept, lowest=-40.0):
+    """Level where 10 log10(1 + 10^((P - intercept)/10)) is 1 dB above its value at `lowest`."""
+    start = 10 * math.log10(1 + 10 ** ((lowest - intercept) / 10))
+    return intercept + 10 * math.log10(10 ** ((1 + start) / 10) - 1)
+
+
+# Configuration
+
+def test_project_configuration():
+    configuration = datasheet.Configuration(ROOT / "signoff/hohna.toml", ROOT)
+    assert [corner.name for corner in configuration.corners] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert configuration.limit("s21", "min") == 11
+    assert configuration.limit("s11", "max") == -9
+    assert configuration.limit("nf", "max") == 5
+    assert configuration.limit("wakeup", "max") == 1
+    wake = configuration.post_options("wakeup")
+    assert wake.run == [("wake_settled.txt", 0.2e-6), ("wake_pulse.txt", 0.3e-6)]
+    noise = configuration.post_options("noise_sweep")
+    assert (noise.file, noise.rs, noise.t0) == ("noise_sweep.txt", 50, 290)
+    assert configuration.post_options("sparam").match_band == [1.559e9, 1.606e9]
+
+
+def test_corner_description():
+    configuration = datasheet.Configuration(CONFIG, ROOT)
+    assert [corner.describe() for corner in configuration.corners] == [
+        "corner tt: tt process, VDD 1.8 V, 27 C, res_high_po and MIM typical",
+        "corner ss_hot: ss process, VDD 1.62 V, 85 C, res_high_po and MIM high",
+    ]
+
+
+@pytest.mark.parametrize("text, message", [
+    ('include = "tests/cases/nothing.toml"\n', "nothing.toml"),
+    ('include = "tests/cases/datasheet.limits.toml"\n[[bench]]\nname = "sparam"\n'
+     'deck = "benches/sparam.sp"\n', "no hohna.post command"),
+    ('include = "tests/cases/datasheet.limits.toml"\n[[bench]]\nname = "sparam"\n'
+     'post = "python3 -m hohna.post sparam --z0 fifty"\n', "cannot be read"),
+    ("[[corner]]\nname = \"tt\"\n", "corner entry"),
+    ("kind = \n", "unreadable"),
+])
+def test_broken_configuration_fails(tmp_path, text, message):
+    path = tmp_path / "broken.toml"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=message):
+        datasheet.Configuration(path, ROOT).post_options("sparam")
+
+
+# Figures
+
+def test_sparam_figures_of_hand_made_file():
+    path = CASES / "datasheet_amplifier.s2p"
+    figures = datasheet.sparam_figures(read_s2p(path), path, 1.575e9, (1.559e9, 1.606e9))
+    assert figures["s21_db"] == pytest.approx(db(5), abs=1e-6)
+    assert figures["s11_band_db"] == pytest.approx(-20, abs=1e-6)
+    assert figures["s12_db"] == pytest.approx(-40, abs=1e-6)
+    assert figures["s22_db"] == pytest.approx(db(0.5), abs=1e-6)
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_worst_s11_at_either_band_edge(tmp_path, slope):
+    s = constant_network(5, 0.1, 0.01, 0.5)
+    s11_db = -15 + slope * 20 * (SWEEP - 1.5825e9) / 1e9
+    s[:, 0, 0] = 10 ** (s11_db / 20)
+    write_s2p(tmp_path / "sparam.s2p", SWEEP, s)
+    figures = datasheet.sparam_figures(read_s2p(tmp_path / "sparam.s2p"), tmp_path,
+                                       1.575e9, (1.559e9, 1.606e9))
+    assert figures["s11_band_db"] == pytest.approx(-15 + 20 * 0.0235, abs=1e-3)
+
+
+def test_noise_figure_of_series_resistor_from_ngspice():
+    # 25 ohm after a noiseless 50 ohm source at 290 K: F = 1.5 everywhere
+    sweep = datasheet.NoiseSweep(CASES / "noise_resistor.txt", NOISE_OPTIONS)
+    figures = sweep.figures(1.575e9, (1.559e9, 1.606e9))
+    assert figures == pytest.approx({"nf_db": 1.7609, "nf_band_db": 1.7609}, abs=1e-4)
+    assert sweep.curve_db() == pytest.approx(1.7609, abs=1e-4)
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_noise_figure_at_carrier_and_worst_in_band(tmp_path, slope):
+    # F - 1 is 1 at 1.575 GHz and changes by 0.001 every MHz
+    excess = 1 + slope * (NOISE_SWEEP - 1.575e9) / 1e9
+    write_noise(tmp_path / "noise.txt", excess)
+    sweep = datasheet.NoiseSweep(tmp_path / "noise.txt", NOISE_OPTIONS)
+    figures = sweep.figures(1.575e9, (1.559e9, 1.606e9))
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    worst_excess = 1.031 if slope > 0 else 1.016
+    assert figures["nf_band_db"] == pytest.approx(10 * math.log10(1 + worst_excess), abs=1e-6)
+    assert sweep.curve_db()[0] == pytest.approx(10 * math.log10(2 - slope * 0.375), abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_in_either_order(order):
+    figures = dict(list({"tt": {"s12_db": -33.0, "s21_db": 17.0},
+                         "ff_cold": {"s12_db": -31.5, "s21_db": 16.7}}.items())[::order])
+    assert datasheet.worst(figures, "s12_db", max) == ("ff_cold", -31.5)
+    assert datasheet.worst(figures, "s21_db", min) == ("ff_cold", 16.7)
+    assert datasheet.worst(figures, "s12_db", min) == ("tt", -33.0)
+    with pytest.raises(MeasurementError):
+        datasheet.worst(figures, "nf_db", max)
+
+
+def test_input_compression_of_straight_line():
+    levels = np.linspace(-40, 0, 41)
+    assert datasheet.input_compression_dbm(levels, 20 - 0.1 * (levels + 40)) == pytest.approx(-30)
+    assert datasheet.input_compression_dbm(levels, 20 - 0.02 * (levels + 40)) is None
+    with pytest.raises(MeasurementError):
+        datasheet.input_compression_dbm(levels[::-1], 20 - 0.1 * (levels + 40))
+
+
+def test_input_compression_after_expansion():
+    # The gain rises by 0.5 dB before it falls: the drop is counted from the lowest level
+    levels = np.array([-40.0, -30.0, -20.0, -10.0])
+    gain = np.array([15.0, 15.5, 14.5, 13.0])
+    assert datasheet.input_compression_dbm(levels, gain) == pytest.approx(-20 + 10 * 0.5 / 1.5)
+
+
+# Whole command
+
+def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
+    assert datasheet.main(arguments(runs, tmp_path)) == 0
+    printed = capsys.readouterr().out.splitlines()
+    plots = ["sparam_s21.png", "sparam_s11.png", "sparam_s22.png", "noise_figure.png",
+             "wakeup.png", "gain_compression.png"]
+    assert printed == ([f"wrote {tmp_path / 'plots' / name}" for name in plots]
+                       + [f"wrote {tmp_path / 'touchstone' / name}"
+                          for name in ["hohna_tt.s2p", "hohna_ss_hot.s2p"]]
+                       + [f"wrote {runs / 'figures.txt'}"])
+
+    # Plot size
+    for name in plots:
+        path = tmp_path / "plots" / name
+        assert path.stat().st_size < 100e3
+        assert image.imread(path).shape[:2] == (500, 800)
+
+    # Figures table
+    lines = (runs / "figures.txt").read_text().splitlines()
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert rows["corner"] == ["s21_db", "s11_band_db", "s22_db", "s12_db", "nf_db", "nf_band_db",
+                              "t_wake_us", "p1db_in_dbm"]
+    tt = [float(value) for value in rows["tt"]]
+    ss_hot = [float(value) for value in rows["ss_hot"]]
+    assert tt[:6] == pytest.approx([13.98, -20, -6.02, -40, 3.01, 3.01], abs=0.006)
+    assert ss_hot[:6] == pytest.approx([12.04, -13.98, -12.04, -33.98, 4.77, 4.77], abs=0.006)
+
+    # Wake-up: the later of the two releases, at most one window past the step
+    assert 0.25 <= tt[6] <= 0.25 + 2 * HOP_US
+    assert 0.30 <= ss_hot[6] <= 0.30 + 2 * HOP_US
+    assert tt[7] == pytest.approx(compression_level(fake_model["tt"]), abs=0.05)
+    assert ss_hot[7] == pytest.approx(compression_level(fake_model["ss_hot"]), abs=0.05)
+
+    worst = {line.split()[1]: line.split()[3:] for line in lines if line.startswith("worst")}
+    assert worst["s21_db"] == ["12.04", "at", "ss_hot"]
+    assert worst["s11_band_db"] == ["-13.98", "at", "ss_hot"]
+    assert worst["s22_db"] == ["-6.02", "at", "tt"]
+    assert worst["s12_db"] == ["-33.98", "at", "ss_hot"]
+    assert worst["t_wake_us"][1:] == ["at", "ss_hot"]
+    assert worst["p1db_in_dbm"][1:] == ["at", "ss_hot"]
+
+
+def test_touchstone_names_corner_and_keeps_data(runs, tmp_path, fake_model):
+    assert datasheet.main(arguments(runs, tmp_path)) == 0
+    path = tmp_path / "touchstone" / "hohna_ss_hot.s2p"
+    first = path.read_text().splitlines()[0]
+    assert first.startswith("! Hohna LNA macro, corner ss_hot: ss process, VDD 1.62 V, 85 C,")
+    assert "extracted lna_core" in first
+    written = read_s2p(path)
+    original = read_s2p(runs / "sparam" / "spec" / "sparam" / "ss_hot" / "sparam.s2p")
+    assert np.allclose(written.s, original.s) and np.allclose(written.f, original.f)
+
+
+def test_without_model_leaves_out_its_plot(runs, tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(sys.modules, "hohna.model", None)
+    assert datasheet.main(arguments(runs, tmp_path, "--without-model")) == 0
+    printed = capsys.readouterr().out
+    assert "gain_compression.png" not in printed
+    assert printed.splitlines()[-1].startswith("left out the gain against input level")
+    assert "p1db_in_dbm" not in (runs / "figures.txt").read_text()
+
+
+def test_missing_model_fails(runs, tmp_path, capsys, monkeypatch):
+    monkeypatch.setitem(sys.modules, "hohna.model", None)
+    assert datasheet.main(arguments(runs, tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "needs hohna.model" in captured.err
+    assert not (tmp_path / "plots").exists()
+
+
+def damage(runs, part):
+    """Remove or spoil one input of the run tree."""
+    spec = runs / part[0] / "spec" / part[0]
+    if part[1] == "corner":
+        shutil.rmtree(spec / "ss_hot")
+    elif part[1] == "schematic":
+        (spec / "tt" / "cells.spice").write_text("* The cells of bench x\n.subckt lna_core IN\n")
+    elif part[1] == "remove":
+        (spec / "ss_hot" / part[2]).unlink()
+    else:
+        path = spec / "ss_hot" / part[2]
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = part[1]
+        path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("part", [
+    ("sparam", "corner"),
+    ("sparam", "schematic"),
+    ("sparam", "remove", "sparam.s2p"),
+    ("sparam", " 1.0e9 0.1 0 5 0 0.01", "sparam.s2p"),
+    ("sparam", " 1.0e9 0.1 0 5 0 0.01 0 0 x.5", "sparam.s2p"),
+    ("noise_sweep", "corner"),
+    ("noise_sweep", "schematic"),
+    ("noise_sweep", "remove", "noise_sweep.txt"),
+    ("noise_sweep", " 1.5e9 nan 1e-9", "noise_sweep.txt"),
+    ("wakeup", "corner"),
+    ("wakeup", "remove", "wake_pulse.txt"),
+    ("wakeup", " 1e-7 0.1", "wake_ref.txt"),
+    ("model", "corner"),
+    ("model", "remove", "model_params.json"),
+])
+def test_missing_or_garbled_input_fails(runs, tmp_path, capsys, fake_model, part):
+    damage(runs, part)
+    assert datasheet.main(arguments(runs, tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("hohna.datasheet: ")
+    assert not (tmp_path / "plots").exists()
+    assert not (tmp_path / "touchstone").exists()
+
+
+def test_short_sweeps_fail(runs, tmp_path, fake_model):
+    spec = runs / "sparam" / "spec" / "sparam" / "tt"
+    narrow = np.linspace(1e9, 2e9, 50)
+    write_s2p(spec / "sparam.s2p", narrow, constant_network(5, 0.1, 0.01, 0.5, narrow))
+    with pytest.raises(MeasurementError, match="does not cover"):
+        datasheet.make_datasheet(datasheet._arguments(arguments(runs, tmp_path)))
+
+
+def test_model_with_wrong_length_fails(runs, tmp_path, fake_model, monkeypatch):
+    monkeypatch.setattr(sys.modules["hohna.model"], "gain_against_input",
+                        lambda parameters, levels: np.zeros(3))
+    with pytest.raises(MeasurementError, match="no finite gain"):
+        datasheet.make_datasheet(datasheet._arguments(arguments(runs, tmp_path)))
