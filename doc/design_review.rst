@@ -41,14 +41,21 @@ configuration. Figures named "extracted" come from the drawn core.
        res_high_po. Every bench feeds VDD through 1 nH and 0.3 ohm.
      - Row stability, and doc/records/bondwire_sweep.txt
        (``make sweep-bondwire``, 0.5 to 2 nH, K and S21 at every corner).
-       The model part of the fix comes with the model.
+       The model carries the bond wire and the decoupling, and row
+       model_gain holds it within 0.02 dB of the extracted transistors
+       (doc/records/model_record.txt). Closed.
    * - R3
      - The seed paper's transfer stops at D2, so a model built from it
        misses S21 by several dB and leaves out the follower.
      - blocker
-     - The model will give S21 from a 50 ohm EMF by nodal analysis of the
-       whole signal path and the supply network.
-     - Row model_gain. Open: the model is not built yet.
+     - The model gives S21 from a 50 ohm EMF by nodal analysis of the
+       input network, the coupled L1, L4 and C2, M2, the D2 load, the
+       follower with its sink, Cout, the 50 ohm load, and the supply and
+       ground bond wires, with each device's small-signal parameters taken
+       from the extracted netlist at the same corner.
+     - Row model_gain (0.02 dB at worst, at every corner, in
+       ``signoff run``), and the model's hand-solved matched case in
+       tests/test_model.py. Closed.
    * - R4
      - The noise budget left out the D2 load term, and NF reaches 4.5 to
        4.8 dB at ss_hot before extraction.
@@ -72,8 +79,11 @@ configuration. Figures named "extracted" come from the drawn core.
      - A replica drawn twice as wide halves M1's current, S11 improves, and
        the planted fault catches nothing.
      - major
-     - The planted fault draws the replica at a third of its width.
-     - The [[fault]] entry. Open: the planted faults are not built yet.
+     - The planted fault draws M1's replica with one 5 um finger instead of
+       three. M1's current rises by about 60%, and supply power at tt goes
+       from 18.8 to 21.5 mW.
+     - The [[fault]] entry replica_third_width, caught by spec:power at tt
+       (21.55 mW against 21 mW). Closed.
    * - R7
      - The fast-charge pulse did not scale with the charge it delivers, and
        at ss_cold the gates settled through RG and CG after it ended.
@@ -114,7 +124,13 @@ configuration. Figures named "extracted" come from the drawn core.
      - Raising the interstage current gain for noise lowers IIP3.
      - minor
      - The gain split is one budget line shared by noise and IIP3.
-     - Rows iip3 and iip3_stretch. Open: the model is not built yet.
+     - Rows iip3 and iip3_stretch. The model prints alpha, the current gain
+       from M1 into M2, at every corner (2.17 to 2.28), with IIP3 of each
+       stage alone. The follower sets IIP3 (-6.4 dBm alone at tt, against
+       +7.5 dBm for M2 alone and +4.6 dBm for M1 alone). IIP3 is -6.9 dBm
+       at tt and -8.5 dBm at worst (ff_cold),
+       met, and the -5 dBm stretch is missed (doc/records/model_record.txt,
+       ``make record-model``). Closed.
    * - R12
      - Every bench grounded VSS ideally. 0.3 nH from chip VSS to board
        ground carries the output current, and CG1 ties M1's gate to chip
@@ -135,10 +151,15 @@ configuration. Figures named "extracted" come from the drawn core.
        where the load current must come out of the sink's bias current, so
        the iip3 row could pass falsely.
      - major
-     - The model's follower cubic is to be fitted with 50 ohm returned to
-       the quiescent output voltage, and the model's IIP3 checked against
-       transistor two-tone runs at tt and ss_cold within a stated error.
-     - Rows iip3 and model_gain. Open: the model is not built yet.
+     - The follower and its sink are fitted with 50 ohm returned to the
+       quiescent output voltage, with the return voltage also stepped, so
+       their output current is known in both the gate and the output
+       voltage. A fit along the single load line read IIP3 1.2 dB high,
+       because Cout blocks the load at the tone spacing.
+     - Rows iip3 and model_gain, and doc/records/model_iip3_error.txt
+       (``make record-model``): the model's IIP3 lies within 0.19 dB of the
+       transistor two-tone record at every corner (0.19 dB at tt, 0.05 dB at
+       ss_cold). Closed.
    * - R14
      - At ss_cold a fast-charge pulse of twice the needed width keeps adding
        charging current after the gates are charged, and a wake-up time taken

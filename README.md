@@ -24,23 +24,25 @@ The bias holds M1's and M2's gm, not their current. A constant-gm reference made
 
 ## Results
 
-The figures below come from `signoff run signoff/hohna.toml` on 2026-12-24 (its spec table, build/signoff/hohna/spec/table.md). Every row simulates the extracted layout of lna_core, with the other blocks from their schematics and the coils as lumped models. signoff's own table calls such rows "met on the schematic", because not every block of the macro is drawn.
+The figures below come from `signoff run signoff/hohna.toml` on 2026-12-24 (its spec table, build/signoff/hohna/spec/table.md). Every row simulates the extracted layout of lna_core, with the other blocks from their schematics and the coils as lumped models. The model rows come from the model bench of the same run, which takes its parameters from that netlist at the same corner. doc/datasheet.md gives every figure with its source, and the plots. signoff's own table calls such rows "met on the schematic", because not every block of the macro is drawn.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | S21 at 1.575 GHz | at least 11 dB | 16.7 dB | ss_hot | met, extracted core |
 | Noise figure at 1.575 GHz | at most 5 dB | 4.50 dB | ss_hot | met, extracted core |
 | Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -9.92 dB | ff_cold | met, extracted core |
-| IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | | | not measured, no model yet |
+| IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | -8.5 dBm | ff_cold | met, model |
 | Wake-up to within 1 dB of final gain | at most 1 us | 0.35 us | ss_hot | met, extracted core |
 | Power-down current at 85 C | at most 5 uA | 0.067 uA | ff_cold | met, extracted core |
 | Supply power at tt | at most 21 mW | 18.8 mW | tt | met, extracted core |
 | Noise figure at tt (stretch) | at most 3.5 dB | 3.53 dB | tt | missed, extracted core |
+| IIP3 (stretch) | at least -5 dBm | -8.5 dBm | ff_cold | missed, model (-6.9 dBm at tt) |
 | Least Rollett K, 10 MHz to 10 GHz | at least 1 | 1.48 | ff_cold | met, extracted core |
 | Reference current after start-up | at least 1 uA | 16.2 uA | ss_cold | met, extracted core |
 | Transient gain from zero supply | at least 11 dB | 16.6 dB | ss_hot | met, extracted core (17.1 dB at tt) |
 | S21 over 10 mismatch samples at tt | at least 11 dB | 16.6 dB | sample 5 | met, extracted core |
 | Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.2 dB | sample 4 | met, extracted core |
+| Model S21 against the extracted transistors | within 1 dB | 0.02 dB | tt | met, model |
 
 Against the plan's typical targets the same run gives S21 of 17.1 dB (target near 14.5 dB), NF of 3.53 dB (near 3.2 dB), in-band S11 of -13.7 dB (below -15 dB was the target), K of 2.05 (above 1.2), 18.8 mW (near 18 mW), a wake-up of 0.21 us (below 0.5 us) and 0.067 uA in power-down at ff, 85 C (below 1.5 uA). Over ten mismatch samples at tt M1's current spreads with a sigma of 5.8%, against the plan's 3%. Noise comes from ngspice's .noise with the source referred to 290 K at every corner.
 
@@ -59,7 +61,13 @@ Against the plan's typical targets the same run gives S21 of 17.1 dB (target nea
 
 M1 dominates the noise, because Rin sits near 39 ohm at tt to leave room for the match at ff_cold. Other records in doc/records, each naming the command that wrote it, hold the two-tone IIP3 of the transistors (-7.1 dBm at tt, -8.6 dBm at worst, ff_cold), the blocker voltages, the loop margins, the corner crossings and the package sweeps.
 
-Rows that are not met, and the parts not built yet, are listed in signoff/pending.
+## Model
+
+hohna/model.py solves the whole signal path by nodal analysis, from a 50 ohm EMF through the input network, the coupled L1, L4 and C2, M2, the D2 load and the follower with its sink, Cout and the 50 ohm load, to the supply and ground bond wires. Its hand equations for the common-gate input follow the seed paper (Goda, Salama and Soliman, Noise analysis for low-voltage low-power CMOS RF LNA, section 2.2 and appendices A and B), with gmb carried through. Distortion comes from the method of nonlinear currents, with quadratic and cubic terms of M1, M2 and the follower fitted to DC sweeps. The model bench (`signoff sim signoff/hohna.toml model --corner tt`) runs the macro for its operating point, S-parameters and noise, simulates the kit devices of the signal path alone at their terminal voltages, writes model_params.json in its run folder and prints the model's figures beside the transistors'. `python3 -m hohna.model FILE` reads such a file again.
+
+`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.02 dB of the extracted transistors, its noise figure within 0.02 dB of .noise, and its IIP3 within 0.2 dB of the two-tone runs at every corner.
+
+Rows that are not met are listed in signoff/pending.
 
 The drawn core (`make layout`, 39,000 um^2; the picture is made by `make picture`):
 
@@ -77,7 +85,7 @@ make test       # installs the Python packages and runs the tests
 ```
 
 `signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K in doc/records. `make record-noise` records the noise split and M1's gamma there too.
-`make record-twotone` records the gain, IM3 and IIP3 of a transient two-tone run (-40 dBm per tone at 1.575 and 1.580 GHz) at every RF corner.
+`make record-twotone` records the gain, IM3 and IIP3 of a transient two-tone run (-40 dBm per tone at 1.575 and 1.580 GHz) at every RF corner. `make datasheet` runs the sparam, noise_sweep, wakeup and model benches at every RF corner, draws the datasheet's plots in doc/plots and writes a Touchstone file of every corner in build/touchstone.
 `make record-blocker` records the peak terminal voltages of M1, M2, the follower and its sink under a 0 dBm blocker at 1.75 GHz at every RF corner, with the largest input power that keeps them all within 1.98 V.
 `make record-crossings` runs the shortest bench of each block at the corner crossings in records/crossings.toml and records every figure with the locked row's verdict.
 `make record-loops` records the loop gain and phase margin of the replica loops and of the reference's two loops, and gm R of the reference's units.
