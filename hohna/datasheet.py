@@ -11,7 +11,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from hohna.errors import MeasurementError
-from hohna.noise import noise_figure_db
+from hohna.noise import input_noise_power, noise_figure_db
 from hohna.post import parse_arguments, release_runs
 from hohna.sweep import band_values, require_cover, value_at
 from hohna.touchstone import read_s2p
@@ -172,13 +172,10 @@ def touchstone_text(path, corner):
 class NoiseSweep:
     def __init__(self, path, options):
         table = read_table(path, "frequency")
-        density = table.real("inoise_spectrum")
-        if np.any(density < 0):
-            raise MeasurementError(f"{path}: inoise_spectrum is negative")
+        self.power = input_noise_power(table)
         require_cover(table.scale, *NOISE_SPAN, path)
         self.path = path
         self.frequency = table.scale
-        self.power = density ** 2
         self.rs = options.rs
         self.t0 = options.t0
 

@@ -20,7 +20,7 @@ import numpy as np
 from hohna import model
 from hohna.command import bench_files, environment, logical_lines
 from hohna.errors import MeasurementError
-from hohna.noise import noise_figure_db
+from hohna.noise import input_noise_power, noise_figure_db
 from hohna.wrdata import read_table
 
 F0 = 1.575e9
@@ -345,7 +345,7 @@ def macro_run(bench):
     s21 = table.column("s_2_1")[centre]
     s11 = table.column("s_1_1")[centre]
     noise = read_table(bench.folder / "noise.txt", "frequency")
-    density = noise.real("inoise_spectrum")[centre]
+    density = math.sqrt(input_noise_power(noise)[centre])
     return voltages, {"gain_sim_db": 20 * math.log10(abs(s21)),
                       "s11_sim_db": 20 * math.log10(abs(s11)),
                       "nf_sim_db": float(noise_figure_db(density, 50.0, model.REFERENCE_TEMPERATURE))}

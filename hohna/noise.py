@@ -19,14 +19,19 @@ def noise_figure_db(density, resistance, temperature):
     return 10 * np.log10(factor)
 
 
+def input_noise_power(table):
+    """Input-referred noise power density (V^2/Hz) at each frequency of a wrdata table."""
+    density = table.real("inoise_spectrum")
+    if np.any(density < 0):
+        raise MeasurementError(f"{table.path}: inoise_spectrum is negative")
+    return density ** 2
+
+
 def noise_figures(table, f0, resistance, temperature):
     """Figures of the noise bench from a wrdata table of inoise_spectrum."""
     if resistance <= 0 or temperature <= 0:
         raise MeasurementError("source resistance and temperature must be positive")
-    density = table.real("inoise_spectrum")
-    if np.any(density < 0):
-        raise MeasurementError(f"{table.path}: inoise_spectrum is negative")
 
     # Interpolate the noise power, which adds linearly
-    power = value_at(table.scale, density ** 2, f0, table.path)
+    power = value_at(table.scale, input_noise_power(table), f0, table.path)
     return {"nf_db": float(noise_figure_db(np.sqrt(power), resistance, temperature))}

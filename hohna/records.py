@@ -22,14 +22,13 @@ def record_figures(path, bench):
             raise MeasurementError(f"{path}:{number}: no single corner in '{head}'")
         figures = {}
         for item in body.split(","):
-            name, equals, value = item.strip().partition("=")
+            # a figure without "=" leaves an empty value, which float() refuses too
+            name, _, value = item.strip().partition("=")
             try:
                 figures[name] = float(value)
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: unreadable figure '{item.strip()}'") \
                     from None
-            if not equals:
-                raise MeasurementError(f"{path}:{number}: unreadable figure '{item.strip()}'")
         corners[corner] = figures
     if not corners:
         raise MeasurementError(f"{path}: no {bench} line")
