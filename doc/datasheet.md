@@ -63,7 +63,7 @@ Every transistor figure below comes from `signoff run signoff/hohna.toml`, which
 | S21 over 10 mismatch samples at tt | at least 11 dB | 16.6 dB | sample 5 | | extracted layout |
 | Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.2 dB | sample 4 | | extracted layout |
 
-The following figures have no limit. They come from the sparam bench and the model bench of the same configuration, recorded by `make sweep-ground` (0.15 nH row) and `make record-model` in doc/records.
+The following figures have no limit. They come from benches of the same configuration, recorded in doc/records: the S-parameters and input resistance by `make sweep-ground` (its 0.15 nH rows, ground_sweep.txt), the model figures by `make record-model` (model_record.txt), the two-tone IIP3 by `make record-twotone` (twotone_record.txt) and the safe input by `make record-blocker` (blocker_record.txt).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
