@@ -33,6 +33,9 @@ CAPACITANCES = tuple(f"c_{x}{y}" for x in TERMINALS for y in TERMINALS if x != y
 TRANSISTOR_KEYS = ("drain", "gate", "source", "bulk", "gm", "gmb", "gds", *CAPACITANCES,
                    "drain_noise")
 
+# Parallel loss of each coil and the nodes it spans
+COIL_ENDS = (("rp1", "vdd", "d1"), ("rp2", "in", "vss"), ("rp3", "vdd", "d2"), ("rp4", "s2", "vss"))
+
 # Terms of the channel current in the source and drain voltages, (source power, drain power)
 CHANNEL_TERMS = {"s2": (2, 0), "sd": (1, 1), "d2": (0, 2),
                  "s3": (3, 0), "s2d": (2, 1), "sd2": (1, 2), "d3": (0, 3)}
@@ -133,7 +136,8 @@ def validate(parameters, where="parameters"):
 
     board = _section(parameters, "board", ("source_ohm", "load_ohm", "dc_block_f", "vdd_bond_h",
                                            "vdd_bond_ohm", "vss_bond_h", "vss_bond_ohm"), where)
-    coils = _section(parameters, "coils", ("l1", "l2", "l3", "l4", "k14", "r1", "r2", "r3", "r4"),
+    coils = _section(parameters, "coils", ("l1", "l2", "l3", "l4", "k14", "r1", "r2", "r3", "r4",
+                                           "rp1", "rp2", "rp3", "rp4"),
                      where)
     decap = _section(parameters, "decap", ("resistance", "capacitance"), where)
     for section, name in ((board, "board"), (coils, "coils"), (decap, "decap")):
@@ -287,10 +291,12 @@ def network(parameters, frequency):
     circuit.series_rl("vdd", GROUND, board["vdd_bond_ohm"], board["vdd_bond_h"])
     circuit.series_rl("vss", GROUND, board["vss_bond_ohm"], board["vss_bond_h"])
 
-    # Coils
+    # Coils, each with its parallel loss across it
     circuit.series_rl("in", "vss", coils["r2"], coils["l2"])
     circuit.series_rl("vdd", "d2", coils["r3"], coils["l3"])
     circuit.coupled_coils(("vdd", "d1"), ("s2", "vss"), coil_impedance(coils, omega))
+    for name, a, b in COIL_ENDS:
+        circuit.admittance(a, b, 1 / coils[name])
 
     circuit.admittance("vdd", "vss", decap_admittance(parameters["decap"], omega))
     for entry in parameters["passives"]:
@@ -357,6 +363,9 @@ def noise_sources(parameters, circuit):
     for name, a, b, resistance, inductance in branches:
         current = 1 / (resistance + 1j * omega * inductance)
         sources.append((name, {a: -current, b: current}, thermal * resistance))
+
+    for name, a, b in COIL_ENDS:
+        sources.append((name, {a: -1, b: 1}, thermal / coils[name]))
 
     # L1 and L4 losses drive both coupled branches
     admittance = np.linalg.inv(coil_impedance(coils, omega))

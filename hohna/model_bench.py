@@ -10,6 +10,7 @@ and the model's figures are printed beside the transistors'.
 import argparse
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -71,7 +72,7 @@ MACRO_DECK = """\
 .include {root}/macro/coils.spice
 .include {root}/macro/hohna_lna.spice
 .include {root}/benches/fixture.spice
-
+{coil_line}
 Vsup vsup 0 {{vdd}}
 Vpd pdin 0 {{vdd}}
 
@@ -229,16 +230,25 @@ def spice_value(text, parameters, where):
     text = text.strip()
     if text.startswith("{") and text.endswith("}"):
         names = {name: value for name, value in parameters.items()}
-        expression = text[1:-1]
-        for word in re.findall(r"[a-z_]\w*", expression.lower()):
+        expression = text[1:-1].lower()
+        for word in re.findall(r"(?<![\w.])[a-z_]\w*", expression):
             if word not in names:
                 raise MeasurementError(f"{where}: {text} uses {word}, which is not a .param")
-        return float(eval(expression.lower(), {"__builtins__": {}}, names))  # noqa: S307
+
+        # ngspice's choice, a ? b : c, one level deep
+        choice = re.fullmatch(r"([^?:]+)\?([^?:]+):([^?:]+)", expression)
+        if choice:
+            expression = "({1}) if ({0}) else ({2})".format(*choice.groups())
+        return float(eval(expression, {"__builtins__": {}}, names))  # noqa: S307
     return spice_number(text, where)
 
 
-def read_elements(path, names):
-    """.param values and the values of the named elements of a SPICE file."""
+def read_elements(path, names, overrides=None):
+    """.param values and the values of the named elements of a SPICE file.
+
+    A .param named in `overrides` takes that value, as one set after the file would.
+    """
+    overrides = overrides or {}
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: missing")
@@ -249,7 +259,9 @@ def read_elements(path, names):
             continue
         if words[0].lower() == ".param":
             name, _, text = " ".join(words[1:]).partition("=")
-            parameters[name.strip().lower()] = spice_value(text, parameters, f"{path}: {name}")
+            name = name.strip().lower()
+            parameters[name] = overrides[name] if name in overrides \
+                else spice_value(text, parameters, f"{path}: {name}")
         elif words[0].lower() in names:
             if len(words) < 4:
                 raise MeasurementError(f"{path}: {words[0]} has no value")
@@ -261,23 +273,23 @@ def read_elements(path, names):
     return parameters, values
 
 
+def coil_overrides():
+    """The coils' DC resistance when the run sets it, as a deck .param."""
+    value = os.environ.get("SIGNOFF_COIL_RDC")
+    return {} if value is None else {"coil_rdc": spice_number(value, "SIGNOFF_COIL_RDC")}
+
+
 def board_and_coils(root):
     """Fixture and coil values from the files that the benches include."""
     _, fixture = read_elements(root / "benches/fixture.spice",
                                ("cdc", "lvdd", "rvdd", "lvss", "rvss"))
-    coil_parameters, coils = read_elements(root / "macro/coils.spice",
-                                           ("l1", "l2", "l3", "l4", "k14"))
-    for key in ("f0", "q"):
-        if key not in coil_parameters:
-            raise MeasurementError(f"macro/coils.spice: no .param {key}")
-    loss = 2 * math.pi * coil_parameters["f0"] / coil_parameters["q"]
+    _, coils = read_elements(root / "macro/coils.spice",
+                             ("l1", "l2", "l3", "l4", "k14", "r1", "r2", "r3", "r4",
+                              "rp1", "rp2", "rp3", "rp4"), coil_overrides())
     board = {"source_ohm": 50.0, "load_ohm": 50.0, "dc_block_f": fixture["cdc"],
              "vdd_bond_h": fixture["lvdd"], "vdd_bond_ohm": fixture["rvdd"],
              "vss_bond_h": fixture["lvss"], "vss_bond_ohm": fixture["rvss"]}
-    coil_values = {key: coils[key] for key in ("l1", "l2", "l3", "l4", "k14")}
-    for index in (1, 2, 3, 4):
-        coil_values[f"r{index}"] = loss * coils[f"l{index}"]
-    return board, coil_values
+    return board, coils
 
 
 # Simulations
@@ -334,6 +346,7 @@ def macro_run(bench):
             echoes.append(f'echo "op {node} $&op_{node}"')
     output = bench.run("macro", MACRO_DECK.format(
         header=bench.header, netlist=bench.netlist, root=bench.root, echoes="\n".join(echoes),
+        coil_line="".join(f".param {name} = {value}\n" for name, value in coil_overrides().items()),
         low=F0 - 5e6, high=F0 + 5e6))
     voltages = echoed(output, "op", [node for node, path in MACRO_NODES.items() if path],
                       "macro.log")

@@ -16,6 +16,10 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# A parallel loss that is not there
+OPEN = 1e15
+
+
 def _transistor(drain, gate, source, bulk, gm=0.0, gmb=0.0, gds=0.0, drain_noise=0.0):
     device = {"drain": drain, "gate": gate, "source": source, "bulk": bulk,
               "gm": gm, "gmb": gmb, "gds": gds, "drain_noise": drain_noise}
@@ -52,7 +56,8 @@ def matched_case():
                   "vdd_bond_h": 0.0, "vdd_bond_ohm": tiny, "vss_bond_h": 0.0,
                   "vss_bond_ohm": tiny},
         "coils": {"l1": big_l, "l2": big_l, "l3": 1e-15, "l4": big_l, "k14": 0.0,
-                  "r1": tiny, "r2": tiny, "r3": 500.0, "r4": tiny},
+                  "r1": tiny, "r2": tiny, "r3": 500.0, "r4": tiny,
+                  "rp1": OPEN, "rp2": OPEN, "rp3": OPEN, "rp4": OPEN},
         "decap": {"resistance": 0.0, "capacitance": 0.0},
         "transistors": {
             "m1": _transistor("d1", "vg", "in", "vss", gm=0.015, gmb=0.005,
@@ -104,6 +109,25 @@ def matched_errors(module):
 
 def test_matched_case():
     assert matched_errors(model) == []
+
+
+def test_parallel_loss_of_a_coil():
+    # The 500 ohm load of D2 moved from L3's series loss to its parallel loss, with L3
+    # itself open, gives the same circuit, so the same S21 and noise figure.
+    parameters = matched_case()
+    parameters["coils"]["l3"] = 1e-3
+    parameters["coils"]["r3"] = 1e-9
+    parameters["coils"]["rp3"] = 500.0
+    s21, s11 = model.sparameters(parameters, 1.575e9)
+    assert abs(s21) == pytest.approx(MATCHED_S21, rel=1e-4)
+    assert abs(s11) < 1e-4
+    assert model.noise_figure(parameters, 1.575e9) == pytest.approx(MATCHED_NF_DB, abs=1e-3)
+
+    # Half of it across L2 loads the input: 50 ohm in parallel with 250 ohm
+    parameters = matched_case()
+    parameters["coils"]["rp2"] = 250.0
+    _, s11 = model.sparameters(parameters, 1.575e9)
+    assert abs(s11) == pytest.approx(abs((250 / 6 - 50) / (250 / 6 + 50)), rel=1e-3)
 
 
 def test_matched_case_catches_flipped_gmb(tmp_path):

@@ -91,6 +91,16 @@ def test_read_elements(tmp_path):
         model_bench.read_elements(tmp_path / "none.spice", ("l2",))
 
 
+def test_read_elements_choice_and_override(tmp_path):
+    path = tmp_path / "coils.spice"
+    path.write_text(".param rdc = 0\n.param x = 40\n.param rs = {rdc > 0 ? rdc : x / 10}\n"
+                    "R2 n2 VSS {rs}\n")
+    _, values = model_bench.read_elements(path, ("r2",))
+    assert values["r2"] == pytest.approx(4.0)
+    _, values = model_bench.read_elements(path, ("r2",), {"rdc": 0.5})
+    assert values["r2"] == pytest.approx(0.5)
+
+
 def test_fit_recovers_known_polynomial():
     # i = 0.03 x - 0.001 y + 0.12 x^2 - 0.01 x y + 0.07 x^3 + 0.015 x^2 y
     x, y = np.meshgrid(np.linspace(-0.06, 0.06, 13), np.linspace(-0.15, 0.15, 13))
