@@ -274,9 +274,13 @@ def read_elements(path, names, overrides=None):
 
 
 def coil_overrides():
-    """The coils' DC resistance when the run sets it, as a deck .param."""
-    value = os.environ.get("SIGNOFF_COIL_RDC")
-    return {} if value is None else {"coil_rdc": spice_number(value, "SIGNOFF_COIL_RDC")}
+    """The coils' DC resistances that the run sets, as deck .params."""
+    overrides = {}
+    for index in (1, 2, 3, 4):
+        name = f"SIGNOFF_RDC_L{index}"
+        if name in os.environ:
+            overrides[f"rdc_l{index}"] = spice_number(os.environ[name], name)
+    return overrides
 
 
 def board_and_coils(root):

@@ -3,9 +3,12 @@
 * resistor across the two, so that Q is 10 at f0 whatever the DC resistance.
 * L1 and L4 are coupled with k = 0.8.
 
-* DC resistance of every coil in ohm. At 0 each coil takes the series form, its
-* whole loss 2 pi f0 L / Q in series and nothing across it.
-.param coil_rdc = 0
+* DC resistance of each coil in ohm. At 0 a coil takes the series form, its whole
+* loss 2 pi f0 L / Q in series and nothing across it.
+.param rdc_l1 = 0
+.param rdc_l2 = 0
+.param rdc_l3 = 0
+.param rdc_l4 = 0
 
 .subckt hohna_coils IN D1 S2 D2 VDD VSS
 .param f0 = 1.575e9
@@ -22,14 +25,14 @@
 .param x2 = {twopi * f0 * l2}
 .param x3 = {twopi * f0 * l3}
 .param x4 = {twopi * f0 * l4}
-.param rs1 = {coil_rdc > 0 ? coil_rdc : x1 / q}
-.param rs2 = {coil_rdc > 0 ? coil_rdc : x2 / q}
-.param rs3 = {coil_rdc > 0 ? coil_rdc : x3 / q}
-.param rs4 = {coil_rdc > 0 ? coil_rdc : x4 / q}
-.param rp1 = {coil_rdc > 0 ? (rs1 * rs1 + x1 * x1) / (x1 / q - rs1) : 1e15}
-.param rp2 = {coil_rdc > 0 ? (rs2 * rs2 + x2 * x2) / (x2 / q - rs2) : 1e15}
-.param rp3 = {coil_rdc > 0 ? (rs3 * rs3 + x3 * x3) / (x3 / q - rs3) : 1e15}
-.param rp4 = {coil_rdc > 0 ? (rs4 * rs4 + x4 * x4) / (x4 / q - rs4) : 1e15}
+.param rs1 = {rdc_l1 > 0 ? rdc_l1 : x1 / q}
+.param rs2 = {rdc_l2 > 0 ? rdc_l2 : x2 / q}
+.param rs3 = {rdc_l3 > 0 ? rdc_l3 : x3 / q}
+.param rs4 = {rdc_l4 > 0 ? rdc_l4 : x4 / q}
+.param rp1 = {rdc_l1 > 0 ? (rs1 * rs1 + x1 * x1) / (x1 / q - rs1) : 1e15}
+.param rp2 = {rdc_l2 > 0 ? (rs2 * rs2 + x2 * x2) / (x2 / q - rs2) : 1e15}
+.param rp3 = {rdc_l3 > 0 ? (rs3 * rs3 + x3 * x3) / (x3 / q - rs3) : 1e15}
+.param rp4 = {rdc_l4 > 0 ? (rs4 * rs4 + x4 * x4) / (x4 / q - rs4) : 1e15}
 
 * L2: input to VSS, tunes out Cgs1 and Csb1
 L2 IN n2 {l2}
