@@ -5,10 +5,10 @@
 * The macro's blocks are wired here as in hohna_lna, with ammeters in the two
 * reference outputs so that their currents can be read.
 .subckt hohna_probed RFIN RFOUT PD VDD VSS
-xcore RFIN D1 S2 D2 IBC_CORE VG PD PDB FCH VDD VSS lna_core
+xcore RFIN D1 S2 D2 IBC_CORE NG VG VS PD PDB FCH VDD VSS lna_core
 xcoils RFIN D1 S2 D2 VDD VSS hohna_coils
-xref IBC IBB IBD PD PDB VDD VSS cgm_ref
-xctrl PD PDB FCH VG IBD VDD VSS pd_ctrl
+xref IBC IBB IBD NG VS PD PDB VDD VSS cgm_ref
+xctrl PD PDB FCH VG VS IBD VDD VSS pd_ctrl
 xbuf D2 RFOUT IBB_BUF PD VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
 Vibc IBC IBC_CORE 0
@@ -26,7 +26,7 @@ Vpd pdin pdin_sag pwl(0 0 40u 0 40.01u {-vdd} 42u {-vdd} 42.01u 0)
 * reference's PMOS gates at VDD and its NMOS gates at VSS, then let go.
 Vcollapse collapse 0 pwl(0 0 64u 0 64.01u 1 66u 1 66.01u 0)
 Spg vdd xdut.xref.pg collapse 0 collapse_switch
-Sng xdut.xref.ng vss collapse 0 collapse_switch
+Sng xdut.ng vss collapse 0 collapse_switch
 .model collapse_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 * package as in hohna_fixture
@@ -41,7 +41,7 @@ Cdc rfsrc rfin 1n
 RL rfout 0 50
 xdut rfin rfout pd vdd vss hohna_probed
 
-.save v(vsup) v(pd) i(v.xdut.vibc) i(v.xdut.vibb) v(xdut.xref.pg) v(xdut.xref.ng) v(xdut.xref.det)
+.save v(vsup) v(pd) i(v.xdut.vibc) i(v.xdut.vibb) v(xdut.xref.pg) v(xdut.ng) v(xdut.xref.det)
 .control
 tran 5n 74u
 meas tran ibc_ramp avg i(v.xdut.vibc) from=35u to=40u

@@ -11,7 +11,9 @@ C {iopin.sym} -400 -470 0 0 {name=p2 lab=D1}
 C {iopin.sym} -400 -440 0 0 {name=p3 lab=S2}
 C {iopin.sym} -400 -410 0 0 {name=p4 lab=D2}
 C {iopin.sym} -400 -380 0 0 {name=p5 lab=IBC}
+C {iopin.sym} -300 -380 0 0 {name=p12 lab=NG}
 C {iopin.sym} -400 -350 0 0 {name=p6 lab=VG}
+C {iopin.sym} -300 -350 0 0 {name=p13 lab=VS}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=PD}
 C {iopin.sym} -400 -290 0 0 {name=p8 lab=PDB}
 C {iopin.sym} -400 -260 0 0 {name=p9 lab=FCH}
@@ -62,12 +64,6 @@ C {lab_pin.sym} 180 400 0 0 {name=l33 lab=IBC}
 C {lab_pin.sym} 220 430 0 0 {name=l34 lab=VSS}
 C {lab_pin.sym} 220 400 0 0 {name=l35 lab=VSS}
 T {level-shift current} 160 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MBA1 L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 370 0 0 {name=l36 lab=VR1}
-C {lab_pin.sym} 380 400 0 0 {name=l37 lab=IBC}
-C {lab_pin.sym} 420 430 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 420 400 0 0 {name=l39 lab=VSS}
-T {loop 1 sink} 360 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MBA2 L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l40 lab=VR2}
 C {lab_pin.sym} 580 400 0 0 {name=l41 lab=IBC}
@@ -101,55 +97,116 @@ C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RT6 W=1.41 L=8.5 mult=1 model
 C {lab_pin.sym} 600 770 0 0 {name=l59 lab=RTE}
 C {lab_pin.sym} 600 830 0 0 {name=l60 lab=VT}
 C {lab_pin.sym} 580 800 0 0 {name=l61 lab=VSS}
-T {six units in series, the same unit as RD1 and RD2 so the ratios hold over corners} -40 850 0 0 0.2 0.2 {}
+T {six units in series, the same unit as RD2 so the ratio holds over corners} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPT L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l62 lab=VT}
 C {lab_pin.sym} 780 800 0 0 {name=l63 lab=VB}
 C {lab_pin.sym} 820 830 0 0 {name=l64 lab=VB}
 C {lab_pin.sym} 820 800 0 0 {name=l65 lab=VT}
-T {level shift, matched to MPC1 and MPC2. Well on its source to save the body effect at ss_cold} 760 850 0 0 0.2 0.2 {}
+T {level shift, matched to MPC2. Well on its source to save the body effect at ss_cold} 760 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 980 800 0 0 {name=l67 lab=PDB}
 C {lab_pin.sym} 1020 830 0 0 {name=l68 lab=VB}
 C {lab_pin.sym} 1020 800 0 0 {name=l69 lab=VDD}
-T {holds MPC1 and MPC2 off in power-down} 960 850 0 0 0.2 0.2 {}
+T {holds MPC2 off in power-down} 960 850 0 0 0.2 0.2 {}
 
-T {replica loop for M1} -100 1080 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RD1A W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l70 lab=VDD}
-C {lab_pin.sym} 0 1230 0 0 {name=l71 lab=RD1}
-C {lab_pin.sym} -20 1200 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 1200 0 0 {name=RD1B W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 120 1170 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 120 1230 0 0 {name=l74 lab=RD1}
-C {lab_pin.sym} 100 1200 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 240 1200 0 0 {name=RD1C W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 240 1170 0 0 {name=l76 lab=VDD}
-C {lab_pin.sym} 240 1230 0 0 {name=l77 lab=RD1}
-C {lab_pin.sym} 220 1200 0 0 {name=l78 lab=VSS}
-T {three units in parallel, 18 times the level-shift current} -40 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MR1 L=0.15 W=15 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l79 lab=RD1}
-C {lab_pin.sym} 380 1200 0 0 {name=l80 lab=VR1}
-C {lab_pin.sym} 420 1230 0 0 {name=l81 lab=RS1}
-C {lab_pin.sym} 420 1200 0 0 {name=l82 lab=VSS}
-T {three fingers of M1, 1:6.7, placed among M1's} 360 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1200 0 0 {name=RS1 W=5.73 L=4 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 600 1170 0 0 {name=l83 lab=RS1}
-C {lab_pin.sym} 600 1230 0 0 {name=l84 lab=VSS}
-C {lab_pin.sym} 580 1200 0 0 {name=l85 lab=VSS}
-T {6.9 times the loss resistance of L2, which alone carries M1 current to VSS} 540 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MPC1 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 0 {name=l86 lab=RD1}
-C {lab_pin.sym} 780 1200 0 0 {name=l87 lab=VB}
-C {lab_pin.sym} 820 1230 0 0 {name=l88 lab=VR1}
-C {lab_pin.sym} 820 1200 0 0 {name=l89 lab=RD1}
-T {common gate, holds RD1 at VT} 760 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1200 0 0 {name=CC1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1000 1170 0 0 {name=l90 lab=VR1}
-C {lab_pin.sym} 1000 1230 0 0 {name=l91 lab=VSS}
-T {dominant pole} 960 1250 0 0 0.2 0.2 {}
+T {M1's source level} -100 1080 0 0 0.35 0.35 {}
+T {M1's gate comes from the reference's NG, whose core units sit on VS. The amplifier below holds VS at the DC level of RFIN, sensed
+through RSN, so M1 always sees a core unit's Vgs, whatever L2's DC resistance. MN sinks the reference current at VS. At 0.5 ohm of
+DC resistance RFIN sits near 1 mV, MN runs fully on and VS ends about 0.1 mV above RFIN.} -100 1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1240 0 0 {name=RSN W=0.69 L=20 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 1210 0 0 {name=l501 lab=IN}
+C {lab_pin.sym} 0 1270 0 0 {name=l502 lab=VSN}
+C {lab_pin.sym} -20 1240 0 0 {name=l503 lab=VSS}
+T {10 k sense, 0.005 of F - 1} -40 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1240 0 0 {name=CSN W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 150 1210 0 0 {name=l504 lab=VSN}
+C {lab_pin.sym} 150 1270 0 0 {name=l505 lab=VSS}
+T {0.2 pF, a 2 ns sense pole, ten times the gate feed's speed. RF at VSN is 28 dB down} 110 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1240 0 0 {name=MBP L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1210 0 0 {name=l506 lab=VBP}
+C {lab_pin.sym} 380 1240 0 0 {name=l507 lab=IBC}
+C {lab_pin.sym} 420 1270 0 0 {name=l508 lab=VSS}
+C {lab_pin.sym} 420 1240 0 0 {name=l509 lab=VSS}
+T {20 uA for the amplifier's PMOS bias} 360 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1240 0 0 {name=MPB L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1210 0 0 {name=l510 lab=VDD}
+C {lab_pin.sym} 580 1240 0 0 {name=l511 lab=VBP}
+C {lab_pin.sym} 620 1270 0 0 {name=l512 lab=VBP}
+C {lab_pin.sym} 620 1240 0 0 {name=l513 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1240 0 0 {name=MPU2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1210 0 0 {name=l514 lab=VDD}
+C {lab_pin.sym} 780 1240 0 0 {name=l515 lab=PDB}
+C {lab_pin.sym} 820 1270 0 0 {name=l516 lab=VBP}
+C {lab_pin.sym} 820 1240 0 0 {name=l517 lab=VDD}
+T {amplifier off in power-down} 760 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1440 0 0 {name=MTAIL L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1410 0 0 {name=l518 lab=VDD}
+C {lab_pin.sym} -20 1440 0 0 {name=l519 lab=VBP}
+C {lab_pin.sym} 20 1470 0 0 {name=l520 lab=TAIL}
+C {lab_pin.sym} 20 1440 0 0 {name=l521 lab=VDD}
+T {10 uA tail} -40 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1440 0 0 {name=MEA1 L=2 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1410 0 0 {name=l522 lab=TAIL}
+C {lab_pin.sym} 180 1440 0 0 {name=l523 lab=VSN}
+C {lab_pin.sym} 220 1470 0 0 {name=l524 lab=NA}
+C {lab_pin.sym} 220 1440 0 0 {name=l525 lab=TAIL}
+T {PMOS pair, since the inputs sit within 0.15 V of VSS. 80 um2 each for 0.6 mV of offset} 160 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1440 0 0 {name=MEA2 L=2 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1410 0 0 {name=l526 lab=TAIL}
+C {lab_pin.sym} 380 1440 0 0 {name=l527 lab=VS}
+C {lab_pin.sym} 420 1470 0 0 {name=l528 lab=OUT1}
+C {lab_pin.sym} 420 1440 0 0 {name=l529 lab=TAIL}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1440 0 0 {name=MEL1 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1410 0 0 {name=l530 lab=NA}
+C {lab_pin.sym} 580 1440 0 0 {name=l531 lab=NA}
+C {lab_pin.sym} 620 1470 0 0 {name=l532 lab=VSS}
+C {lab_pin.sym} 620 1440 0 0 {name=l533 lab=VSS}
+T {mirror load, L = 4 for offset} 560 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1440 0 0 {name=MEL2 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1410 0 0 {name=l534 lab=OUT1}
+C {lab_pin.sym} 780 1440 0 0 {name=l535 lab=NA}
+C {lab_pin.sym} 820 1470 0 0 {name=l536 lab=VSS}
+C {lab_pin.sym} 820 1440 0 0 {name=l537 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1440 0 0 {name=MEC L=4 W=128 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1410 0 0 {name=l538 lab=X}
+C {lab_pin.sym} 980 1440 0 0 {name=l539 lab=OUT1}
+C {lab_pin.sym} 1020 1470 0 0 {name=l540 lab=VSS}
+C {lab_pin.sym} 1020 1440 0 0 {name=l541 lab=VSS}
+T {second stage, 16 times MEL2 at 16 times its current, so the pair balances with no systematic offset} 960 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1440 0 0 {name=MEP L=1 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1410 0 0 {name=l542 lab=VDD}
+C {lab_pin.sym} 1180 1440 0 0 {name=l543 lab=VBP}
+C {lab_pin.sym} 1220 1470 0 0 {name=l544 lab=X}
+C {lab_pin.sym} 1220 1440 0 0 {name=l545 lab=VDD}
+T {80 uA, enough gm to push the second pole past the loop's crossover} 1160 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1440 0 0 {name=RM W=0.69 L=4 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1400 1410 0 0 {name=l546 lab=X}
+C {lab_pin.sym} 1400 1470 0 0 {name=l547 lab=XM}
+C {lab_pin.sym} 1380 1440 0 0 {name=l548 lab=VSS}
+T {nulling resistor, about twice 1/gm of MEC} 1360 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1550 1440 0 0 {name=CM W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1550 1410 0 0 {name=l549 lab=XM}
+C {lab_pin.sym} 1550 1470 0 0 {name=l550 lab=OUT1}
+T {7 pF Miller cap. The loop crosses near 5 to 10 MHz with 60 degrees or more, at 43.5 ohm of DC resistance} 1510 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1750 1440 0 0 {name=MN L=0.15 W=400 nf=80 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1770 1410 0 0 {name=l551 lab=VS}
+C {lab_pin.sym} 1730 1440 0 0 {name=l552 lab=X}
+C {lab_pin.sym} 1770 1470 0 0 {name=l553 lab=VSS}
+C {lab_pin.sym} 1770 1440 0 0 {name=l554 lab=VSS}
+T {sinks about 0.6 mA at VS. At 1 mV across it, fully on, it holds VS within 0.1 mV of RFIN} 1710 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1950 1440 0 0 {name=RVS W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1950 1410 0 0 {name=l555 lab=VS}
+C {lab_pin.sym} 1950 1470 0 0 {name=l556 lab=VSS}
+C {lab_pin.sym} 1930 1440 0 0 {name=l557 lab=VSS}
+T {a DC load on VS, which adds 10 degrees of margin to the loop} 1910 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1440 0 0 {name=MPD6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1410 0 0 {name=l558 lab=X}
+C {lab_pin.sym} 2080 1440 0 0 {name=l559 lab=PD}
+C {lab_pin.sym} 2120 1470 0 0 {name=l560 lab=VSS}
+C {lab_pin.sym} 2120 1440 0 0 {name=l561 lab=VSS}
+T {MN off in power-down} 2060 1490 0 0 0.2 0.2 {}
 
 T {replica loop for M2} -100 1480 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RD2A W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
@@ -176,12 +233,12 @@ C {lab_pin.sym} 1000 1570 0 0 {name=l106 lab=VR2}
 C {lab_pin.sym} 1000 1630 0 0 {name=l107 lab=VSS}
 
 T {gate feeds and fast charge} -100 1880 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RG1 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 0 1970 0 0 {name=l108 lab=VR1}
+C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RG1 W=0.69 L=20 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 0 {name=l108 lab=NG}
 C {lab_pin.sym} 0 2030 0 0 {name=l109 lab=VG}
 C {lab_pin.sym} -20 2000 0 0 {name=l110 lab=VSS}
-T {20 k gate feed} -40 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 150 2000 0 0 {name=RG2 W=0.69 L=40 mult=1 model=res_high_po spiceprefix=X}
+T {10 k gate feeds, 50 and 25 ns. RG1 slows the sensing loop through M1 below the source loop's crossover} -40 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 150 2000 0 0 {name=RG2 W=0.69 L=10 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 150 1970 0 0 {name=l111 lab=VR2}
 C {lab_pin.sym} 150 2030 0 0 {name=l112 lab=VG2}
 C {lab_pin.sym} 130 2000 0 0 {name=l113 lab=VSS}
@@ -193,11 +250,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 450 2000 0 0 {name=CG2 W=49 L=49 MF=1 model=ca
 C {lab_pin.sym} 450 1970 0 0 {name=l116 lab=VG2}
 C {lab_pin.sym} 450 2030 0 0 {name=l117 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MSW1 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1970 0 0 {name=l118 lab=VR1}
+C {lab_pin.sym} 620 1970 0 0 {name=l118 lab=NG}
 C {lab_pin.sym} 580 2000 0 0 {name=l119 lab=FCH}
 C {lab_pin.sym} 620 2030 0 0 {name=l120 lab=VG}
 C {lab_pin.sym} 620 2000 0 0 {name=l121 lab=VSS}
-T {bypasses RG1 while FCH is high. The loop then charges CG1 with up to 1 mA through MPC1} 560 2050 0 0 0.2 0.2 {}
+T {bypasses RG1 while FCH is high} 560 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2000 0 0 {name=MSW2 L=0.15 W=12 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 0 {name=l122 lab=VR2}
 C {lab_pin.sym} 780 2000 0 0 {name=l123 lab=FCH}
@@ -215,11 +272,6 @@ C {lab_pin.sym} 220 2370 0 0 {name=l134 lab=VG2}
 C {lab_pin.sym} 180 2400 0 0 {name=l135 lab=PD}
 C {lab_pin.sym} 220 2430 0 0 {name=l136 lab=VSS}
 C {lab_pin.sym} 220 2400 0 0 {name=l137 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MPD3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 0 {name=l138 lab=VR1}
-C {lab_pin.sym} 380 2400 0 0 {name=l139 lab=PD}
-C {lab_pin.sym} 420 2430 0 0 {name=l140 lab=VSS}
-C {lab_pin.sym} 420 2400 0 0 {name=l141 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MPD4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 0 {name=l142 lab=VR2}
 C {lab_pin.sym} 580 2400 0 0 {name=l143 lab=PD}

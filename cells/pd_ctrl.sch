@@ -13,6 +13,7 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=PD}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=PDB}
 C {iopin.sym} -400 -320 0 0 {name=p3 lab=FCH}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VG}
+C {iopin.sym} -400 -440 0 0 {name=p8 lab=VS}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=IBD}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=VSS}
@@ -43,14 +44,15 @@ keeps the IBD wire and the
 mirror drain in cgm_ref off
 DETECT, so the detector
 answers within a few ns.} 140 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.4 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p20 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 180 200 0 0 {name=p21 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 220 230 0 1 {name=p22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 230 0 1 {name=p22 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 220 200 0 1 {name=p23 sig_type=std_logic lab=VSS}
-T {L = 0.4, W = 1.5. The held gm takes VG down
-to 0.76 V at ff_cold, and a minimum width
-then never tripped there} 140 260 0 0 0.2 0.2 {}
+T {one of M1's 5 um fingers, its source on M1's
+sensed source level. It trips when VG - VS gives a
+finger IBD, well short of M1's own density, so the
+trip follows M1 whatever L2's DC resistance} 140 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=p27 sig_type=std_logic lab=DETECT}
 C {lab_pin.sym} 380 200 0 0 {name=p28 sig_type=std_logic lab=PD}

@@ -37,3 +37,9 @@ def bench_files(folder_option):
             raise MeasurementError(f"{path}: missing")
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     return folder, header, netlist
+
+
+def run_parameters(header):
+    """The .param lines of signoff's header, to restate after a deck's own defaults."""
+    return [line for line in logical_lines(Path(header).read_text())
+            if line.split()[:1] and line.split()[0].lower() == ".param"]

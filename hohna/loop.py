@@ -7,12 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from hohna.command import bench_files, logical_lines
+from hohna.command import bench_files, logical_lines, run_parameters
 from hohna.errors import MeasurementError
 from hohna.wrdata import read_table
 
 def open_gates(netlist, cell, net, devices, port):
-    """Copy of subckt `cell`, named CELL_loop, whose `devices` take their gate from `port`."""
+    """Copy of subckt `cell`, named CELL_loop, whose `devices` take their gate from `port`.
+
+    A listed resistor or capacitor moves its end on `net` instead, so that a loop can
+    also be split where a gate feed leaves the net.
+    """
     lines = logical_lines(netlist)
     starts = [index for index, line in enumerate(lines)
               if line.split()[:2] and [word.lower() for word in line.split()[:2]]
@@ -36,9 +40,16 @@ def open_gates(netlist, cell, net, devices, port):
     for line in body:
         words = line.split()
         if words and words[0].lower() in wanted:
-            if len(words) < 5 or words[2].lower() != net.lower():
+            passive = any(kind in line.lower() for kind in ("__res_", "__cap_"))
+            ends = [index for index in (1, 2) if len(words) > 3 and words[index].lower() == net.lower()]
+            if passive and len(ends) == 1:
+                words[ends[0]] = port
+            elif passive:
+                raise MeasurementError(f"{words[0]} in {cell} has not one end on {net}")
+            elif len(words) < 5 or words[2].lower() != net.lower():
                 raise MeasurementError(f"{words[0]} in {cell} has no gate on {net}")
-            words[2] = port
+            else:
+                words[2] = port
             found.add(words[0].lower())
             line = " ".join(words)
         copied.append(line)
@@ -133,14 +144,19 @@ def run(args):
     title, _, body = template.read_text().partition("\n")
     if "{net}" not in body:
         raise MeasurementError(f"{template}: no {{net}} marks the return side of the probe")
-    body = body.replace("{net}", args.net.lower())
+    body = body.replace("{net}", args.net.lower()).replace("{root}", str(Path.cwd().resolve()))
+
+    # The run's parameters follow the deck, so that they win over its files' defaults
+    lines = body.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise MeasurementError(f"{template}: the deck does not end with .end")
     deck = folder / "loop.sp"
     deck.write_text("\n".join([
         title,
         f".include {header.resolve()}",
         f".include {netlist.resolve()}",
         f".include {args.cell}_loop.spice",
-        body]))
+        *lines[:-1], *run_parameters(header), ".end"]) + "\n")
 
     with open(folder / "loop.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
@@ -150,9 +166,9 @@ def run(args):
 
     frequency, loop = loop_gain(folder)
     dc_db, unity, margin = phase_margin(frequency, loop)
-    print(f"ref_loop_db = {dc_db:.4g}")
-    print(f"ref_unity_mhz = {unity / 1e6:.4g}")
-    print(f"ref_pm_deg = {margin:.4g}")
+    print(f"{args.name}_loop_db = {dc_db:.4g}")
+    print(f"{args.name}_unity_mhz = {unity / 1e6:.4g}")
+    print(f"{args.name}_pm_deg = {margin:.4g}")
 
 
 def _parser():
@@ -162,6 +178,7 @@ def _parser():
     parser.add_argument("--net", required=True, help="net where the loop is broken")
     parser.add_argument("--devices", required=True, help="devices whose gates move, comma-separated")
     parser.add_argument("--port", default="LOOP", help="new port for the moved gates")
+    parser.add_argument("--name", default="ref", help="first word of the printed figures")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
     return parser
 

@@ -120,6 +120,8 @@ XM1 OUT PG VDD VDD sky130_fd_pr__pfet_01v8 L=0.5
 + W=10 nf=1
 XM2 MID PG VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1
 XM3 PG IN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
+XR1 FEED PG VSS sky130_fd_pr__res_high_po W=0.69 L=10
+XR2 PG PG VSS sky130_fd_pr__res_high_po W=0.69 L=10
 .ends
 """
 
@@ -136,8 +138,15 @@ def test_open_gates_moves_only_the_named_gates():
     assert "XM9" not in opened
 
 
+def test_open_gates_moves_the_end_of_a_resistor():
+    opened = open_gates(NETLIST, "amp", "PG", ["XM1", "XR1"], "FORWARD")
+    line = next(line for line in opened.splitlines() if line.startswith("XR1"))
+    assert line.split()[:4] == ["XR1", "FEED", "FORWARD", "VSS"]
+
+
 @pytest.mark.parametrize("cell, devices, message", [
     ("amp", ["XM3"], "no gate on PG"),
+    ("amp", ["XR2"], "not one end on PG"),
     ("amp", ["XM1", "XM7"], "no device xm7"),
     ("nothing", ["XM1"], "appears 0 times"),
 ])
