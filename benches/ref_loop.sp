@@ -1,7 +1,8 @@
 * Hohna reference: loop gain of one of its loops, broken at the gates on one net
 * Run by python3 -m hohna.loop, which adds the models, the cells and cgm_ref_loop (the
-* reference with the listed gates moved to the port FORWARD), and puts that net in place of
-* the marker in braces below.
+* reference with the listed gates moved to the port FORWARD), and puts the net's bench node
+* in place of the marker in braces below. VS is held at VSS here, as lna_core holds it at
+* the DC level of RFIN within the source loop's bandwidth.
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
@@ -12,10 +13,14 @@ Vibc ibc 0 0.85
 Vibb ibb 0 0.9
 Vibd ibd 0 1.0
 
-xref ibc ibb ibd pd pdb vdd 0 forward cgm_ref_loop
+xref ibc ibb ibd ng 0 pd pdb vdd 0 forward cgm_ref_loop
+
+* M1's gate feed and decoupling on NG, as in lna_core
+Rfeed ng vg 10k
+Cgate vg 0 4.8p
 
 * probe between the net and the moved gates
-Vprobe forward xref.{net} dc 0 ac 1
+Vprobe forward {node} dc 0 ac 1
 Iprobe 0 forward dc 0 ac 0
 
 .control
@@ -24,7 +29,7 @@ set wr_vecnames
 op
 ac dec 40 1k 10g
 let vforward = v(forward)
-let vreturn = v(xref.{net})
+let vreturn = v({node})
 wrdata loop_voltage.txt vforward vreturn
 
 alter Vprobe acmag = 0

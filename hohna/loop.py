@@ -102,6 +102,23 @@ def phase_margin(frequency, loop):
     return magnitude[0], unity, margin
 
 
+def positive_peak(frequency, loop):
+    """Largest loop gain in dB, and where, of a loop that is positive feedback at DC.
+
+    Such a loop is stable while its gain stays below unity at every frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(frequency) < 2 or len(frequency) != len(loop) or not np.all(np.isfinite(loop)):
+        raise MeasurementError("the loop gain needs two or more finite points, one per frequency")
+    if abs(np.degrees(np.angle(loop[0]))) < 90:
+        raise MeasurementError(
+            f"loop gain phase is {np.degrees(np.angle(loop[0])):.0f} degrees at the lowest frequency, "
+            "the loop is negative feedback there")
+    peak = int(np.argmax(np.abs(loop)))
+    return 20 * np.log10(abs(loop[peak])), frequency[peak]
+
+
 def paired_runs(first, second):
     """Two ac tables that must share one frequency scale."""
     tables = read_table(first, "frequency"), read_table(second, "frequency")
@@ -142,9 +159,9 @@ def run(args):
     opened = open_gates(netlist.read_text(), args.cell, args.net, args.devices.split(","), args.port)
     (folder / f"{args.cell}_loop.spice").write_text(opened)
     title, _, body = template.read_text().partition("\n")
-    if "{net}" not in body:
-        raise MeasurementError(f"{template}: no {{net}} marks the return side of the probe")
-    body = body.replace("{net}", args.net.lower()).replace("{root}", str(Path.cwd().resolve()))
+    if "{node}" not in body:
+        raise MeasurementError(f"{template}: no {{node}} marks the return side of the probe")
+    body = body.replace("{node}", args.node.lower()).replace("{root}", str(Path.cwd().resolve()))
 
     # The run's parameters follow the deck, so that they win over its files' defaults
     lines = body.rstrip().splitlines()
@@ -165,6 +182,17 @@ def run(args):
         raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}), see loop.log")
 
     frequency, loop = loop_gain(folder)
+    if args.positive:
+        peak_db, at = positive_peak(frequency, loop)
+        print(f"{args.name}_peak_db = {peak_db:.4g}")
+        print(f"{args.name}_peak_mhz = {at / 1e6:.4g}")
+        return
+    if np.max(np.abs(loop)) < 1:
+        # The loop never reaches unity gain, so it has no crossover to hold a margin
+        print(f"{args.name}_loop_db = {20 * np.log10(abs(loop[0])):.4g}")
+        print(f"{args.name}: the loop gain stays below unity, so no phase margin is printed",
+              file=sys.stderr)
+        return
     dc_db, unity, margin = phase_margin(frequency, loop)
     print(f"{args.name}_loop_db = {dc_db:.4g}")
     print(f"{args.name}_unity_mhz = {unity / 1e6:.4g}")
@@ -178,6 +206,9 @@ def _parser():
     parser.add_argument("--net", required=True, help="net where the loop is broken")
     parser.add_argument("--devices", required=True, help="devices whose gates move, comma-separated")
     parser.add_argument("--port", default="LOOP", help="new port for the moved gates")
+    parser.add_argument("--node", required=True, help="bench node of the net, the probe's return side")
+    parser.add_argument("--positive", action="store_true",
+                        help="the loop is positive feedback: print its peak gain, not a phase margin")
     parser.add_argument("--name", default="ref", help="first word of the printed figures")
     parser.add_argument("--dir", help="run folder (default: SIGNOFF_DIR)")
     return parser

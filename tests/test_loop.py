@@ -1,9 +1,10 @@
+import math
 import numpy as np
 import pytest
 
 from conftest import write_wrdata
 from hohna.errors import MeasurementError
-from hohna.loop import loop_gain, middlebrook, open_gates, phase_margin
+from hohna.loop import loop_gain, middlebrook, open_gates, phase_margin, positive_peak
 
 FREQUENCY = np.logspace(3, 10, 281)
 
@@ -166,4 +167,23 @@ def test_deck_without_the_net_marker_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     assert main([str(deck), "--cell", "cell", "--net", "G", "--devices", "XM1",
-                 "--dir", str(tmp_path)]) == 1
+                 "--node", "xref.g", "--dir", str(tmp_path)]) == 1
+
+
+def test_positive_loop_peak():
+    # T = -0.5 / (1 + j f / 1 MHz): positive feedback of half at DC, falling above 1 MHz
+    loop = -0.5 / (1 + 1j * FREQUENCY / 1e6)
+    peak_db, at = positive_peak(FREQUENCY, loop)
+    assert peak_db == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert at == FREQUENCY[0]
+
+    # a resonance lifts it to 1.6 at 10 MHz, well inside the sweep
+    resonant = -0.5 * (1 + 2.2 / (1 + 1j * (FREQUENCY / 1e7 - 1e7 / FREQUENCY) * 4))
+    peak_db, at = positive_peak(FREQUENCY, resonant)
+    assert peak_db == pytest.approx(20 * math.log10(1.6), abs=0.05)
+    assert at == pytest.approx(1e7, rel=0.1)
+
+
+def test_negative_loop_is_not_a_positive_one():
+    with pytest.raises(MeasurementError, match="negative feedback"):
+        positive_peak(FREQUENCY, two_pole(100, 1e5, 1e8))
