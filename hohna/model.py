@@ -24,7 +24,8 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
 GROUND = "0"
 
-NODES = ("board", "in", "d1", "s2", "d2", "vg", "vg2", "vdd", "vss", "sink_gate", "src", "out")
+NODES = ("board", "in", "d1", "s2", "d2", "vg", "vg2", "vdd", "vss", "sink_gate", "src", "block",
+         "out")
 TRANSISTORS = ("m1", "m2", "m3", "m4")
 # Capacitances of the device's charge model: c_xy is -dQx/dVy, so the current into
 # terminal x holds j w c_xy (v(x) - v(y)). Cgs and Csg differ in a saturated MOSFET.
@@ -308,6 +309,11 @@ def network(parameters, frequency):
         circuit.capacitor(first, second, capacitance)
     for name in TRANSISTORS:
         circuit.transistor(parameters["transistors"][name])
+
+    # A node that nothing touches, as in a parameter file written before the node was
+    # added, is held at 0 V so that the matrix stays regular
+    idle = ~np.any(circuit.matrix, axis=0) & ~np.any(circuit.matrix, axis=1)
+    circuit.matrix[idle, idle] = 1
     return circuit
 
 

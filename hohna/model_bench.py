@@ -33,14 +33,15 @@ MACRO_NODES = {
     "in": "xfix.rfpin", "d1": "xfix.xdut.d1", "s2": "xfix.xdut.s2", "d2": "xfix.xdut.d2",
     "vg": "xfix.xdut.vg", "vg2": "xfix.xdut.xcore.vg2", "vdd": "xfix.vdd", "vss": "xfix.vss",
     "src": "xfix.xdut.xbuf.source", "sink_gate": "xfix.xdut.xbuf.sink_gate",
+    "block": "xfix.xdut.xbuf.block",
 }
 
 # Cell nets on the model's nodes; every other net is taken as AC ground
 CELL_NODES = {
     "lna_core": {"in": "in", "d1": "d1", "s2": "s2", "d2": "d2", "vg": "vg", "vg2": "vg2",
                  "vdd": "vdd", "vss": "vss"},
-    "sf_buffer": {"d2": "d2", "source": "src", "sink_gate": "sink_gate", "out": "out",
-                  "vdd": "vdd", "vss": "vss"},
+    "sf_buffer": {"d2": "d2", "source": "src", "sink_gate": "sink_gate", "block": "block",
+                  "out": "out", "vdd": "vdd", "vss": "vss"},
 }
 
 # Signal devices: cell, gate net, the two channel nets, which of them is the source
@@ -597,12 +598,14 @@ def distortion(bench, voltages, groups):
         lines.append(f"Vf_{net} f_{net} 0 dc {node_voltage(voltages, 'sf_buffer', net)}")
     lines.append(f"Rfit f_out f_return {FOLLOWER_LOAD}")
     lines.append(f"Vf_return f_return 0 dc {voltages['src']}")
-    gate = voltages["d2"]
+    gate_net = GROUPS["m3"][1]
+    gate = node_voltage(voltages, "sf_buffer", gate_net)
     step = 2 * FOLLOWER_SPAN / (FOLLOWER_POINTS - 1)
     returns = voltages["src"] + np.linspace(-RETURN_SPAN, RETURN_SPAN, SWEEP_POINTS)
     for number, level in enumerate(returns):
         control.append(f"alter Vf_return dc = {level}")
-        control.append(f"dc Vf_d2 {gate - FOLLOWER_SPAN} {gate + FOLLOWER_SPAN + step / 2} {step}")
+        control.append(f"dc Vf_{gate_net} {gate - FOLLOWER_SPAN} {gate + FOLLOWER_SPAN + step / 2} "
+                       f"{step}")
         control.append(f"wrdata sweep_follower_{number}.txt v(f_out)")
     control += [".endc", ".end"]
     bench.run("sweeps", "\n".join(lines + control) + "\n")

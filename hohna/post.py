@@ -166,7 +166,7 @@ def _parser():
     bench.add_argument("--file", default="sparam.s2p")
     bench.add_argument("--z0", type=float, default=50.0, help="reference impedance in ohm")
     bench.add_argument("--match-band", type=float, nargs=2, default=[1.559e9, 1.606e9],
-                       metavar=("LOW", "HIGH"), help="band of the worst S11")
+                       metavar=("LOW", "HIGH"), help="band of the worst S11 and S22")
     bench.add_argument("--stability-band", type=float, nargs=2, default=[10e6, 10e9],
                        metavar=("LOW", "HIGH"), help="band of K, det S and mu")
     bench.set_defaults(measure=sparam)

@@ -53,8 +53,8 @@ def sparam_figures(network, source, f0, match_band, stability_band, z0=50.0):
     # Input resistance at the carrier, with the output port terminated
     figures["rin_ohm"] = value_at(frequency, input_resistance(s[:, 0, 0], z0), f0, source)
 
-    # Output match and isolation at the carrier
-    figures["s22_db"] = value_at(frequency, magnitude_db(s[:, 1, 1]), f0, source)
+    # Worst output match in band, and isolation at the carrier
+    figures["s22_db"] = band_values(frequency, magnitude_db(s[:, 1, 1]), *match_band, source).max()
     figures["s12_db"] = value_at(frequency, magnitude_db(s[:, 0, 1]), f0, source)
 
     # Stability

@@ -130,6 +130,62 @@ def test_parallel_loss_of_a_coil():
     assert abs(s11) == pytest.approx(abs((250 / 6 - 50) / (250 / 6 + 50)), rel=1e-3)
 
 
+def series_case():
+    """The matched case with a 20 ohm follower and a 30 ohm resistor after Cout.
+
+    Worked by hand. D2 still sits at 5 E. The follower (gm = 50 mS) drives 30 + 50
+    = 80 ohm, so v(SRC) = v(D2) gm 80 / (1 + gm 80) = 5 E * 4 / 5 = 4 E and v(OUT)
+    = 4 E * 50 / 80 = 2.5 E: S21 = 5 (13.979 dB). RFOUT then sees 1 / gm + 30 = 50 ohm.
+    The resistor's noise 4 k T0 30 reaches OUT through 50 / (20 + 30 + 50) = 1/2,
+    where the source's 4 k T0 50 arrives times 2.5^2, so its share of F - 1 is
+    30 / 4 / (50 * 6.25) = 0.024, and F = 2.15 + 0.024 = 2.174 (3.3726 dB).
+    """
+    parameters = matched_case()
+    parameters["transistors"]["m3"]["gm"] = 0.05
+    passives = parameters["passives"]
+    cout = next(entry for entry in passives if entry["name"] == "cout")
+    cout["b"] = "block"
+    passives.append(_passive("rout", "block", "out", 0.0, conductance=1 / 30))
+    return parameters
+
+
+def test_series_output_resistor():
+    parameters = series_case()
+    s21, s11 = model.sparameters(parameters, 1.575e9)
+    assert abs(s21) == pytest.approx(5.0, rel=1e-4)
+    assert abs(s11) < 1e-4
+    assert model.noise_figure(parameters, 1.575e9) == pytest.approx(10 * math.log10(2.174),
+                                                                    abs=1e-3)
+
+
+def _follower_cubic(parameters, term, value):
+    parameters["distortion"]["follower"][term] = value
+    return model.iip3_dbm(parameters, only={"follower"})
+
+
+def test_follower_cubics_through_the_series_resistor():
+    """Hand, per tone of peak A at the gate, the IM3 current (3/4) c A^3 sees the same
+    gm + 1 / R_L at SRC as the tone's gm A, R_L being 80 ohm with the resistor and
+    50 ohm without it.
+
+    A cubic in the gate voltage, c = 0.01 A/V^3: the products equal the tones when
+    A^2 = 4 gm / (3 c) = 6.667 V^2, whatever R_L. The gate sits at 5 E, so
+    E^2 = 0.2667 V^2 and IIP3 = E^2 / 400 W = -1.761 dBm.
+
+    A cubic in the output voltage, c = 0.01 A/V^3 on v(SRC): the intercept falls where
+    v(SRC)^2 = 4 (gm + 1 / R_L) / (3 c), and v(SRC) = A gm / (gm + 1 / R_L). With the
+    resistor, 8.333 V^2 at SRC, 13.02 V^2 at the gate and +1.146 dBm. Without it,
+    gm + 1 / R_L = 70 mS, so 9.333 V^2 at SRC, 18.29 V^2 at the gate and +2.623 dBm.
+    For the same gate swing the resistor makes SRC swing 12% more.
+    """
+    without = matched_case()
+    without["transistors"]["m3"]["gm"] = 0.05
+    assert _follower_cubic(series_case(), "g3", 0.01) == pytest.approx(-1.761, abs=0.01)
+    assert _follower_cubic(copy.deepcopy(without), "g3", 0.01) == pytest.approx(-1.761, abs=0.01)
+    assert _follower_cubic(series_case(), "o3", 0.01) == pytest.approx(1.146, abs=0.01)
+    assert _follower_cubic(without, "o3", 0.01) == pytest.approx(2.623, abs=0.01)
+
+
 def test_matched_case_catches_flipped_gmb(tmp_path):
     shutil.copy(ROOT / "hohna/model.py", tmp_path / "model.py")
     done = subprocess.run(["patch", "-s", "-p2", "-i", str(CASES / "gmb_sign_flip.patch")],

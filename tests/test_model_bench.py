@@ -23,8 +23,11 @@ Cw3 VSS VSS 1f
 .subckt sf_buffer D2 OUT IBB PD VDD VSS
 XM3 VDD D2 SOURCE VSS sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48
 XM4 SOURCE SINK_GATE VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=32
-XCout OUT SOURCE sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=6 m=6
+XCout BLOCK SOURCE sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=6 m=6
 C1 SOURCE VSS 70f m=1
+XRO OUT BLOCK VSS sky130_fd_pr__res_high_po W=5.73 L=1.9 mult=6 m=6
+XRX IBB FEED VSS sky130_fd_pr__res_high_po W=0.35 L=300 mult=1 m=1
+XMX FEED PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 .ends
 """
 
@@ -51,8 +54,13 @@ def test_missing_signal_device_fails():
 
 def test_passives_on_model_nodes():
     passives = model_bench.passive_devices(model_bench.subcircuits(NETLIST))
-    # X8 reaches VSS, X9 has both ends on VDD, X6 is a transistor
-    assert [device.name for device in passives] == ["X7", "X8", "XCout"]
+    # X8 reaches VSS, X9 has both ends on VDD, X6 is a transistor, and the supply feed
+    # XRX joins two bias nets
+    assert [device.name for device in passives] == ["X7", "X8", "XCout", "XRO"]
+    nodes = model_bench.CELL_NODES["sf_buffer"]
+    cout, rout = passives[2:]
+    assert [nodes[net] for net in cout.nets[:2]] == ["block", "src"]
+    assert [nodes[net] for net in rout.nets[:2]] == ["out", "block"]
 
 
 def test_parasitic_capacitors_map_to_model_nodes():

@@ -45,8 +45,10 @@ def test_carrier_figures_are_interpolated(post, tmp_path):
     # 1.575 GHz lies between sweep points
     assert figures["s21_db"] == pytest.approx(15.15, abs=1e-4)
     assert figures["s12_db"] == pytest.approx(-29.775, abs=1e-4)
-    assert figures["s22_db"] == pytest.approx(-12.075, abs=1e-4)
     assert figures["s11_db"] == pytest.approx(-20, abs=1e-4)
+
+    # S22 falls with frequency, so its worst is at the low band edge, 1.559 GHz
+    assert figures["s22_db"] == pytest.approx(-12.059, abs=1e-4)
 
 
 @pytest.mark.parametrize("slope, worst", [(20, -15 + 20 * 0.0235), (-20, -15 + 20 * 0.0235)])
@@ -56,6 +58,34 @@ def test_worst_s11_at_either_band_edge(post, tmp_path, slope, worst):
               carrier_network(lambda f: -15 + slope * (f - centre) / 1e9))
     figures = post("sparam")
     assert figures["s11_db"] == pytest.approx(worst, abs=1e-4)
+
+
+@pytest.mark.parametrize("slope, worst", [(20, -12 + 20 * 0.031), (-20, -12 + 20 * 0.016)])
+def test_worst_s22_at_either_band_edge(post, tmp_path, slope, worst):
+    # S22 of -12 dB at 1.575 GHz, 0.031 GHz below the top of the band and 0.016 GHz
+    # above its bottom, so the carrier value would read 0.3 to 0.6 dB better
+    s = carrier_network()
+    s[:, 1, 1] = 10 ** ((-12 + slope * (SWEEP - 1.575e9) / 1e9) / 20)
+    write_s2p(tmp_path / "sparam.s2p", SWEEP, s)
+    assert post("sparam")["s22_db"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_worst_s22_inside_band(post, tmp_path):
+    s = carrier_network()
+    inside = np.flatnonzero((SWEEP > 1.559e9) & (SWEEP < 1.606e9))
+    s[inside, 1, 1] = 0.5
+    write_s2p(tmp_path / "sparam.s2p", SWEEP, s)
+    figures = post("sparam")
+    assert figures["s22_db"] == pytest.approx(db(0.5), abs=1e-4)
+    assert figures["s11_db"] == pytest.approx(-20, abs=1e-4)
+
+
+def test_s22_band_follows_the_match_band_option(post, tmp_path):
+    s = carrier_network()
+    s[:, 1, 1] = 10 ** ((-12 + 20 * (SWEEP - 1.575e9) / 1e9) / 20)
+    write_s2p(tmp_path / "sparam.s2p", SWEEP, s)
+    figures = post("sparam", "--match-band", "1.5e9", "1.575e9")
+    assert figures["s22_db"] == pytest.approx(-12, abs=1e-4)
 
 
 def test_worst_s11_inside_band(post, tmp_path):
