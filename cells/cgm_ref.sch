@@ -210,14 +210,15 @@ C {lab_pin.sym} -20 -940 0 0 {name=l123 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 -910 0 1 {name=l124 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 20 -940 0 1 {name=l125 sig_type=std_logic lab=VDD}
 T {weak pull-up, under 1 uA} -60 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -940 0 0 {name=MS2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -940 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -970 0 1 {name=l126 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 180 -940 0 0 {name=l127 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 220 -910 0 1 {name=l128 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 220 -940 0 1 {name=l129 sig_type=std_logic lab=VSS}
-T {senses the core. A core unit, so its threshold follows
-NG. At 0.42 um its threshold sat near NG at ff_cold, and
-in some mismatch samples the kick stayed half on} 160 -880 0 0 0.2 0.2 {}
+T {senses the core. At 0.42 um its threshold sat near NG at
+ff_cold, and in some mismatch samples the kick stayed half on.
+At 5 um it held DET low in the collapsed state after a supply
+sag, and the restart took 5 us at ss_cold} 160 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -940 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -970 0 1 {name=l130 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 380 -940 0 0 {name=l131 sig_type=std_logic lab=PD}
