@@ -21,12 +21,12 @@ C {iopin.sym} -400 -230 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 
 T {signal path} -100 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=100 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term adds to 1/(gm+gmb). 20 fingers put Rin near 39 ohm at tt, 28 at ff_cold and 46 at ss_hot} -60 50 0 0 0.2 0.2 {}
+T {input device, driven at its source. Minimum L keeps ro low, so the D1 load term adds to 1/(gm+gmb). 22 fingers at the reference's density put Rin near 35 ohm at tt, 31 at ff_cold and 38 at ss_hot (schematic)} -60 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=0.15 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=D2}
