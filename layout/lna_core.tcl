@@ -3,41 +3,49 @@
 # Device sizes, as in cells/lna_core.sch (W is the total width)
 set size(M1)    {W 100 L 0.15 nf 20}
 set size(M2)    {W 110 L 0.15 nf 22}
-set size(MR1)   {W 15 L 0.15 nf 3}
 set size(MR2)   {W 10 L 0.15 nf 2}
 set size(MB0)   {W 24 L 2 nf 4}
 set size(MBT)   {W 24 L 2 nf 4}
-set size(MBA1)  {W 24 L 2 nf 4}
+set size(MBP)   {W 24 L 2 nf 4}
 set size(MBA2)  {W 24 L 2 nf 4}
 set size(MPT)   {W 40 L 0.5 nf 4}
-set size(MPC1)  {W 40 L 0.5 nf 4}
 set size(MPC2)  {W 40 L 0.5 nf 4}
 set size(MPU)   {W 1 L 0.15 nf 1}
+set size(MPB)   {W 8 L 1 nf 2}
+set size(MPU2)  {W 1 L 0.15 nf 1}
+set size(MTAIL) {W 4 L 1 nf 1}
+set size(MEA1)  {W 40 L 2 nf 2}
+set size(MEA2)  {W 40 L 2 nf 2}
+set size(MEL1)  {W 8 L 4 nf 1}
+set size(MEL2)  {W 8 L 4 nf 1}
+set size(MEC)   {W 128 L 4 nf 16}
+set size(MEP)   {W 32 L 1 nf 8}
+set size(MN)    {W 400 L 0.15 nf 80}
 set size(MSW1)  {W 12 L 0.15 nf 1}
 set size(MSW2)  {W 12 L 0.15 nf 1}
 set size(MPD1)  {W 1 L 0.15 nf 1}
 set size(MPD2)  {W 1 L 0.15 nf 1}
-set size(MPD3)  {W 1 L 0.15 nf 1}
 set size(MPD4)  {W 1 L 0.15 nf 1}
 set size(MPD5)  {W 1 L 0.15 nf 1}
+set size(MPD6)  {W 1 L 0.15 nf 1}
 set size(RT1)   {W 1.41 L 8.5}
 set size(RT2)   {W 1.41 L 8.5}
 set size(RT3)   {W 1.41 L 8.5}
 set size(RT4)   {W 1.41 L 8.5}
 set size(RT5)   {W 1.41 L 8.5}
 set size(RT6)   {W 1.41 L 8.5}
-set size(RD1A)  {W 1.41 L 8.5}
-set size(RD1B)  {W 1.41 L 8.5}
-set size(RD1C)  {W 1.41 L 8.5}
 set size(RD2A)  {W 1.41 L 8.5}
 set size(RD2B)  {W 1.41 L 8.5}
 set size(RSH)   {W 5.73 L 4.5}
-set size(RS1)   {W 5.73 L 4}
-set size(RG1)   {W 0.69 L 40}
-set size(RG2)   {W 0.69 L 40}
+set size(RSN)   {W 0.69 L 20}
+set size(RM)    {W 0.69 L 4}
+set size(RVS)   {W 1.41 L 8.5}
+set size(RG1)   {W 0.69 L 20}
+set size(RG2)   {W 0.69 L 10}
 set size(C2)    {W 12 L 12}
 set size(CT)    {W 23 L 23}
-set size(CC1)   {W 20 L 20}
+set size(CSN)   {W 10 L 10}
+set size(CM)    {W 60 L 60}
 set size(CC2)   {W 20 L 20}
 set size(CG1)   {W 49 L 49}
 set size(CG2)   {W 49 L 49}
@@ -67,7 +75,7 @@ proc make_mim {w l} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 }
 
-set pmos {MPT MPC1 MPC2 MPU}
+set pmos {MPT MPC2 MPU MPB MPU2 MTAIL MEA1 MEA2 MEP}
 foreach name [array names size] {
     set w [size_of $name W]
     set l [size_of $name L]
@@ -82,21 +90,21 @@ foreach name [array names size] {
     }
 }
 
-# Interleaved rows of M1 and M2: halves of the main device around the replica
-foreach {main replica} {M1 MR1 M2 MR2} {
-    set nf [size_of $main nf]
-    set w [finger_width $main]
-    set l [size_of $main L]
-    set half($main) [expr {$nf / 2}]
-    set cell(${main}a) [make_mos nfet $w $l $half($main)]
-    set cell(${main}b) [make_mos nfet $w $l [expr {$nf - $half($main)}]]
-    set cell(dummy_$main) [make_mos nfet $w $l 1]
+# M2 in halves around its replica
+set nf [size_of M2 nf]
+set half(M2) [expr {$nf / 2}]
+set cell(M2a) [make_mos nfet [finger_width M2] [size_of M2 L] $half(M2)]
+set cell(M2b) [make_mos nfet [finger_width M2] [size_of M2 L] [expr {$nf - $half(M2)}]]
+
+# Dummy fingers, one cell for each matched device
+set dummies {M1 nfet M2 nfet MB0 nfet MEA1 pfet MEL1 nfet}
+foreach {name type} $dummies {
+    set cell(dummy_$name) [make_mos $type [finger_width $name] [size_of $name L] 1]
 }
-set cell(dummy_MB) [make_mos nfet [finger_width MB0] [size_of MB0 L] 1]
 set cell(dummy_R) [make_res [size_of RT1 W] [size_of RT1 L]]
 
 # Mirror devices drawn finger by finger for interdigitation
-set mirrors {MB0 MBT MBA1 MBA2}
+set mirrors {MB0 MBT MBP MBA2}
 foreach name $mirrors {
     set cell(unit_$name) [make_mos nfet [finger_width $name] [size_of $name L] 1]
 }
@@ -254,7 +262,7 @@ proc bottom_contact {x by} {
     rect m1 [expr {$x - 0.25}] [expr {$by - 0.115}] [expr {$x + 0.25}] [expr {$by + 0.115}]
 }
 
-# Single finger: drain jogs right and source left on metal 2, gate above
+# Single finger: drain jogs left and source right on metal 2, gate above
 proc narrow {cx cy w l gate source drain} {
     set hw [expr {$w / 2.0}]
     set p [pitch $l 1]
@@ -273,8 +281,8 @@ proc narrow {cx cy w l gate source drain} {
     gate_pin $gate $cx [expr {$cy + $hw + 0.275}]
 }
 
-# Dummy finger: source, drain and gate on one metal 2 patch to VSS
-proc dummy {cx cy w l} {
+# Dummy finger: source, drain and gate on one metal 2 patch to its tie net
+proc dummy {cx cy w l net} {
     set hw [expr {$w / 2.0}]
     set p [pitch $l 1]
     set gy [expr {$cy + $hw + 0.275}]
@@ -287,7 +295,7 @@ proc dummy {cx cy w l} {
     rect m1 [expr {$cx - 0.25}] [expr {$gy - 0.115}] [expr {$cx + 0.25}] [expr {$gy + 0.6}]
     rect via1 [expr {$cx - 0.13}] [expr {$gy + 0.03}] [expr {$cx + 0.13}] [expr {$gy + 0.29}]
     rect m2 [expr {$cx - 0.2}] [expr {$cy}] [expr {$cx + 0.2}] [expr {$gy + 0.34}]
-    stub VSS $cx $cy
+    stub $net $cx $cy
 }
 
 # Resistor heads: metal 1 pads at each end of the body
@@ -302,6 +310,37 @@ proc res_pin {net x y} {
 
 proc jumper {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+}
+
+# Resistor whose head nearest the channel is `edge` (side -1 below the
+# channel, +1 above), body length l
+proc resistor {name cx edge side {l {}}} {
+    if {$l eq ""} { set l [size_of $name L] }
+    set cy [expr {$edge + $side * (($l - 0.16) / 2.0 + 2.13)}]
+    place $name $cx $cy
+    return $cy
+}
+
+# Lone resistor with both heads taken to the channel. A narrow body has its
+# far pin jogged aside on metal 1 (jog -1 left, +1 right) so that the two
+# stubs clear each other, while a wide one has room for both on its heads.
+proc two_pin {name x edge side near far {jog 1}} {
+    set w [size_of $name W]
+    set l [size_of $name L]
+    set cx [expr {$x + max($w / 2.0, 1.5)}]
+    set cy [resistor $name $cx $edge $side]
+    set yn [head_y $cy $l [expr {-$side}]]
+    set yf [head_y $cy $l $side]
+    if {$w > 3} {
+        res_pin $near [expr {$cx + $jog * 1.5}] $yn
+        res_pin $far [expr {$cx - $jog * 1.5}] $yf
+    } else {
+        res_pin $near $cx $yn
+        set xf [expr {$cx + $jog * 1.0}]
+        rect m1 [expr {min($cx, $xf) - 0.25}] [expr {$yf - 0.25}] [expr {max($cx, $xf) + 0.25}] [expr {$yf + 0.25}]
+        res_pin $far $xf $yf
+    }
+    return [expr {$cx + max($w / 2.0, 1.5) + 1.0}]
 }
 
 # MIM: top plate brought out on metal 4 towards the channel (dir -1 below,
@@ -323,8 +362,19 @@ proc mim {name cx cy top bottom dir} {
     return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
 }
 
+# MIM placed from x with its channel side 2.5 um off the row edge; returns
+# the x after it. The 1.5 um margin keeps a neighbour's metal 3 clear of the
+# top plate (capm.11).
+proc mim_at {name x edge side top bottom} {
+    set w [size_of $name W]
+    set l [size_of $name L]
+    set cx [expr {$x + 1.5 + $w / 2.0 + 0.93}]
+    set cy [expr {$edge + $side * ($l / 2.0 + 2.5)}]
+    return [lindex [mim $name $cx $cy $top $bottom [expr {-$side}]] 1]
+}
+
 # Device rows in one guard ring. Elements: {mos KEY gate source drain
-# nsource ndrain}, {narrow KEY gate source drain} or {dummy KEY}.
+# nsource ndrain width}, {narrow KEY gate source drain} or {dummy KEY net}.
 # side is +1 for a row above the channel (edge is its bottom), -1 below.
 proc group {x0 edge side tap ringnet elements} {
     set wmax 0
@@ -343,16 +393,17 @@ proc group {x0 edge side tap ringnet elements} {
         lassign [concat $element {{} {} {} 1 1 0.45}] kind key gate source drain nsource ndrain width
         if {$kind eq "mos" && [llength $element] < 6} { lassign {1 1} nsource ndrain }
         if {$kind eq "mos" && [llength $element] < 8} { set width 0.45 }
+        if {$kind eq "dummy" && $gate eq ""} { set gate VSS }
         lassign $::dims($key) w l nf
         set extent [expr {[half_width $l $nf] + 0.5}]
-        if {$kind eq "narrow"} { set extent [expr {max($extent, 1.55)}] }
+        if {$kind eq "narrow"} { set extent [expr {max($extent, 1.55, [pitch $l 1] / 2.0 + 1.35)}] }
         if {$kind eq "mos" && $nf < 4} { set extent [expr {max($extent, 1.4)}] }
         set cx [expr {$x + $extent}]
         place $key $cx $cy
         switch $kind {
             mos    { mos $cx $cy $w $l $nf $gate $source $drain $nsource $ndrain $width }
             narrow { narrow $cx $cy $w $l $gate $source $drain }
-            dummy  { dummy $cx $cy $w $l }
+            dummy  { dummy $cx $cy $w $l $gate }
         }
         set x [expr {$cx + $extent + 0.5}]
     }
@@ -376,82 +427,86 @@ foreach name [array names size] {
         set dims($name) [list [finger_width $name] [size_of $name L] [size_of $name nf]]
     }
 }
-foreach main {M1 M2} {
-    lassign $dims($main) w l nf
-    set dims(${main}a) [list $w $l $half($main)]
-    set dims(${main}b) [list $w $l [expr {$nf - $half($main)}]]
-    set dims(dummy_$main) [list $w $l 1]
+lassign $dims(M2) w l nf
+set dims(M2a) [list $w $l $half(M2)]
+set dims(M2b) [list $w $l [expr {$nf - $half(M2)}]]
+foreach {name type} $dummies {
+    set dims(dummy_$name) [list [finger_width $name] [size_of $name L] 1]
 }
-set dims(dummy_MB) [list [finger_width MB0] [size_of MB0 L] 1]
 foreach name $mirrors {
     set dims(unit_$name) [list [finger_width $name] [size_of $name L] 1]
 }
 
 # Channel: the lower half serves the row below, the upper half the row
-# above, and a net used by both rows is bridged at the left end
-set widths {VSS 1.5 VDD 1.0 D2 1.0 S2 1.0 D1 1.0 IN 1.0}
-set lower {VSS VDD IBC VB VT PD PDB FCH RD1 RD2 RS1 VR1 VR2 VG2 VG D2}
-set upper {VR1 VR2 RS1 RD1 RD2 VG2 VG VSS D2 S2 D1 IN}
+# above. A net used by both rows is bridged at the left end, or at the right
+# end for the amplifier's nets, which then never run past the RF devices.
+# Nets in one braced entry share a track height and must not overlap in x.
+# Bridged nets are nested, the lowest in the lower half being the highest in
+# the upper half and the outermost, so that no bridge crosses another track.
+set widths {VSS 1.5 VDD 1.0 D2 1.0 S2 1.0 D1 1.0 IN 1.0 VS 1.0}
+set lower {VSS VDD {IBC TAIL} VB {VT NA} PD PDB {FCH X} {NG OUT1} VBP VG VG2 VR2 {RD2 VS} VSN}
+set upper {{VSN VS} {RD2 OUT1} {VR2 X} {VG2 XM} VG VDD VSS D2 S2 D1 IN}
+set right_bridged {X OUT1 VS}
+set both_ends {VSS}
 set y 0.5
-foreach side {B A} nets [list $lower $upper] {
-    foreach net $nets {
-        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : 0.5}]
-        set track($net.$side) [expr {$y + $width / 2.0}]
-        set track_width($net.$side) $width
-        lappend tracks $net.$side
+foreach side {B A} entries [list $lower $upper] {
+    foreach entry $entries {
+        set width 0.5
+        foreach net $entry {
+            if {[dict exists $widths $net]} { set width [expr {max($width, [dict get $widths $net])}] }
+        }
+        foreach net $entry {
+            set track($net.$side) [expr {$y + $width / 2.0}]
+            set track_width($net.$side) $width
+            lappend tracks $net.$side
+        }
+        lappend shared [list $side $entry]
         set y [expr {$y + $width + 0.5}]
     }
 }
 set row_a [expr {$y + 1.0}]
 set row_b -1.0
 
-# Row above the channel: input and cascode devices with their replicas, MIMs
+# Row above the channel: RFIN sense, input and cascode devices, D2 tank,
+# then the amplifier's output stage and compensation
 set x 0
-set x [group $x $row_a 1 psd VSS {
-    {dummy dummy_M1} {mos M1a VG IN D1 3 3 0.6} {dummy dummy_M1}
-    {mos MR1 VR1 RS1 RD1} {dummy dummy_M1}
-    {mos M1b VG IN D1 3 3 0.6} {dummy dummy_M1}
-}]
-foreach {name top bottom} {C2 D1 S2} {
-    set w [size_of $name W]
-    set cx [expr {$x + 2.0 + $w / 2.0 + 0.93}]
-    lassign [mim $name $cx [expr {$row_a + [size_of $name L] / 2.0 + 2.5}] $top $bottom -1] left x
-}
+set x [mim_at CSN $x $row_a 1 VSN VSS]
+set x [two_pin RSN [expr {$x + 1.0}] $row_a 1 IN VSN -1]
+
+# M1's stub count follows its finger count, so that its pins stay within
+# its own fingers and clear the dummies
+set pins [expr {max(2, [size_of M1 nf] / 4)}]
+set x [group $x $row_a 1 psd VSS [list \
+    {dummy dummy_M1} [list mos M1 VG IN D1 $pins $pins 0.6] {dummy dummy_M1}]]
+set x [mim_at C2 $x $row_a 1 D1 S2]
 set x [group [expr {$x + 2.0}] $row_a 1 psd VSS {
     {dummy dummy_M2} {mos M2a VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
     {mos MR2 VR2 VSS RD2} {dummy dummy_M2}
     {mos M2b VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
 }]
-foreach {name top bottom} {CT D2 VSS CC1 VR1 VSS CG1 VG VSS} {
-    set w [size_of $name W]
-    set cx [expr {$x + 2.0 + $w / 2.0 + 0.93}]
-    lassign [mim $name $cx [expr {$row_a + [size_of $name L] / 2.0 + 2.5}] $top $bottom -1] left x
-}
+set x [two_pin RSH [expr {$x + 1.5}] $row_a 1 D2 VDD]
+set x [mim_at CT $x $row_a 1 D2 VSS]
+set x [mim_at CG1 $x $row_a 1 VG VSS]
 
-# Row below the channel: D2 shunt, switches, mirrors, PMOS, resistors, MIMs
-proc resistor {name cx top_edge {l {}}} {
-    if {$l eq ""} { set l [size_of $name L] }
-    set cy [expr {$top_edge - ($l - 0.16) / 2.0 - 2.13}]
-    place $name $cx $cy
-    return $cy
-}
+set x [mim_at CM $x $row_a 1 XM OUT1]
+set x [two_pin RM [expr {$x + 1.0}] $row_a 1 X XM]
+# MN carries VS's 0.6 mA, so its sources take ten wide stubs to VSS, and VSS
+# is bridged beside it at the right end as well
+set x [group [expr {$x + 1.0}] $row_a 1 psd VSS {
+    {mos MEC OUT1 VSS X 2 2} {mos MN X VSS VS 10 6 0.6}
+}]
+set x [two_pin RVS [expr {$x + 1.0}] $row_a 1 VS VSS]
 
+# Row below the channel: switches, mirrors, PMOS, resistors, MIMs, then the
+# amplifier's bias, input pair and load
 set x 0
-set w [size_of RSH W]
-set cx [expr {$x + $w / 2.0 + 0.5}]
-set cy [resistor RSH $cx $row_b]
-set l [size_of RSH L]
-res_pin VDD [expr {$cx - 1.5}] [head_y $cy $l 1]
-res_pin D2 [expr {$cx + 1.5}] [head_y $cy $l -1]
-set x [expr {$cx + $w / 2.0 + 1.5}]
-
 set x [group $x $row_b -1 psd VSS {
-    {narrow MSW1 FCH VG VR1} {narrow MSW2 FCH VG2 VR2}
-    {narrow MPD1 PD VSS VG} {narrow MPD2 PD VSS VG2} {narrow MPD3 PD VSS VR1}
+    {narrow MSW1 FCH VG NG} {narrow MSW2 FCH VG2 VR2}
+    {narrow MPD1 PD VSS VG} {narrow MPD2 PD VSS VG2}
     {narrow MPD4 PD VSS VR2} {narrow MPD5 PD VSS IBC}
 }]
 # Mirror fingers in the order ABCD DCBA ABCD ..., dummies at both ends
-set drain {MB0 IBC MBT VB MBA1 VR1 MBA2 VR2}
+set drain {MB0 IBC MBT VB MBP VBP MBA2 VR2}
 set fingers {}
 for {set i 0} {$i < [size_of MB0 nf]} {incr i} {
     set order [expr {$i % 2 ? [lreverse $mirrors] : $mirrors}]
@@ -459,34 +514,31 @@ for {set i 0} {$i < [size_of MB0 nf]} {incr i} {
         lappend fingers [list mos unit_$name IBC VSS [dict get $drain $name]]
     }
 }
-set x [group [expr {$x + 1.0}] $row_b -1 psd VSS [concat {{dummy dummy_MB}} $fingers {{dummy dummy_MB}}]]
-foreach {name gate source drain body} {MPT VB VT VB VT  MPC1 VB RD1 VR1 RD1  MPC2 VB RD2 VR2 RD2} {
+set x [group [expr {$x + 1.0}] $row_b -1 psd VSS [concat {{dummy dummy_MB0}} $fingers {{dummy dummy_MB0}}]]
+foreach {name gate source drain body} {MPT VB VT VB VT  MPC2 VB RD2 VR2 RD2} {
     set x [group [expr {$x + 2.5}] $row_b -1 nsd $body [list [list mos $name $gate $source $drain]]]
 }
 set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}}]
 
 # Resistor array: equal units, series chain for VT, parallel units for the
-# replica loads
-set units {dummy_R RT1 RT2 RT3 RT4 RT5 RT6 RD1A RD1B RD1C RD2A RD2B dummy_R}
+# replica load
+set units {dummy_R RT1 RT2 RT3 RT4 RT5 RT6 RD2A RD2B dummy_R}
 set pitch_r 2.8
 set x [expr {$x + 2.0}]
 foreach name $units {
     lappend rx($name) [expr {$x + 1.0}]
-    set ry [resistor $name [expr {$x + 1.0}] $row_b [size_of RT1 L]]
+    set ry [resistor $name [expr {$x + 1.0}] $row_b -1 [size_of RT1 L]]
     set x [expr {$x + $pitch_r}]
 }
 set l [size_of RT1 L]
 set top [head_y $ry $l 1]
 set bottom [head_y $ry $l -1]
 foreach {a b y} [list RT1 RT2 $bottom RT2 RT3 $top RT3 RT4 $bottom RT4 RT5 $top RT5 RT6 $bottom \
-                     RD1A RD1B $top RD1B RD1C $top RD1A RD1B $bottom RD1B RD1C $bottom \
                      RD2A RD2B $top RD2A RD2B $bottom] {
     jumper $rx($a) $rx($b) $y
 }
 res_pin VDD $rx(RT1) $top
 res_pin VT $rx(RT6) $top
-res_pin VDD $rx(RD1A) $top
-res_pin RD1 $rx(RD1B) $bottom
 res_pin VDD $rx(RD2A) $top
 res_pin RD2 $rx(RD2B) $bottom
 foreach x $rx(dummy_R) {
@@ -496,30 +548,23 @@ foreach x $rx(dummy_R) {
 }
 set x [expr {$x + 1.0}]
 
-set w [size_of RS1 W]
-set cx [expr {$x + $w / 2.0}]
-set cy [resistor RS1 $cx $row_b]
-set l [size_of RS1 L]
-res_pin RS1 [expr {$cx - 1.5}] [head_y $cy $l 1]
-res_pin VSS [expr {$cx + 1.5}] [head_y $cy $l -1]
-set x [expr {$cx + $w / 2.0 + 1.5}]
+set x [two_pin RG1 $x $row_b -1 NG VG]
+set x [two_pin RG2 $x $row_b -1 VR2 VG2]
+set x [mim_at CC2 $x $row_b -1 VR2 VSS]
+set x [mim_at CG2 $x $row_b -1 VG2 VSS]
 
-foreach {name top bottom} {RG1 VR1 VG RG2 VR2 VG2} {
-    set cx [expr {$x + 0.5}]
-    set cy [resistor $name $cx $row_b]
-    set l [size_of $name L]
-    res_pin $top $cx [head_y $cy $l 1]
-    set yb [head_y $cy $l -1]
-    rect m1 [expr {$cx - 0.25}] [expr {$yb - 0.25}] [expr {$cx + 1.25}] [expr {$yb + 0.25}]
-    res_pin $bottom [expr {$cx + 1.0}] $yb
-    set x [expr {$cx + 2.0}]
-}
-
-foreach {name top bottom} {CC2 VR2 VSS CG2 VG2 VSS} {
-    set w [size_of $name W]
-    set cx [expr {$x + 2.0 + $w / 2.0 + 0.93}]
-    lassign [mim $name $cx [expr {$row_b - [size_of $name L] / 2.0 - 2.5}] $top $bottom 1] left x
-}
+set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {
+    {mos MPB VBP VDD VBP} {narrow MPU2 PDB VDD VBP}
+    {narrow MTAIL VBP VDD TAIL} {mos MEP VBP VDD X}
+}]
+# Matched pairs side by side in one orientation, each between dummies
+set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL {
+    {dummy dummy_MEA1 TAIL} {mos MEA1 VSN TAIL NA} {mos MEA2 VS TAIL OUT1} {dummy dummy_MEA1 TAIL}
+}]
+set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
+    {dummy dummy_MEL1} {narrow MEL1 NA VSS NA} {narrow MEL2 NA VSS OUT1} {dummy dummy_MEL1}
+    {narrow MPD6 PD VSS X}
+}]
 
 # Each stub goes to the track of its own row
 set keyed {}
@@ -549,24 +594,44 @@ for {set i 0} {$i < $count} {incr i} {
     }
 }
 
-# Bridges between the halves, left of every stub
+# Bridges between the halves, beyond every stub at either end, innermost
+# first
 set left 1e9
+set right -1e9
 foreach stub $keyed {
     lassign $stub key x y pin width
     lappend reach($key) $x
     set left [expr {min($left, $x)}]
+    set right [expr {max($right, $x)}]
 }
-set bridge [expr {$left - 1.5}]
-foreach net $lower {
-    if {![info exists reach($net.A)] || ![info exists reach($net.B)]} continue
-    lappend reach($net.A) $bridge
-    lappend reach($net.B) $bridge
-    rect m3 [expr {$bridge - 0.3}] [expr {$track($net.B) - 0.3}] [expr {$bridge + 0.3}] [expr {$track($net.A) + 0.3}]
-    foreach side {A B} {
-        set t $track($net.$side)
-        rect via2 [expr {$bridge - 0.2}] [expr {$t - 0.15}] [expr {$bridge + 0.2}] [expr {$t + 0.15}]
+set bridge_width {VSS 1.5}
+set bridged {}
+foreach key $tracks {
+    lassign [split $key .] net side
+    if {$side ne "B" || ![info exists reach($net.A)] || ![info exists reach($net.B)]} continue
+    lappend bridged [list $net $track($net.B)]
+}
+set bridged [lsort -real -decreasing -index 1 $bridged]
+foreach end {-1 1} {
+    set bridge [expr {$end < 0 ? $left : $right}]
+    set last 0
+    foreach item $bridged {
+        set net [lindex $item 0]
+        set at_right [expr {$net in $right_bridged || $net in $both_ends}]
+        set at_left [expr {$net ni $right_bridged}]
+        if {($end < 0 && !$at_left) || ($end > 0 && !$at_right)} continue
+        set width [expr {[dict exists $bridge_width $net] ? [dict get $bridge_width $net] : 0.6}]
+        set bridge [expr {$bridge + $end * ($last / 2.0 + 0.4 + $width / 2.0 + ($last == 0 ? 0.8 : 0))}]
+        set last $width
+        lappend reach($net.A) $bridge
+        lappend reach($net.B) $bridge
+        set hw [expr {$width / 2.0}]
+        rect m3 [expr {$bridge - $hw}] [expr {$track($net.B) - 0.3}] [expr {$bridge + $hw}] [expr {$track($net.A) + 0.3}]
+        foreach side {A B} {
+            set t $track($net.$side)
+            rect via2 [expr {$bridge - $hw + 0.1}] [expr {$t - 0.15}] [expr {$bridge + $hw - 0.1}] [expr {$t + 0.15}]
+        }
     }
-    set bridge [expr {$bridge - 1.0}]
 }
 
 # Tracks and stubs
@@ -576,10 +641,11 @@ foreach key $tracks {
         continue
     }
     set xs [lsort -real $reach($key)]
+    set span($key) [list [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]]
     set y $track($key)
     set width $track_width($key)
-    rect m2 [expr {[lindex $xs 0] - 0.5}] [expr {$y - $width / 2.0}] \
-            [expr {[lindex $xs end] + 0.5}] [expr {$y + $width / 2.0}]
+    rect m2 [lindex $span($key) 0] [expr {$y - $width / 2.0}] \
+            [lindex $span($key) 1] [expr {$y + $width / 2.0}]
 }
 foreach stub $keyed {
     lassign $stub key x y pin width
@@ -593,8 +659,26 @@ foreach stub $keyed {
     }
 }
 
+# Tracks that share a height must keep apart
+foreach item $shared {
+    lassign $item side nets
+    set spans {}
+    foreach net $nets {
+        if {[info exists span($net.$side)]} { lappend spans [concat $net $span($net.$side)] }
+    }
+    set spans [lsort -real -index 1 $spans]
+    for {set i 1} {$i < [llength $spans]} {incr i} {
+        lassign [lindex $spans [expr {$i - 1}]] net_a from_a to_a
+        lassign [lindex $spans $i] net_b from_b to_b
+        if {$from_b - $to_a < 1.0} {
+            puts stderr "track overlap: $net_a and $net_b on side $side"
+            incr ::clashes
+        }
+    }
+}
+
 # Ports on the tracks
-foreach net {IN D1 S2 D2 IBC VG PD PDB FCH VDD VSS} {
+foreach net {IN D1 S2 D2 IBC NG VG VS PD PDB FCH VDD VSS} {
     set key [expr {[info exists reach($net.B)] ? "$net.B" : "$net.A"}]
     set x [lindex [lsort -real $reach($key)] 0]
     set y $track($key)
@@ -604,7 +688,7 @@ foreach net {IN D1 S2 D2 IBC VG PD PDB FCH VDD VSS} {
 }
 
 if {[info exists clashes]} {
-    puts stderr "$clashes stub clashes"
+    puts stderr "$clashes clashes"
     exit 1
 }
 
