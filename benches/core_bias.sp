@@ -3,11 +3,13 @@
 
 * The reference and control levels are ideal bench sources. NG comes from one 5 um
 * finger at the reference's current density, with its source on VS as in cgm_ref, so
-* the core's own amplifier must hold VS at the sensed level of RFIN.
+* the core's own amplifier must hold VS at the sensed level of RFIN. Vshift puts the
+* finger's drain 0.8 V above its gate, near VDD as cgm_ref holds its core drains.
 Vdd vdd 0 {vdd}
 Ibc vdd ibc 20u
-Ing vdd ng 120u
-Xunit ng ng vs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+Ing vdd xa 120u
+Vshift xa ng 0.8
+Xunit xa ng vs 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
 Vpd pd 0 0
 Vpdb pdb 0 {vdd}
 Vfch fch 0 0
