@@ -117,3 +117,63 @@ The first model stamped each transistor with two-terminal capacitances, the symm
 ## A follower cubic from a single load line read IIP3 1.2 dB high
 
 The follower was first fitted as a voltage transfer, its output against its gate with 50 ohm returned to the quiescent output, and its excess output injected as a current through that DC load. At 5 MHz, the tone spacing, Cout blocks the load, so the second-order output there is larger than on the DC load line, and it mixes with the tones in the follower's own square law. The model read -5.9 dBm at tt against the transistors' -7.1 dBm. The fit now also steps the return voltage of the 50 ohm load, so the follower and sink give their net output current in both the gate and the output voltage, and the network supplies the load at every mixing frequency. The model's IIP3 is now within 0.2 dB of the two-tone record at every corner (doc/records/model_iip3_error.txt).
+
+## The bias copied a DC drop that only the coil model had
+
+RS1 in M1's replica copied the 43.5 ohm that the series coil model puts in L2. With L2 as 44 nH with 0.5 ohm of DC resistance and its other loss across it, M1 drew 6.70 mA at tt (27.0 mW) and S11 fell to -8.7 dB at tt and -4.9 dB at ff_cold (`signoff sim ... sparam --at rdc_l2=0.5` before the change). The bias now refers to the DC level of M1's own source, as described below, and the rows of our own hold every figure at 0.5 ohm as well.
+
+## A replica source cannot be held at RFIN's level with 0.5 ohm in L2
+
+With 0.5 ohm of DC resistance RFIN sits about 1.3 mV above VSS. A replica whose source a loop holds there must sink its whole current (0.36 mA for three fingers) at 1.3 mV, which only a wide NMOS in deep triode can do, and its control gain there falls to Vds / Vov, near 0.002. Two other ways were worked through and dropped because of noise: a sense finger of M1 whose drain current returns through a resistor from VDD puts that resistor's noise on D1 (about 0.08 of F - 1 for 2 kohm), and a replica source fed into RFIN through an isolating resistor drops volts across it. The fix moves the whole constant-gm reference onto a net VS: its core units, R1 and every NG-gated NMOS have their sources there, an amplifier in lna_core holds VS at RFIN's DC level sensed through RSN and CSN, and M1 takes NG as its gate. At 0.5 ohm MN runs fully on and VS ends within 0.1 mV of RFIN, and the replica of M1 with its loop (0.54 mA) is gone.
+
+## The source loop rang with its first compensation
+
+The two-stage amplifier that holds VS first had a 0.2 pF Miller capacitor and 20 uA in its second stage. Broken at MN's gate, its loop crossed at 45 MHz with a phase margin of -72 degrees at 43.5 ohm, and the wake-up bench's settled copy showed a 1% ripple of gain. VS is a high-impedance node, because the reference's loops keep its currents fixed, so MN drives it with a large gain. The second stage now runs at 80 uA, the Miller capacitor is 7 pF behind a nulling resistor, and RVS gives VS a DC load, which gives 76 degrees at 6.6 MHz at tt (bench source_loop).
+
+## The fast-charge detector never tripped at ff_cold on VS
+
+With its source moved to VS, the 1.5 x 0.4 um detector saw M1's Vgs (0.745 V at ff_cold) in place of VG, and FCH stayed high at ff_cold. A 0.84 um device was no better, because its narrow-width threshold sat at 0.80 V. The detector is now one of M1's 5 um fingers, which trips when VG - VS gives a finger the 5 uA of IBD, and FCH is low once settled at every corner and at both ends of L2's DC resistance (row fch_settled). FCH stuck high had also bypassed RG1 for good, and K at ff_cold read -626 from a bias loop that oscillated.
+
+## IBC ran 12% high at ff_cold
+
+The output mirrors of the reference have their drains near 0.65 V while MP1's drain sits 0.16 to 0.47 V below VDD, and at L = 0.5 um that Vds difference moved IBC from 1/22.5 of MP1 at tt to 1/20.1 at ff_cold. Each output now has a PMOS cascode with its gate on VBR, four times the mirror's width so that it leaves the mirror saturated, and IBC is 1/24 of MP1 within 1% at every corner.
+
+## The level-shift current fell at ff_cold
+
+MTS, which sets VTR and so the level of the core drains, was mirrored from NG by a 1 um long device. At ff_cold it carried 3.4 uA against 8.6 uA at tt, XA rose to 0.17 V below VDD and MP1 left saturation there. MTS now mirrors a PG copy through MNTS and carries about 4 uA at every corner.
+
+## The start-up kick stayed half on in mismatch samples at ff_cold
+
+Over 30 mismatch samples at ff_cold the reference current ran from 290 to 720 uA, because the 0.42 um start-up detector MS2 had its threshold near NG there. In some samples DET sat half way, MS5 pulled VBR down to 0.2 V, and the drain loops settled at up to twice the current. The same spread was present in the design before this change. A 5 um MS2 cured it, but held DET low in the collapsed state after a supply sag, and the restart took 5 us at ss_cold. MS2 is now 2 um: DET stays at 0.08 to 0.12 V over the samples at ff_cold, the spread of the reference current is 5.7% (one sigma), and the sag recovers at once.
+
+## A capacitor at RFIN for the inductive input cost noise
+
+The input looks inductive at every corner (about +13 ohm of reactance), mostly because the output current returns through the VSS bond wire into M1's gate through CG1. A 0.8 pF MIM from RFIN to VSS cancelled it and improved S11 at ff_cold by 0.9 dB, but raised the noise figure by 0.17 dB at tt and 0.30 dB at ss_hot, so it was left out.
+
+## A higher inversion level did not narrow gm R over the process corners
+
+The plan expected fewer, denser units to hold gm better at -20 C. For a 5 um finger, 4 (gm/I) dV against current density, the quantity a K = 4 core holds, differs between ff_cold and ss_cold by 6 to 7.5% at every density from 60 to 400 uA a finger (a DC sweep of one finger). What did close the window is K: with the resistor-side units fifteen times less dense, deep in weak inversion, M1's gm + gmb moves by 8% from ss_hot to ff_cold, against 36% with K = 4 (schematic). The input resistance then spans 30.8 ohm (ff_cold) to 38.0 ohm (ss_hot) with 22 fingers.
+
+## With K = 15 the reference current falls at ff_cold
+
+The new reference gives 61% of its tt current at ff_cold, against 78% with K = 4, and IBB, which sets the follower's sink, follows. The follower's supply feed (RX, MX in sf_buffer) adds a share that rises with VDD and falls with the resistor corner, and the model's IIP3 at ff_cold is -4.5 dBm on the schematic.
+
+## Rows with every coil at 0.5 ohm moved the transformer
+
+With the parallel-loss form applied to all four coils, S21 fell by 1 dB and the noise figure rose by 0.34 dB at tt with the same transistors (the model with the coil section swapped). A resistor across L4 (357 ohm) loads S2 directly and, through k = 0.8, L1 too, which the series form with the same Q at f0 does not. That is a different coil, not a bias fault, so the rows of our own vary L2, whose DC resistance the bias must ride on, and keep the other coils in the series form.
+
+## A series resistor alone did not lift the output's IIP3
+
+A 30 ohm series resistor at the output raised the input-referred IIP3 by 3.2 to 3.5 dB but cost the same in S21 (13.24 dB at ss_hot), so the output intercept stayed put. The follower's fit has terms in its output voltage (body effect and gds of the 0.15 um device) as large as those in its gate-source voltage, and the resistor makes the source swing 1.6 times the output. The sink current was raised as well, since the follower's output IIP3 rises by about 1.5 to 1.8 dB for 20% more current.
+
+## The D2 tap bought too little
+
+A 2 pF series capacitor into the follower's gate cost 0.46 to 0.70 dB of S21 for 0.22 to 0.25 dB of IIP3 and 0.02 dB of noise figure at tt, and with a 0.8 pF shunt it put 0.75 pF on D2 and S21 at ss_hot fell to 5.4 dB. The tap was left out. A follower gate held 0.3 V below VDD (an exploration with a bench source) lost 2.4 dB of IIP3 at ss_hot, because the sink's drain sat at 0.70 V there.
+
+## ff_cold had the least sink current
+
+The sink carried 3.61 mA at ff_cold against 4.43 mA at tt, because the constant-gm current falls at ff and at -20 C. RX (about 280 kohm) feeds some 3 uA from VDD into the sink's diode through MX, which PD turns off, and the sink rises by 15.5% at ff_cold and 5.4% at tt. A 1 um long sink moved the mirror ratio and lost current, so the sink stays at 0.5 um.
+
+## A wake-up run stopped at its last time point
+
+With MX 2 um wide, ngspice stopped with "timestep too small" at 1.9 us, the end of the wake-up run, at node in_ref at ss_hot. The data were complete and a 0.1% change of the bond wire passed, so the failure is numerical. MX is now 1 um wide, whose on-resistance is still negligible against RX.
