@@ -21,7 +21,7 @@ C {iopin.sym} -400 -230 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSS}
 
 T {signal path} -100 -120 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=110 nf=22 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=105 nf=21 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=IN}

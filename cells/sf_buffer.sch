@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Output follower, 4.7 mA sink and series output resistor} -420 -260 0 0 0.3 0.3 {}
+T {Output follower, 4.8 mA sink and series output resistor} -420 -260 0 0 0.3 0.3 {}
 T {follower, 12 to 23 ohm out over the corners} 60 -60 0 0 0.2 0.2 {}
-T {sink, 0.25 V saturation at 4.7 mA} 60 140 0 0 0.2 0.2 {}
-T {diode, W trims the sink to 4.7 mA at tt with the supply feed} -560 140 0 0 0.2 0.2 {}
+T {sink, 0.25 V saturation at 4.8 mA} 60 140 0 0 0.2 0.2 {}
+T {diode, W trims the sink to 4.8 mA at tt with the supply feed} -560 140 0 0 0.2 0.2 {}
 T {gate isolation} -260 80 0 0 0.2 0.2 {}
 T {sink gate decoupling} -260 340 0 0 0.2 0.2 {}
 T {C2 holds the sink gate still at 1.575 GHz. The source swing couples in through the sink's Cgd,
@@ -17,8 +17,9 @@ T {DC block, under 0.2 dB loss} 260 -10 0 0 0.2 0.2 {}
 T {estimated wire load, Cout bottom plate and strap} 380 80 0 0 0.2 0.2 {}
 T {series output resistor, six 180 ohm units, 30 ohm. With the follower RFOUT sees
 36 to 57 ohm. Its 3.2 dB of loss lifts IIP3 by about as much} 560 -10 0 0 0.2 0.2 {}
-T {supply feed, 3 uA into the diode at tt. The reference gives the least current
-at ff_cold, where VDD is highest, so the feed lifts the sink there by 15% and at tt by 5%} -560 520 0 0 0.2 0.2 {}
+T {supply feed, 11.5 uA into the diode at tt and 17 uA at ff_cold. The reference gives 61%
+of its tt current at ff_cold, where VDD is highest and the resistors low, so the feed holds
+the sink between 4.4 and 4.8 mA at every corner} -560 520 0 0 0.2 0.2 {}
 T {feed off in power-down} -560 720 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -180 0 0 {name=p1 lab=D2}
 C {iopin.sym} -600 -160 0 0 {name=p2 lab=OUT}
@@ -39,7 +40,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l6 lab=SINK_GATE}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M5 L=0.5 W=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 200 0 0 {name=M5 L=0.5 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 170 0 0 {name=l9 lab=IBB}
 C {lab_pin.sym} -420 200 0 0 {name=l10 lab=IBB}
 C {lab_pin.sym} -380 230 0 0 {name=l11 lab=VSS}
@@ -73,7 +74,7 @@ C {lab_pin.sym} 500 30 0 0 {name=l26 lab=BLOCK}
 C {lab_pin.sym} 500 90 0 0 {name=l27 lab=OUT}
 C {lab_pin.sym} 480 60 0 0 {name=l28 lab=VSS}
 
-C {sky130_fd_pr/res_high_po.sym} -200 600 0 0 {name=RX W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -200 600 0 0 {name=RX W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 570 0 0 {name=l29 lab=FEED}
 C {lab_pin.sym} -200 630 0 0 {name=l30 lab=IBB}
 C {lab_pin.sym} -220 600 0 0 {name=l31 lab=VSS}

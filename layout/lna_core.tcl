@@ -1,7 +1,7 @@
 # lna_core layout: kit device generators, rows above and below one routing channel
 
 # Device sizes, as in cells/lna_core.sch (W is the total width)
-set size(M1)    {W 110 L 0.15 nf 22}
+set size(M1)    {W 105 L 0.15 nf 21}
 set size(M2)    {W 110 L 0.15 nf 22}
 set size(MR2)   {W 10 L 0.15 nf 2}
 set size(MB0)   {W 24 L 2 nf 4}
