@@ -7,7 +7,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
-  record-twotone record-model record-blocker record-crossings record-loops datasheet clean
+  record-twotone record-model record-blocker record-compression record-crossings record-loops \
+  datasheet clean
 
 all: netlists layout
 
@@ -101,6 +102,10 @@ record-model: python netlists layout
 
 record-blocker: python netlists layout
 	$(call record,blocker,,blocker_record.txt)
+
+# gain against input level and against a 1.75 GHz blocker, on transistors
+record-compression: python netlists layout
+	$(call record,compression blocking,,compression_record.txt)
 
 # each block's shortest bench at the crossings, judged by the locked rows
 record-crossings: python netlists layout

@@ -1,6 +1,8 @@
-"""Datasheet plots, Touchstone files and figures from signoff sim runs of the extracted core."""
+"""Datasheet plots, Touchstone files and figures from signoff sim runs and records of the extracted core."""
 
 import argparse
+import math
+import re
 import shlex
 import sys
 import tomllib
@@ -10,9 +12,11 @@ import numpy as np
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
+from hohna.compression import name_level
 from hohna.errors import MeasurementError
 from hohna.noise import input_noise_power, noise_figure_db
 from hohna.post import parse_arguments, release_runs
+from hohna.records import record_figures
 from hohna.sweep import band_values, require_cover, value_at
 from hohna.touchstone import read_s2p
 from hohna.twoport import magnitude_db
@@ -26,15 +30,21 @@ NOISE_SPAN = (1.2e9, 2.0e9)
 WAKE_SPAN_US = (-0.1, 1.1)
 WAKE_FLOOR_DB = -12.0
 # The model's cubic terms hold up to a few dB past the 1 dB compression point
-LEVELS_DBM = np.linspace(-40.0, -10.0, 61)
-COMPRESSION_DB = 1.0
+MODEL_LEVELS_DBM = np.linspace(-30.0, -10.0, 41)
+LEVEL_SPAN_DBM = (-30.0, -5.0)
+COMPRESSION_RECORD = "doc/records/compression_record.txt"
 
 SIZE_INCHES = (8, 5)
 DPI = 100
 LIMIT_COLOUR = "black"
 BAND_COLOUR = "0.88"
 
-# Figure name, its worst (highest or lowest) and its format
+def largest(corners, key):
+    """The corner whose figure is furthest from zero, for errors."""
+    return max(corners, key=lambda corner: abs(key(corner)))
+
+
+# Figure name, its worst (highest, lowest or furthest from zero) and its format
 FIGURES = [
     ("s21_db", min, "{:.2f}"),
     ("s11_band_db", max, "{:.2f}"),
@@ -44,6 +54,11 @@ FIGURES = [
     ("nf_band_db", max, "{:.2f}"),
     ("t_wake_us", max, "{:.3f}"),
     ("p1db_in_dbm", min, "{:.2f}"),
+    ("p1db_model_dbm", min, "{:.2f}"),
+    ("p1db_error_db", largest, "{:.2f}"),
+    ("blocker_1db_dbm", min, "{:.2f}"),
+    ("blocker_model_dbm", min, "{:.2f}"),
+    ("blocker_error_db", largest, "{:.2f}"),
 ]
 
 
@@ -205,12 +220,71 @@ def read_wakeups(runs, corners, options):
             for corner in corners}
 
 
-# Gain against input level, from the model
+# Gain against input and blocker level: transistors from the compression record, model curves
+
+class LossSweep:
+    """One sweep of the compression record: gain against level, and the level of 1 dB of loss."""
+
+    def __init__(self, figures, name, where):
+        pattern = re.compile(r"^gain_(.+)_db$")
+        points = []
+        for key, value in figures.items():
+            match = pattern.match(key)
+            if match and match.group(1) not in ("small", "drop"):
+                try:
+                    points.append((name_level(match.group(1)), value))
+                except MeasurementError as error:
+                    raise MeasurementError(f"{where}: {key}, {error}") from None
+        if len(points) < 2:
+            raise MeasurementError(f"{where}: fewer than two gain_ levels")
+        self.levels, self.gain_db = (np.array(values) for values in zip(*sorted(points)))
+
+        # A sweep that never loses 1 dB says so, and gives no level
+        found = figures.get(f"{name}_in_sweep")
+        if found not in (0.0, 1.0):
+            raise MeasurementError(f"{where}: no {name}_in_sweep of 0 or 1")
+        if found and f"{name}_dbm" not in figures:
+            raise MeasurementError(f"{where}: {name}_in_sweep is 1 but there is no {name}_dbm")
+        if not found and f"{name}_dbm" in figures:
+            raise MeasurementError(f"{where}: {name}_dbm is given with {name}_in_sweep of 0")
+        self.level = figures[f"{name}_dbm"] if found else None
+
+
+def read_compression(path, corners):
+    """Each corner's single-tone and blocker sweeps from the record of make record-compression."""
+    benches = (("compression", "ip1db"), ("blocking", "blocker_1db"))
+    records = {bench: record_figures(path, bench) for bench, _ in benches}
+    sweeps = {}
+    for corner in corners:
+        sweeps[corner.name] = []
+        for bench, name in benches:
+            if corner.name not in records[bench]:
+                raise MeasurementError(f"{path}: no {bench} line at {corner.name}")
+            sweeps[corner.name].append(LossSweep(records[bench][corner.name], name,
+                                                 f"{path}, {bench} {corner.name}"))
+    return sweeps
+
+
+def _reached(level):
+    """A level of the model, or None where its cubic terms never lose that much gain."""
+    level = float(level)
+    return level if math.isfinite(level) else None
+
+
+class ModelCurves:
+    """The model's gain against input and blocker level, and its 1 dB levels."""
+
+    def __init__(self, tone_db, blocked_db, levels):
+        self.tone_db = tone_db
+        self.blocked_db = blocked_db
+        self.ip1db = _reached(levels["ip1db_dbm"])
+        self.blocker_1db = _reached(levels["blocker_1db_dbm"])
+
 
 def read_model(runs, corners, levels):
-    """S21 in dB at every level and corner from the model and each corner's parameters."""
+    """The model's curves at every corner, from each corner's parameters."""
     try:
-        from hohna.model import gain_against_input, load_parameters
+        from hohna.model import gain_against_blocker, gain_against_input, load_parameters, loss_levels
     except ImportError as error:
         raise MeasurementError(f"the gain against input level needs hohna.model ({error})") from error
 
@@ -221,29 +295,19 @@ def read_model(runs, corners, levels):
             raise MeasurementError(f"{path}: missing")
         try:
             parameters = load_parameters(path)
-            gain = np.asarray(gain_against_input(parameters, levels), dtype=float)
+            gains = [np.asarray(curve(parameters, levels), dtype=float)
+                     for curve in (gain_against_input, gain_against_blocker)]
+            model = ModelCurves(*gains, loss_levels(parameters))
         except (OSError, KeyError, TypeError, ValueError) as error:
             raise MeasurementError(f"{path}: the model cannot use it ({error})") from error
-        if gain.shape != levels.shape or not np.all(np.isfinite(gain)):
+        if any(gain.shape != levels.shape or not np.all(np.isfinite(gain)) for gain in gains):
             raise MeasurementError(f"{path}: the model gave no finite gain at every level")
-        curves[corner.name] = gain
+        curves[corner.name] = model
     return curves
 
 
-def input_compression_dbm(levels, gain_db, drop_db=COMPRESSION_DB):
-    """Input level at which the gain has fallen `drop_db` below its value at the lowest level.
-
-    None when it does not fall that far within `levels`.
-    """
-    if np.any(np.diff(levels) <= 0):
-        raise MeasurementError("input levels are not in increasing order")
-    target = gain_db[0] - drop_db
-    below = np.flatnonzero(gain_db <= target)
-    if below.size == 0:
-        return None
-    index = below[0]
-    fraction = (gain_db[index - 1] - target) / (gain_db[index - 1] - gain_db[index])
-    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+def _difference(model, transistors):
+    return None if model is None or transistors is None else model - transistors
 
 
 # Plots
@@ -339,20 +403,34 @@ def plot_wakeup(path, wakeups, limit_db, limit_us):
     return _save(figure, path)
 
 
-def plot_compression(path, levels, curves, compression):
-    figure, (axes,) = _figure()
-    for corner, gain in curves.items():
-        lines = axes.plot(levels, gain, label=corner)
-        if compression[corner] is not None:
-            axes.plot(compression[corner], np.interp(compression[corner], levels, gain), "o",
-                      color=lines[0].get_color())
-    axes.set_xlim(levels[0], levels[-1])
-    axes.set_xlabel("Available input power (dBm)")
-    axes.set_ylabel("S21 (dB)")
-    axes.set_title(f"Gain at 1.575 GHz against input level, model; dots at {COMPRESSION_DB:g} dB "
-                   "compression", fontsize="medium")
-    axes.grid(True, alpha=0.4)
-    axes.legend(fontsize="small")
+def plot_compression(path, sweeps, models, levels):
+    """Gain against input level and against blocker level, transistors and model, a panel each."""
+    figure, panels = _figure(1, 2)
+    titles = ("Gain against input level", "-40 dBm tone against 1.75 GHz blocker")
+    labels = ("Available input power (dBm)", "Available blocker power (dBm)")
+    for index, axes in enumerate(panels):
+        for corner, sweep in sweeps.items():
+            record = sweep[index]
+            model = models[corner]
+            curve, level = ((model.tone_db, model.ip1db) if index == 0
+                            else (model.blocked_db, model.blocker_1db))
+            lines = axes.plot(record.levels, record.gain_db, ".-", label=corner)
+            colour = lines[0].get_color()
+            axes.plot(levels, curve, "--", color=colour, linewidth=1)
+            if record.level is not None:
+                axes.plot(record.level, np.interp(record.level, record.levels, record.gain_db), "o",
+                          color=colour)
+            if level is not None and levels[0] <= level <= levels[-1]:
+                axes.plot(level, np.interp(level, levels, curve), "o", color=colour,
+                          markerfacecolor="none")
+        axes.set_xlim(*LEVEL_SPAN_DBM)
+        axes.set_xlabel(labels[index])
+        axes.set_title(titles[index], fontsize="medium")
+        axes.grid(True, alpha=0.4)
+        axes.legend(fontsize="small", loc="lower left")
+    panels[0].set_ylabel("Gain at 1.575 GHz (dB)")
+    figure.suptitle("Transient runs of the extracted lna_core (solid), model (dashed); "
+                    "dots at 1 dB of loss", fontsize="medium")
     return _save(figure, path)
 
 
@@ -362,7 +440,8 @@ def figures_text(figures):
     names = [name for name, _, _ in FIGURES if any(name in row for row in figures.values())]
     lines = ["# Hohna datasheet figures at 1.575 GHz from signoff sim: S-parameters, noise and "
              "wake-up of the extracted lna_core, noise from .noise with the source at 290 K, "
-             "input compression from the model",
+             "input compression and blocking from transient runs of the extracted lna_core "
+             "(make record-compression) beside the model's, and the model's error",
              "corner " + " ".join(names)]
     formats = {name: text for name, _, text in FIGURES}
     for corner, row in figures.items():
@@ -389,6 +468,8 @@ def _arguments(argv):
     parser.add_argument("--root", default=".", help="project root, for the configuration's includes")
     parser.add_argument("--touchstone", default="build/touchstone",
                         help="folder for each corner's Touchstone file")
+    parser.add_argument("--compression", default=COMPRESSION_RECORD,
+                        help="record of make record-compression")
     return parser.parse_args(argv)
 
 
@@ -405,7 +486,8 @@ def make_datasheet(args):
     networks = read_networks(args.runs, corners, sparam)
     sweeps = read_noise(args.runs, corners, noise)
     wakeups = read_wakeups(args.runs, corners, wake)
-    curves = read_model(args.runs, corners, LEVELS_DBM)
+    models = read_model(args.runs, corners, MODEL_LEVELS_DBM)
+    compression = read_compression(args.compression, corners)
 
     # Figures
     figures = {}
@@ -415,7 +497,14 @@ def make_datasheet(args):
         row = sparam_figures(networks[name], source, sparam.f0, band)
         row.update(sweeps[name].figures(noise.f0, band))
         row["t_wake_us"] = max(run.wake_us for run in wakeups[name][1])
-        row["p1db_in_dbm"] = input_compression_dbm(LEVELS_DBM, curves[name])
+        tone, blocked = compression[name]
+        model = models[name]
+        row["p1db_in_dbm"] = tone.level
+        row["p1db_model_dbm"] = model.ip1db
+        row["p1db_error_db"] = _difference(model.ip1db, tone.level)
+        row["blocker_1db_dbm"] = blocked.level
+        row["blocker_model_dbm"] = model.blocker_1db
+        row["blocker_error_db"] = _difference(model.blocker_1db, blocked.level)
         figures[name] = row
 
     # Plots
@@ -432,8 +521,7 @@ def make_datasheet(args):
         plot_noise(plots / "noise_figure.png", sweeps, band, noise.f0,
                    configuration.limit("nf", "max"), configuration.limit("nf_typical", "max")),
         plot_wakeup(plots / "wakeup.png", wakeups, wake.limit_db, configuration.limit("wakeup", "max")),
-        plot_compression(plots / "gain_compression.png", LEVELS_DBM, curves,
-                         {name: row["p1db_in_dbm"] for name, row in figures.items()}),
+        plot_compression(plots / "gain_compression.png", compression, models, MODEL_LEVELS_DBM),
     ]
 
     # Touchstone files and the figures table

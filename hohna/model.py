@@ -565,12 +565,28 @@ def level_for_loss(ratio, reference_dbm, loss_db=1.0):
     return reference_dbm + 10 * math.log10(scale)
 
 
-def gain_against_input(parameters, levels_dbm, reference_dbm=-40.0):
-    """S21 in dB for one tone at 1.575 GHz at each available input level, cubic terms only."""
+def gain_against_input(parameters, levels_dbm, reference_dbm=-40.0, ratio=compression_ratio):
+    """S21 in dB for one tone at 1.575 GHz at each available input level, cubic terms only.
+
+    With ratio=blocker_ratio the levels are those of a 1.75 GHz blocker beside a weak tone.
+    """
     s21, _ = sparameters(parameters, LOW_TONE * GRID_HZ)
-    ratio = compression_ratio(parameters, reference_dbm)
+    change = ratio(parameters, reference_dbm)
     scale = 10 ** ((np.asarray(levels_dbm, dtype=float) - reference_dbm) / 10)
-    return 20 * np.log10(abs(s21) * np.abs(1 + ratio * scale))
+    return 20 * np.log10(abs(s21) * np.abs(1 + change * scale))
+
+
+def gain_against_blocker(parameters, levels_dbm, reference_dbm=-40.0):
+    """S21 in dB of a weak 1.575 GHz tone at each level of a 1.75 GHz blocker, cubic terms only."""
+    return gain_against_input(parameters, levels_dbm, reference_dbm, blocker_ratio)
+
+
+def loss_levels(parameters, reference_dbm=-40.0):
+    """Input P1dB and the blocker level for 1 dB of gain loss, inf where the cubic never gets there."""
+    return {
+        "ip1db_dbm": level_for_loss(compression_ratio(parameters, reference_dbm), reference_dbm),
+        "blocker_1db_dbm": level_for_loss(blocker_ratio(parameters, reference_dbm), reference_dbm),
+    }
 
 
 def figures(parameters, blocker_dbm=-30.0):
@@ -580,6 +596,7 @@ def figures(parameters, blocker_dbm=-30.0):
     reference = -40.0
     blocking = blocker_ratio(parameters, reference)
     scale = 10 ** ((blocker_dbm - reference) / 10)
+    levels = loss_levels(parameters, reference)
     return {
         "gain_db": 20 * math.log10(abs(s21)),
         "s11_db": 20 * math.log10(abs(s11)),
@@ -589,8 +606,8 @@ def figures(parameters, blocker_dbm=-30.0):
         "iip3_m1_dbm": iip3_dbm(parameters, only={"m1"}),
         "iip3_m2_dbm": iip3_dbm(parameters, only={"m2"}),
         "iip3_follower_dbm": iip3_dbm(parameters, only={"follower"}),
-        "ip1db_dbm": level_for_loss(compression_ratio(parameters, reference), reference),
-        "blocker_1db_dbm": level_for_loss(blocking, reference),
+        "ip1db_dbm": levels["ip1db_dbm"],
+        "blocker_1db_dbm": levels["blocker_1db_dbm"],
         "desense_db": -20 * math.log10(abs(1 + blocking * scale)),
     }
 

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from hohna.blocker import Level, blocker_figures
+from hohna.compression import Run, blocking_figures, compression_figures, missing_level_note
 from hohna.contributions import noise_shares
 from hohna.errors import MeasurementError
 from hohna.loop import paired_runs, phase_margin
@@ -143,6 +144,37 @@ def blocker(args, folder):
     return blocker_figures(levels, args.nominal, args.limit)
 
 
+def settled_runs(args, folder, blocker_hz):
+    """Every run that args.files matches, each of which must have settled."""
+    paths = sorted(folder.glob(args.files))
+    if not paths:
+        raise MeasurementError(f"{folder}: no files match {args.files}")
+    runs = [Run(read_table(path, "time"), args.output, args.source, args.f0, blocker_hz, args.cycles,
+                args.rs, args.rl) for path in paths]
+
+    # A level that is still moving reads a gain between two operating points
+    worst = max(runs, key=lambda run: run.drift_db)
+    if worst.drift_db > args.drift_db:
+        raise MeasurementError(
+            f"{worst.path}: gain moves {worst.drift_db:.3g} dB from the first half of the "
+            f"window to the second, more than {args.drift_db:g} dB, so it has not settled")
+    return runs, worst.drift_db
+
+
+def compression(args, folder):
+    runs, drift = settled_runs(args, folder, None)
+    figures = compression_figures(runs, args.drop_db)
+    figures["drift_db"] = drift
+    return figures, missing_level_note(figures, "ip1db", "The input level", args.drop_db)
+
+
+def blocking(args, folder):
+    runs, drift = settled_runs(args, folder, args.blocker)
+    figures = blocking_figures(runs, args.drop_db)
+    figures["drift_db"] = drift
+    return figures, missing_level_note(figures, "blocker_1db", "The blocker", args.drop_db)
+
+
 def _parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
@@ -224,6 +256,30 @@ def _parser():
     bench.add_argument("--limit", type=float, default=1.98,
                        help="largest terminal voltage allowed, in V")
     bench.set_defaults(measure=blocker)
+
+    tones = argparse.ArgumentParser(add_help=False)
+    tones.add_argument("--output", default="v(rfout)", help="output vector")
+    tones.add_argument("--source", default="v(emf)", help="source EMF vector")
+    tones.add_argument("--cycles", type=int, default=72,
+                       help="window length in cycles of the wanted tone, at the end of each run")
+    tones.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
+    tones.add_argument("--rl", type=float, default=50.0, help="load resistance in ohm")
+    tones.add_argument("--drop-db", type=float, default=1.0, help="gain loss whose level is given")
+    tones.add_argument("--drift-db", type=float, default=0.01,
+                       help="largest gain change allowed between the halves of a window")
+
+    bench = benches.add_parser("compression", parents=[common, tones],
+                               help="gain of one tone against its level")
+    bench.add_argument("--files", default="compression_*.txt",
+                       help="pattern of the runs, one a level, in the run folder")
+    bench.set_defaults(measure=compression)
+
+    bench = benches.add_parser("blocking", parents=[common, tones],
+                               help="gain of a weak tone against a blocker's level")
+    bench.add_argument("--files", default="blocking_*.txt",
+                       help="pattern of the runs, one a level, in the run folder")
+    bench.add_argument("--blocker", type=float, default=1.75e9, help="blocker in Hz")
+    bench.set_defaults(measure=blocking)
     return parser
 
 
@@ -250,6 +306,7 @@ def main(argv=None):
     args = parse_arguments(argv)
     try:
         figures = args.measure(args, run_folder(args.dir))
+        figures, notes = figures if isinstance(figures, tuple) else (figures, [])
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is {value}, not a finite number")
@@ -258,6 +315,8 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
     return 0
 
 

@@ -52,3 +52,35 @@ class WindowSpectrum:
 
     def line(self, frequency):
         return self.lines[self.index(frequency)]
+
+
+class EndWindow:
+    """The last `length` seconds of a run, with spectra over the whole window and its halves.
+
+    The simulator's step inside the window must be at most `max_step_cycles` periods
+    of `frequency`, the highest tone that is read.
+    """
+
+    def __init__(self, table, length, count, frequency, max_step_cycles):
+        time = table.scale
+        self.table = table
+        self.count = count
+        self.stop = time[-1]
+        self.start = self.stop - length
+        step = np.max(np.diff(time[time >= self.start])) if self.start >= time[0] else 0
+        if step * frequency > max_step_cycles:
+            raise MeasurementError(
+                f"{table.path}: time step {step:.3g} s is coarser than "
+                f"1/{round(1 / max_step_cycles)} of the tone period")
+
+    def _spectrum(self, name, start, stop, count):
+        return WindowSpectrum(self.table.scale, self.table.real(name), start, stop, count,
+                              f"{self.table.path} {name}")
+
+    def spectrum(self, name):
+        return self._spectrum(name, self.start, self.stop, self.count)
+
+    def halves(self, name):
+        middle = self.start + (self.stop - self.start) / 2
+        return [self._spectrum(name, first, last, self.count // 2)
+                for first, last in ((self.start, middle), (middle, self.stop))]

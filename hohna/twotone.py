@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from hohna.errors import MeasurementError
-from hohna.spectrum import WindowSpectrum
+from hohna.spectrum import EndWindow
 
 # Resampled points in one period of the tone spacing
 SAMPLES_PER_BEAT = 8192
@@ -43,27 +43,14 @@ class TwoTone:
             raise MeasurementError(f"tones {low:g} and {high:g} Hz must be positive and in order")
         if periods < 2 or periods % 2:
             raise MeasurementError(f"window of {periods} beat periods must be even, 2 or more")
-        time = table.scale
         beat = high - low
-        stop = time[-1]
-        start = stop - periods / beat
-        step = np.max(np.diff(time[time >= start])) if start >= time[0] else 0
-        if step * high > MAX_STEP_CYCLES:
-            raise MeasurementError(
-                f"{table.path}: time step {step:.3g} s is coarser than "
-                f"1/{round(1 / MAX_STEP_CYCLES)} of the tone period")
+        window = EndWindow(table, periods / beat, SAMPLES_PER_BEAT * periods, high, MAX_STEP_CYCLES)
 
         # Whole window, and its halves for the drift
         self.low, self.high, self.beat = low, high, beat
-        count = SAMPLES_PER_BEAT * periods
-        self.output = WindowSpectrum(time, table.real(output), start, stop, count,
-                                     f"{table.path} {output}")
-        self.source = WindowSpectrum(time, table.real(source), start, stop, count,
-                                     f"{table.path} {source}")
-        middle = start + (stop - start) / 2
-        self.halves = [WindowSpectrum(time, table.real(output), first, last, count // 2,
-                                      f"{table.path} {output}")
-                       for first, last in ((start, middle), (middle, stop))]
+        self.output = window.spectrum(output)
+        self.source = window.spectrum(source)
+        self.halves = window.halves(output)
 
     def products(self, spectrum):
         """Amplitudes of the low tone, high tone, low IM3 and high IM3."""

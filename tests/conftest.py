@@ -36,6 +36,13 @@ def write_s2p(path, frequency, s):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def uneven_time(duration, step=10e-12, seed=3):
+    """Time points 0.6 to 1 `step` apart, as the simulator leaves them."""
+    steps = step * (0.6 + 0.4 * np.random.default_rng(seed).random(int(duration / (0.6 * step))))
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return time[time <= duration]
+
+
 def tone_run(path, duration, gain_db, emf_amplitude=0.02, f0=CARRIER,
              points_per_cycle=16, offset=None):
     """Transient file of a tone whose gain follows `gain_db(time)`.
@@ -73,9 +80,13 @@ class Post:
         self.stdout = captured.out
         self.stderr = captured.err
         self.figures = {}
+        self.notes = []
         for line in self.stdout.splitlines():
-            name, value = line.split(" = ")
-            self.figures[name] = float(value)
+            if " = " in line:
+                name, value = line.split(" = ")
+                self.figures[name] = float(value)
+            else:
+                self.notes.append(line)
         return self.figures
 
     def failed(self, *args):

@@ -11,6 +11,7 @@ from matplotlib import image
 
 from conftest import CASES, db, tone_run, write_s2p, write_wrdata
 from hohna import datasheet
+from hohna.compression import level_name
 from hohna.errors import MeasurementError
 from hohna.noise import source_noise_psd
 from hohna.touchstone import read_s2p
@@ -22,11 +23,15 @@ NOISE_SWEEP = np.linspace(1.2e9, 2.0e9, 41)
 HOP_US = 1e6 / 1.575e9
 NOISE_OPTIONS = types.SimpleNamespace(rs=50.0, t0=290.0)
 
-# Unequal figures at the two corners of the test configuration
+# Unequal figures at the two corners of the test configuration. The compression record
+# puts the worse input P1dB at ss_hot and the worse blocking level at tt.
 CORNERS = {
-    "tt": {"s21": 5.0, "s11": 0.1, "s12": 0.01, "s22": 0.5, "excess": 1.0, "wake": (0.20, 0.25)},
-    "ss_hot": {"s21": 4.0, "s11": 0.2, "s12": 0.02, "s22": 0.25, "excess": 2.0, "wake": (0.30, 0.10)},
+    "tt": {"s21": 5.0, "s11": 0.1, "s12": 0.01, "s22": 0.5, "excess": 1.0, "wake": (0.20, 0.25),
+           "p1db": -19.5, "blocking": -21.0},
+    "ss_hot": {"s21": 4.0, "s11": 0.2, "s12": 0.02, "s22": 0.25, "excess": 2.0, "wake": (0.30, 0.10),
+               "p1db": -20.5, "blocking": -18.0},
 }
+RECORD_LEVELS = (-30.0, -27.5, -25.0, -20.0, -15.0, -10.0, -5.0)
 
 
 def constant_network(s21, s11, s12, s22, frequency=SWEEP):
@@ -77,10 +82,31 @@ def make_runs(runs, corners):
             f'{{"corner": "{corner}"}}\n')
 
 
+def record_line(bench, corner, name, level):
+    """A record line whose gain falls 0.1 dB a dB above -30 dBm, and its 1 dB level."""
+    gains = [15.0 - 0.1 * (value + 30) for value in RECORD_LEVELS]
+    figures = {f"gain_{level_name(value)}_db": gain for value, gain in zip(RECORD_LEVELS, gains)}
+    figures["gain_small_db"] = gains[0]
+    figures[f"{name}_in_sweep"] = 0 if level is None else 1
+    if level is not None:
+        figures[f"{name}_dbm"] = level
+    return f"{bench} {corner}: " + ", ".join(f"{key}={value:g}" for key, value in figures.items())
+
+
+def write_record(path, corners):
+    lines = ["# Written by make record-compression: signoff sim of compression blocking"]
+    for corner, values in corners.items():
+        lines.append(record_line("compression", corner, "ip1db", values["p1db"]))
+        lines.append(record_line("blocking", corner, "blocker_1db", values["blocking"]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 @pytest.fixture(scope="module")
 def built_runs(tmp_path_factory):
     runs = tmp_path_factory.mktemp("runs")
     make_runs(runs, CORNERS)
+    write_record(runs / "compression_record.txt", CORNERS)
     return runs
 
 
@@ -106,15 +132,25 @@ def fake_model(monkeypatch):
         ratio = 10 ** ((np.asarray(levels) - parameters["intercept"]) / 10)
         return parameters["gain"] - 10 * np.log10(1 + ratio)
 
+    def gain_against_blocker(parameters, levels):
+        return gain_against_input(parameters, np.asarray(levels) + 3)
+
+    def loss_levels(parameters):
+        level = compression_level(parameters["intercept"])
+        return {"ip1db_dbm": level, "blocker_1db_dbm": level - 3}
+
     module.load_parameters = load_parameters
     module.gain_against_input = gain_against_input
+    module.gain_against_blocker = gain_against_blocker
+    module.loss_levels = loss_levels
     monkeypatch.setitem(sys.modules, "hohna.model", module)
     return intercept
 
 
 def arguments(runs, tmp_path, *extra):
     return ["--config", str(CONFIG), "--root", str(ROOT), str(runs), str(tmp_path / "plots"),
-            "--touchstone", str(tmp_path / "touchstone"), *extra]
+            "--touchstone", str(tmp_path / "touchstone"),
+            "--compression", str(runs / "compression_record.txt"), *extra]
 
 
 def compression_level(intercept, lowest=-40.0):
@@ -217,21 +253,6 @@ def test_worst_corner_in_either_order(order):
         datasheet.worst(figures, "nf_db", max)
 
 
-def test_input_compression_of_straight_line():
-    levels = np.linspace(-40, 0, 41)
-    assert datasheet.input_compression_dbm(levels, 20 - 0.1 * (levels + 40)) == pytest.approx(-30)
-    assert datasheet.input_compression_dbm(levels, 20 - 0.02 * (levels + 40)) is None
-    with pytest.raises(MeasurementError):
-        datasheet.input_compression_dbm(levels[::-1], 20 - 0.1 * (levels + 40))
-
-
-def test_input_compression_after_expansion():
-    # The gain rises by 0.5 dB before it falls: the drop is counted from the lowest level
-    levels = np.array([-40.0, -30.0, -20.0, -10.0])
-    gain = np.array([15.0, 15.5, 14.5, 13.0])
-    assert datasheet.input_compression_dbm(levels, gain) == pytest.approx(-20 + 10 * 0.5 / 1.5)
-
-
 # Whole command
 
 def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
@@ -254,7 +275,8 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     lines = (runs / "figures.txt").read_text().splitlines()
     rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
     assert rows["corner"] == ["s21_db", "s11_band_db", "s22_db", "s12_db", "nf_db", "nf_band_db",
-                              "t_wake_us", "p1db_in_dbm"]
+                              "t_wake_us", "p1db_in_dbm", "p1db_model_dbm", "p1db_error_db",
+                              "blocker_1db_dbm", "blocker_model_dbm", "blocker_error_db"]
     tt = [float(value) for value in rows["tt"]]
     ss_hot = [float(value) for value in rows["ss_hot"]]
     assert tt[:6] == pytest.approx([13.98, -20, -6.02, -40, 3.01, 3.01], abs=0.006)
@@ -263,8 +285,16 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     # Wake-up: the later of the two releases, at most one window past the step
     assert 0.25 <= tt[6] <= 0.25 + 2 * HOP_US
     assert 0.30 <= ss_hot[6] <= 0.30 + 2 * HOP_US
-    assert tt[7] == pytest.approx(compression_level(fake_model["tt"]), abs=0.05)
-    assert ss_hot[7] == pytest.approx(compression_level(fake_model["ss_hot"]), abs=0.05)
+
+    # Compression from the record, the model's levels and its error beside them
+    model = {corner: compression_level(fake_model[corner]) for corner in ("tt", "ss_hot")}
+    assert model["tt"] == pytest.approx(-15.85, abs=0.01)
+    assert model["ss_hot"] == pytest.approx(-25.66, abs=0.01)
+    assert tt[7:] == pytest.approx([-19.5, model["tt"], model["tt"] + 19.5,
+                                    -21.0, model["tt"] - 3, model["tt"] - 3 + 21.0], abs=0.006)
+    assert ss_hot[7:] == pytest.approx([-20.5, model["ss_hot"], model["ss_hot"] + 20.5,
+                                        -18.0, model["ss_hot"] - 3, model["ss_hot"] - 3 + 18.0],
+                                       abs=0.006)
 
     worst = {line.split()[1]: line.split()[3:] for line in lines if line.startswith("worst")}
     assert worst["s21_db"] == ["12.04", "at", "ss_hot"]
@@ -272,7 +302,40 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     assert worst["s22_db"] == ["-6.02", "at", "tt"]
     assert worst["s12_db"] == ["-33.98", "at", "ss_hot"]
     assert worst["t_wake_us"][1:] == ["at", "ss_hot"]
-    assert worst["p1db_in_dbm"][1:] == ["at", "ss_hot"]
+    assert worst["p1db_in_dbm"] == ["-20.50", "at", "ss_hot"]
+    assert worst["blocker_1db_dbm"] == ["-21.00", "at", "tt"]
+    assert worst["p1db_error_db"] == ["-5.16", "at", "ss_hot"]
+    assert worst["blocker_error_db"] == ["-10.66", "at", "ss_hot"]
+
+
+def test_sweep_without_a_level(runs, tmp_path, fake_model):
+    # ss_hot never loses 1 dB of gain in the single-tone sweep
+    corners = {"tt": CORNERS["tt"], "ss_hot": dict(CORNERS["ss_hot"], p1db=None)}
+    write_record(runs / "compression_record.txt", corners)
+    assert datasheet.main(arguments(runs, tmp_path)) == 0
+    lines = (runs / "figures.txt").read_text().splitlines()
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert rows["ss_hot"][7:10] == ["none", "-25.66", "none"]
+    assert rows["ss_hot"][10] == "-18.00"
+    worst = {line.split()[1]: line.split()[3:] for line in lines if line.startswith("worst")}
+    assert worst["p1db_in_dbm"] == ["-19.50", "at", "tt"]
+    assert worst["p1db_error_db"] == ["3.65", "at", "tt"]
+
+
+def test_model_that_never_loses_1_db(runs, tmp_path, fake_model, monkeypatch):
+    monkeypatch.setattr(sys.modules["hohna.model"], "loss_levels",
+                        lambda parameters: {"ip1db_dbm": -16.0, "blocker_1db_dbm": math.inf})
+    assert datasheet.main(arguments(runs, tmp_path)) == 0
+    lines = (runs / "figures.txt").read_text().splitlines()
+    rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
+    assert rows["tt"][7:] == ["-19.50", "-16.00", "3.50", "-21.00", "none", "none"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_error_in_either_order(order):
+    figures = dict(list({"tt": {"error": 1.5}, "ff_cold": {"error": -2.5},
+                         "ss_hot": {"error": 2.0}}.items())[::order])
+    assert datasheet.worst(figures, "error", datasheet.largest) == ("ff_cold", -2.5)
 
 
 def test_touchstone_names_corner_and_keeps_data(runs, tmp_path, fake_model):
@@ -335,6 +398,54 @@ def test_missing_or_garbled_input_fails(runs, tmp_path, capsys, fake_model, part
     assert captured.err.startswith("hohna.datasheet: ")
     assert not (tmp_path / "plots").exists()
     assert not (tmp_path / "touchstone").exists()
+
+
+def spoil_record(path, how):
+    lines = path.read_text().splitlines()
+    if how == "missing":
+        path.unlink()
+        return
+    if how == "corner":
+        lines = lines[:-1]
+    elif how == "garbled":
+        lines[1] = lines[1].replace("gain_m25_db=", "gain_m25_db=x")
+    elif how == "truncated":
+        lines[1] = lines[1][:lines[1].index(", ip1db_in_sweep")]
+    elif how == "cut":
+        lines[2] = lines[2][:len(lines[2]) // 2].rstrip("=0123456789.-")
+    elif how == "level name":
+        lines[1] = lines[1].replace("gain_m25_db=", "gain_minus25_db=")
+    elif how == "flag":
+        lines[1] = lines[1].replace("ip1db_in_sweep=1", "ip1db_in_sweep=0")
+    elif how == "no level":
+        lines[1] = lines[1].replace("ip1db_dbm=", "ip1db_near_dbm=")
+    elif how == "twice":
+        lines.append(lines[1])
+    elif how == "one level":
+        lines[2] = "blocking tt: gain_m30_db=15, blocker_1db_in_sweep=0"
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("how, message", [
+    ("missing", "missing"),
+    ("corner", "no blocking line at ss_hot"),
+    ("garbled", "unreadable figure"),
+    ("truncated", "no ip1db_in_sweep"),
+    ("cut", "compression_record.txt:3: unreadable figure"),
+    ("level name", "does not name a level"),
+    ("flag", "ip1db_dbm is given with ip1db_in_sweep of 0"),
+    ("no level", "there is no ip1db_dbm"),
+    ("twice", "no single corner"),
+    ("one level", "blocking tt: fewer than two gain_ levels"),
+])
+def test_missing_or_garbled_compression_record_fails(runs, tmp_path, capsys, fake_model, how,
+                                                      message):
+    spoil_record(runs / "compression_record.txt", how)
+    assert datasheet.main(arguments(runs, tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("hohna.datasheet: ") and message in captured.err
+    assert not (tmp_path / "plots").exists()
 
 
 def test_short_sweeps_fail(runs, tmp_path, fake_model):

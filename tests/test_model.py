@@ -227,6 +227,9 @@ def test_blocker_desensitises_cubic_input():
     compression = model.level_for_loss(model.compression_ratio(parameters), -40.0)
     blocking = model.level_for_loss(model.blocker_ratio(parameters), -40.0)
     assert blocking == pytest.approx(compression - 3.0103, abs=0.02)
+    assert model.loss_levels(parameters) == {"ip1db_dbm": compression, "blocker_1db_dbm": blocking}
+    gains = model.gain_against_blocker(parameters, np.array([-60.0, blocking]))
+    assert gains[0] - gains[1] == pytest.approx(1.0, abs=0.02)
 
 
 def test_figures_of_matched_case():

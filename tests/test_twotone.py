@@ -5,20 +5,13 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import CASES, write_wrdata
+from conftest import CASES, uneven_time, write_wrdata
 
 LOW = 1.575e9
 HIGH = 1.580e9
 
 # -40 dBm available from 50 ohm
 EMF = math.sqrt(8 * 50 * 1e-7)
-
-
-def uneven_time(duration, step=10e-12, seed=3):
-    """Time points 6 to 10 ps apart, as the simulator leaves them."""
-    steps = step * (0.6 + 0.4 * np.random.default_rng(seed).random(int(duration / (0.6 * step))))
-    time = np.concatenate([[0], np.cumsum(steps)])
-    return time[time <= duration]
 
 
 def two_tone_run(path, gain=7.0, im3_low=1e-5, im3_high=1e-5, duration=0.5e-6,
