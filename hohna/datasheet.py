@@ -29,9 +29,10 @@ SPARAM_SPAN = (0.5e9, 3.0e9)
 NOISE_SPAN = (1.2e9, 2.0e9)
 WAKE_SPAN_US = (-0.1, 1.1)
 WAKE_FLOOR_DB = -12.0
-# The model's cubic terms hold up to a few dB past the 1 dB compression point
+# The model's cubic terms hold up to a few dB past the 1 dB point, and further on
+# they pass through a null, so its curves stop once 3 dB are lost
 MODEL_LEVELS_DBM = np.linspace(-30.0, -10.0, 41)
-LEVEL_SPAN_DBM = (-30.0, -5.0)
+MODEL_LOSS_SHOWN_DB = 3.0
 COMPRESSION_RECORD = "doc/records/compression_record.txt"
 
 SIZE_INCHES = (8, 5)
@@ -416,14 +417,20 @@ def plot_compression(path, sweeps, models, levels):
                             else (model.blocked_db, model.blocker_1db))
             lines = axes.plot(record.levels, record.gain_db, ".-", label=corner)
             colour = lines[0].get_color()
-            axes.plot(levels, curve, "--", color=colour, linewidth=1)
+            shown = np.array(curve, dtype=float)
+            past = np.flatnonzero(shown < shown[0] - MODEL_LOSS_SHOWN_DB)
+            if past.size:
+                shown[past[0] + 1:] = np.nan
+            axes.plot(levels, shown, "--", color=colour, linewidth=1)
             if record.level is not None:
                 axes.plot(record.level, np.interp(record.level, record.levels, record.gain_db), "o",
                           color=colour)
             if level is not None and levels[0] <= level <= levels[-1]:
                 axes.plot(level, np.interp(level, levels, curve), "o", color=colour,
                           markerfacecolor="none")
-        axes.set_xlim(*LEVEL_SPAN_DBM)
+        records = [sweep[index] for sweep in sweeps.values()]
+        axes.set_xlim(min(record.levels[0] for record in records),
+                      max(record.levels[-1] for record in records))
         axes.set_xlabel(labels[index])
         axes.set_title(titles[index], fontsize="medium")
         axes.grid(True, alpha=0.4)

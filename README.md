@@ -59,13 +59,13 @@ Against the plan's typical targets the same run gives S21 of 17.1 dB (target nea
 | Follower | 0.03 (0.04) | 0.05 for the rest |
 | M1's gamma, S_id / (4 k T gm) with flicker noise | 1.56 (1.67) | |
 
-M1 dominates the noise, because Rin sits near 39 ohm at tt to leave room for the match at ff_cold. Other records in doc/records, each naming the command that wrote it, hold the two-tone IIP3 of the transistors (-7.1 dBm at tt, -8.6 dBm at worst, ff_cold), the blocker voltages, the loop margins, the corner crossings and the package sweeps.
+M1 dominates the noise, because Rin sits near 39 ohm at tt to leave room for the match at ff_cold. Other records in doc/records, each naming the command that wrote it, hold the two-tone IIP3 of the transistors (-7.1 dBm at tt, -8.6 dBm at worst, ff_cold), their input P1dB (-18.4 dBm at tt, -19.9 dBm at ff_cold) and 1 dB blocking level (-19.6 dBm at tt, -22.9 dBm at ff_cold), the blocker voltages, the loop margins, the corner crossings and the package sweeps.
 
 ## Model
 
 hohna/model.py solves the whole signal path by nodal analysis, from a 50 ohm EMF through the input network, the coupled L1, L4 and C2, M2, the D2 load and the follower with its sink, Cout and the 50 ohm load, to the supply and ground bond wires. Its hand equations for the common-gate input follow the seed paper (Goda, Salama and Soliman, Noise analysis for low-voltage low-power CMOS RF LNA, section 2.2 and appendices A and B), with gmb carried through. Distortion comes from the method of nonlinear currents, with quadratic and cubic terms of M1, M2 and the follower fitted to DC sweeps. The model bench (`signoff sim signoff/hohna.toml model --corner tt`) runs the macro for its operating point, S-parameters and noise, simulates the kit devices of the signal path alone at their terminal voltages, writes model_params.json in its run folder and prints the model's figures beside the transistors'. `python3 -m hohna.model FILE` reads such a file again.
 
-`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.02 dB of the extracted transistors, its noise figure within 0.02 dB of .noise, and its IIP3 within 0.2 dB of the two-tone runs at every corner.
+`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.02 dB of the extracted transistors, its noise figure within 0.02 dB of .noise, and its IIP3 within 0.2 dB of the two-tone runs at every corner. Its cubic terms read the input P1dB 1.4 to 2.0 dB later than transient runs of the extracted core, and the 1 dB blocking level 0.8 to 1.5 dB later (doc/records/compression_record.txt), so the datasheet takes both from the transistors.
 
 Rows that are not met are listed in signoff/pending.
 
@@ -86,6 +86,7 @@ make test       # installs the Python packages and runs the tests
 
 `signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K in doc/records. `make record-noise` records the noise split and M1's gamma there too.
 `make record-twotone` records the gain, IM3 and IIP3 of a transient two-tone run (-40 dBm per tone at 1.575 and 1.580 GHz) at every RF corner. `make datasheet` runs the sparam, noise_sweep, wakeup and model benches at every RF corner, draws the datasheet's plots in doc/plots and writes a Touchstone file of every corner in build/touchstone.
+`make record-compression` records, at every RF corner, the gain of a 1.575 GHz tone from -30 to -5 dBm and that of a -40 dBm tone beside a 1.75 GHz blocker from -30 to -10 dBm, from transient runs, with the input P1dB and the blocker level for 1 dB of gain loss. It takes about 19 minutes a corner, and `make datasheet` reads its record.
 `make record-blocker` records the peak terminal voltages of M1, M2, the follower and its sink under a 0 dBm blocker at 1.75 GHz at every RF corner, with the largest input power that keeps them all within 1.98 V.
 `make record-crossings` runs the shortest bench of each block at the corner crossings in records/crossings.toml and records every figure with the locked row's verdict.
 `make record-loops` records the loop gain and phase margin of the replica loops and of the reference's two loops, and gm R of the reference's units.

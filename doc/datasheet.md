@@ -63,15 +63,19 @@ Every transistor figure below comes from `signoff run signoff/hohna.toml`, which
 | S21 over 10 mismatch samples at tt | at least 11 dB | 16.6 dB | sample 5 | | extracted layout |
 | Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.2 dB | sample 4 | | extracted layout |
 
-The following figures have no limit. They come from benches of the same configuration, recorded in doc/records: the S-parameters and input resistance by `make sweep-ground` (its 0.15 nH rows, ground_sweep.txt), the model figures by `make record-model` (model_record.txt), the two-tone IIP3 by `make record-twotone` (twotone_record.txt) and the safe input by `make record-blocker` (blocker_record.txt).
+The following figures have no limit. They come from benches of the same configuration, recorded in doc/records: the S-parameters and input resistance by `make sweep-ground` (its 0.15 nH rows, ground_sweep.txt), the model figures by `make record-model` (model_record.txt), the two-tone IIP3 by `make record-twotone` (twotone_record.txt), input compression and blocking by `make record-compression` (compression_record.txt) and the safe input by `make record-blocker` (blocker_record.txt).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
 | S22 at 1.575 GHz | -5.7 dB | -8.4 dB | -7.8 dB | -4.2 dB | extracted layout |
 | S12 at 1.575 GHz | -33.0 dB | -34.0 dB | -33.8 dB | -31.5 dB | extracted layout |
 | Input resistance at 1.575 GHz | 39 ohm | 47 ohm | 46 ohm | 28 ohm | extracted layout |
-| Input 1 dB compression | -16.5 dBm | -17.0 dBm | -17.7 dBm | -18.1 dBm | model |
-| 1.75 GHz blocker for 1 dB of gain loss | -18.1 dBm | -17.0 dBm | -18.0 dBm | -21.6 dBm | model |
+| Input 1 dB compression | -18.4 dBm | -18.4 dBm | -19.4 dBm | -19.9 dBm | extracted layout, transient |
+| Input 1 dB compression, model | -16.5 dBm | -17.0 dBm | -17.7 dBm | -18.1 dBm | model |
+| Model's input P1dB less the transistors' | 2.0 dB | 1.4 dB | 1.7 dB | 1.8 dB | model and extracted layout |
+| 1.75 GHz blocker for 1 dB of gain loss | -19.6 dBm | -17.8 dBm | -18.9 dBm | -22.9 dBm | extracted layout, transient |
+| 1.75 GHz blocker for 1 dB of gain loss, model | -18.1 dBm | -17.0 dBm | -18.0 dBm | -21.6 dBm | model |
+| Model's blocking level less the transistors' | 1.5 dB | 0.8 dB | 1.0 dB | 1.3 dB | model and extracted layout |
 | Gain lost under a -30 dBm 1.75 GHz blocker | 0.06 dB | 0.05 dB | 0.06 dB | 0.14 dB | model |
 | IIP3 from a transient two-tone run | -7.1 dBm | -7.5 dBm | -8.1 dBm | -8.6 dBm | extracted layout |
 | Largest safe input at 1.75 GHz | -21.6 dBm | -13.9 dBm | -14.0 dBm | -42.4 dBm | extracted layout |
@@ -80,7 +84,9 @@ The following figures have no limit. They come from benches of the same configur
 
 The model gives IIP3 from the quadratic and cubic terms of M1, M2 and the follower with its sink, each fitted to DC sweeps of the kit devices at their operating point. The follower is fitted with 50 ohm returned to its quiescent output, so its load current comes out of the sink's bias as it does in the amplifier. The follower sets IIP3 at every corner (about -6.4 dBm on its own at tt, against +4.6 dBm for M1 and +7.5 dBm for M2). The model agrees with a transient two-tone run of the extracted core (`make record-twotone`, -40 dBm per tone) within 0.2 dB at every corner (doc/records/model_iip3_error.txt).
 
-Input compression and the blocker figures come from the cubic terms alone. They hold up to a few dB past the 1 dB point, which is why the gain plot stops at -10 dBm.
+Input compression and blocking come from transient runs of the extracted core (`make record-compression`, doc/records/compression_record.txt), because the model's cubic terms read both too late. The compression bench drives one tone at 1.575 GHz from -30 to -5 dBm, and the blocking bench a -40 dBm tone at 1.575 GHz beside a 1.75 GHz blocker from -30 to -10 dBm, both through the board fixture. The levels lie 1 dB apart near the 1 dB points and 2.5 dB apart elsewhere. Each level is a run of its own that starts from the operating point and settles for 320 cycles of the tone. The gain is then read from a spectrum of the last 72 cycles, which are also 80 cycles of the blocker, so every mixing product falls on a line. Each 1 dB point is interpolated between levels and counted from the gain at the lowest level. The time step is 1/64 of the blocker's cycle, which at tt reads every gain within 0.014 dB of a step half as long. The test suite runs the same step and window on a tank and a cubic of known response and reads every gain within 0.02 dB. A corner takes about 19 minutes of CPU for both benches.
+
+The model reads the input P1dB 1.4 to 2.0 dB later than the transistors, and the blocking level 0.8 to 1.5 dB later, so its figures stand beside the transistors' in the table and as dashed lines in the plot. The dashed lines stop once the model has lost 3 dB, since its cubic terms hold only a few dB past the 1 dB point. Note that the model counts its loss from -40 dBm and the record from -30 dBm, where the gain at tt is already about 0.04 dB below S21. Counted from S21, the transistors' input P1dB at tt would read about 0.1 dB lower.
 
 The largest safe input is the 1.75 GHz blocker level that keeps every terminal pair of M1, M2, the follower and its sink within 1.98 V, from a transient run with a 0 dBm blocker scaled down (`make record-blocker`). M2's drain swings furthest. At ff_cold its quiescent drain-source voltage is already within 20 mV of 1.98 V, so the figure there is -42 dBm. A phone transmitter next to the wrist can exceed these levels, and the gain step that follows this macro must keep it in range.
 
@@ -96,7 +102,7 @@ Noise figure comes from ngspice's .noise on the extracted core, with the source'
 
 ## Plots
 
-The plots are made by `make datasheet`, which runs the sparam, noise_sweep, wakeup and model benches at every corner on the extracted core and writes them with hohna/datasheet.py. It also writes a Touchstone file of every corner, build/touchstone/hohna_CORNER.s2p, for system simulation.
+The plots are made by `make datasheet`, which runs the sparam, noise_sweep, wakeup and model benches at every corner on the extracted core and writes them with hohna/datasheet.py. It also writes a Touchstone file of every corner, build/touchstone/hohna_CORNER.s2p, for system simulation. The compression plot takes the transistors' gain from doc/records/compression_record.txt, so `make record-compression` must have run on the same design.
 
 ![S21 at every corner](plots/sparam_s21.png)
 
@@ -108,7 +114,7 @@ The plots are made by `make datasheet`, which runs the sparam, noise_sweep, wake
 
 ![Wake-up after power-down release](plots/wakeup.png)
 
-![Gain against input level, model](plots/gain_compression.png)
+![Gain against input level and against a 1.75 GHz blocker, transient runs of the extracted core and the model](plots/gain_compression.png)
 
 The drawn core, 39,000 um^2 (`make picture`):
 
