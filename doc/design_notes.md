@@ -177,3 +177,15 @@ The sink carried 3.61 mA at ff_cold against 4.43 mA at tt, because the constant-
 ## A wake-up run stopped at its last time point
 
 With MX 2 um wide, ngspice stopped with "timestep too small" at 1.9 us, the end of the wake-up run, at node in_ref at ss_hot. The data were complete and a 0.1% change of the bond wire passed, so the failure is numerical. MX is now 1 um wide, whose on-resistance is still negligible against RX.
+
+## M1's current sigma stays above 3%
+
+Without the degeneration of the old bias, the reference's mismatch reaches M1's current in full. With the core of four diode-side and four resistor-side units, M1's current spreads with a sigma of 9.2% over ten mismatch samples at tt and 10.9% at ff_cold (`signoff sim` of an operating-point deck on the schematic, `--samples 10`). Three attempts were made, the larger cores on copies of the netlists with the reference's resistor trimmed back to the same density (M1 at 2.71 to 2.74 mA at tt):
+
+| Attempt | Core units | Sigma at tt | Sigma at ff_cold | Reference current | Supply power at tt, schematic |
+|---|---|---|---|---|---|
+| 1, as built | 4 + 4 | 9.2% | 10.9% | 0.49 mA | 19.73 mW |
+| 2 | 8 + 8 | 5.1% | 6.4% | 0.98 mA | 20.52 mW |
+| 3 | 16 + 16 | 1.6% | 2.0% | 1.96 mA | 22.44 mW |
+
+Only the third meets 3%, and it breaks the 21 mW limit. The second adds 0.8 mW, which would take the supply power with 0.5 ohm in L2 (20.62 mW as built, extracted) past 21 mW; that case was not simulated with its core. The figure stays in the pending list with its value as built. The S11 rows over mismatch hold with it (at ff_cold the worst of ten samples is -10.3 dB at 0.5 ohm).
