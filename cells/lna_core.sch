@@ -114,7 +114,7 @@ T {holds MPC2 off in power-down} 960 850 0 0 0.2 0.2 {}
 T {M1's source level} -100 1080 0 0 0.35 0.35 {}
 T {M1's gate comes from the reference's NG, whose core units sit on VS. The amplifier below holds VS at the DC level of RFIN, sensed
 through RSN, so M1 always sees a core unit's Vgs, whatever L2's DC resistance. MN sinks the reference current at VS. At 0.5 ohm of
-DC resistance RFIN sits near 1 mV, MN runs fully on and VS ends about 0.1 mV above RFIN.} -100 1110 0 0 0.2 0.2 {}
+DC resistance RFIN sits near 1 mV, MN runs fully on and VS ends 0.1 mV (tt) to 0.5 mV (ss, 85 C) above RFIN.} -100 1110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1240 0 0 {name=RSN W=0.69 L=20 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 1210 0 0 {name=l501 lab=IN}
 C {lab_pin.sym} 0 1270 0 0 {name=l502 lab=VSN}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 220 1410 0 0 {name=l522 lab=TAIL}
 C {lab_pin.sym} 180 1440 0 0 {name=l523 lab=VSN}
 C {lab_pin.sym} 220 1470 0 0 {name=l524 lab=NA}
 C {lab_pin.sym} 220 1440 0 0 {name=l525 lab=TAIL}
-T {PMOS pair, since the inputs sit within 0.15 V of VSS. 80 um2 each for 0.6 mV of offset} 160 1490 0 0 0.2 0.2 {}
+T {PMOS pair, since the inputs sit within 0.15 V of VSS. With the mirror, VS - RFIN spreads by about 1.1 mV (one sigma) over mismatch} 160 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1440 0 0 {name=MEA2 L=2 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1410 0 0 {name=l526 lab=TAIL}
 C {lab_pin.sym} 380 1440 0 0 {name=l527 lab=VS}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1770 1410 0 0 {name=l551 lab=VS}
 C {lab_pin.sym} 1730 1440 0 0 {name=l552 lab=X}
 C {lab_pin.sym} 1770 1470 0 0 {name=l553 lab=VSS}
 C {lab_pin.sym} 1770 1440 0 0 {name=l554 lab=VSS}
-T {sinks about 0.6 mA at VS. At 1 mV across it, fully on, it holds VS within 0.1 mV of RFIN} 1710 1490 0 0 0.2 0.2 {}
+T {sinks about 0.6 mA at VS, 2.5 ohm when fully on} 1710 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1950 1440 0 0 {name=RVS W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1950 1410 0 0 {name=l555 lab=VS}
 C {lab_pin.sym} 1950 1470 0 0 {name=l556 lab=VSS}

@@ -35,10 +35,15 @@ def open_gates(netlist, cell, net, devices, port):
         raise MeasurementError(f"{cell} already has a port {port}")
     copied = [" ".join([".subckt", f"{cell}_loop", *header[2:], port])]
 
-    wanted = {name.lower() for name in devices}
+    # "*" takes every transistor whose gate is on the net, as in an extracted netlist,
+    # where devices are renumbered
+    every = list(devices) == ["*"]
+    wanted = set() if every else {name.lower() for name in devices}
     found = set()
     for line in body:
         words = line.split()
+        if every and len(words) > 4 and "fet_" in line.lower() and words[2].lower() == net.lower():
+            wanted.add(words[0].lower())
         if words and words[0].lower() in wanted:
             passive = any(kind in line.lower() for kind in ("__res_", "__cap_"))
             ends = [index for index in (1, 2) if len(words) > 3 and words[index].lower() == net.lower()]
@@ -53,6 +58,8 @@ def open_gates(netlist, cell, net, devices, port):
             found.add(words[0].lower())
             line = " ".join(words)
         copied.append(line)
+    if every and not found:
+        raise MeasurementError(f"no transistor in {cell} has its gate on {net}")
     missing = sorted(wanted - found)
     if missing:
         raise MeasurementError(f"no device {', '.join(missing)} in {cell}")
@@ -97,7 +104,11 @@ def phase_margin(frequency, loop):
         share = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         log_f = np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])
         angle = phase[index] + share * (phase[index + 1] - phase[index])
-        margins.append((180 + angle, 10 ** log_f))
+
+        # A sharp resonance can make the unwrapped phase step up by a turn, so the
+        # crossover phase is read as a lag between 0 and 360 degrees
+        lag = (angle % 360.0) - 360.0
+        margins.append((180 + lag, 10 ** log_f))
     margin, unity = min(margins)
     return magnitude[0], unity, margin
 
@@ -204,7 +215,8 @@ def _parser():
     parser.add_argument("deck", help="loop deck, without models or cells")
     parser.add_argument("--cell", required=True, help="subckt that holds the loop")
     parser.add_argument("--net", required=True, help="net where the loop is broken")
-    parser.add_argument("--devices", required=True, help="devices whose gates move, comma-separated")
+    parser.add_argument("--devices", required=True,
+                        help="devices whose gates move, comma-separated, or * for every gate on the net")
     parser.add_argument("--port", default="LOOP", help="new port for the moved gates")
     parser.add_argument("--node", required=True, help="bench node of the net, the probe's return side")
     parser.add_argument("--positive", action="store_true",

@@ -240,7 +240,10 @@ def spice_value(text, parameters, where):
         choice = re.fullmatch(r"([^?:]+)\?([^?:]+):([^?:]+)", expression)
         if choice:
             expression = "({1}) if ({0}) else ({2})".format(*choice.groups())
-        return float(eval(expression, {"__builtins__": {}}, names))  # noqa: S307
+        try:
+            return float(eval(expression, {"__builtins__": {}}, names))  # noqa: S307
+        except ZeroDivisionError:
+            raise MeasurementError(f"{where}: {text} divides by zero") from None
     return spice_number(text, where)
 
 

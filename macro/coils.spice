@@ -25,10 +25,15 @@
 .param x2 = {twopi * f0 * l2}
 .param x3 = {twopi * f0 * l3}
 .param x4 = {twopi * f0 * l4}
-.param rs1 = {rdc_l1 > 0 ? rdc_l1 : x1 / q}
-.param rs2 = {rdc_l2 > 0 ? rdc_l2 : x2 / q}
-.param rs3 = {rdc_l3 > 0 ? rdc_l3 : x3 / q}
-.param rs4 = {rdc_l4 > 0 ? rdc_l4 : x4 / q}
+* A DC resistance at or above a coil's whole loss has no parallel form, so it stops the run
+.param ok1 = {rdc_l1 < x1 / q ? 1 : 1 / 0}
+.param ok2 = {rdc_l2 < x2 / q ? 1 : 1 / 0}
+.param ok3 = {rdc_l3 < x3 / q ? 1 : 1 / 0}
+.param ok4 = {rdc_l4 < x4 / q ? 1 : 1 / 0}
+.param rs1 = {rdc_l1 > 0 ? rdc_l1 * ok1 : x1 / q}
+.param rs2 = {rdc_l2 > 0 ? rdc_l2 * ok2 : x2 / q}
+.param rs3 = {rdc_l3 > 0 ? rdc_l3 * ok3 : x3 / q}
+.param rs4 = {rdc_l4 > 0 ? rdc_l4 * ok4 : x4 / q}
 .param rp1 = {rdc_l1 > 0 ? (rs1 * rs1 + x1 * x1) / (x1 / q - rs1) : 1e15}
 .param rp2 = {rdc_l2 > 0 ? (rs2 * rs2 + x2 * x2) / (x2 / q - rs2) : 1e15}
 .param rp3 = {rdc_l3 > 0 ? (rs3 * rs3 + x3 * x3) / (x3 / q - rs3) : 1e15}

@@ -139,6 +139,15 @@ def test_open_gates_moves_only_the_named_gates():
     assert "XM9" not in opened
 
 
+def test_open_gates_takes_every_gate_on_the_net():
+    opened = open_gates(NETLIST, "amp", "PG", ["*"], "FORWARD")
+    lines = {line.split()[0]: line.split() for line in opened.splitlines()[1:-1]}
+    assert lines["XM1"][2] == "FORWARD" and lines["XM2"][2] == "FORWARD"
+    assert lines["XM3"][:3] == ["XM3", "PG", "IN"]
+    with pytest.raises(MeasurementError, match="no transistor in amp has its gate on MID"):
+        open_gates(NETLIST, "amp", "MID", ["*"], "FORWARD")
+
+
 def test_open_gates_moves_the_end_of_a_resistor():
     opened = open_gates(NETLIST, "amp", "PG", ["XM1", "XR1"], "FORWARD")
     line = next(line for line in opened.splitlines() if line.startswith("XR1"))
@@ -187,3 +196,15 @@ def test_positive_loop_peak():
 def test_negative_loop_is_not_a_positive_one():
     with pytest.raises(MeasurementError, match="negative feedback"):
         positive_peak(FREQUENCY, two_pole(100, 1e5, 1e8))
+
+
+def test_phase_margin_reads_a_turn_lost_in_unwrapping_as_a_lag():
+    # A doublet lifts the phase to +70 degrees, then it drops by 192 degrees between two
+    # points, so np.unwrap adds a turn and reads +238 where the loop lags by 122 degrees.
+    # The margin at the crossing between the last points but two is 58 degrees, not 418.
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 2e6, 3e6, 1e7])
+    magnitude = np.array([100, 50, 40, 30, 1.2, 0.8, 0.5])
+    phase = np.radians([0, -10, 30, 70, -122, -122, -130])
+    _, unity, margin = phase_margin(frequency, magnitude * np.exp(1j * phase))
+    assert 2e6 < unity < 3e6
+    assert margin == pytest.approx(58, abs=0.5)

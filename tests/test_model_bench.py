@@ -108,6 +108,11 @@ def test_read_elements_choice_and_override(tmp_path):
     _, values = model_bench.read_elements(path, ("r2",), {"rdc": 0.5})
     assert values["r2"] == pytest.approx(0.5)
 
+    # the coil file's guard against a DC resistance above the whole loss
+    path.write_text(".param rdc = 5\n.param ok = {rdc < 4 ? 1 : 1 / 0}\nR2 n2 VSS {rdc * ok}\n")
+    with pytest.raises(MeasurementError, match="divides by zero"):
+        model_bench.read_elements(path, ("r2",))
+
 
 def test_fit_recovers_known_polynomial():
     # i = 0.03 x - 0.001 y + 0.12 x^2 - 0.01 x y + 0.07 x^3 + 0.015 x^2 y
