@@ -86,9 +86,10 @@ sweep-ground: python netlists layout
 record-noise: python netlists layout
 	$(call record,noise_split gamma,--schematic,noise_record.txt)
 
-# stability of the replica loops and of the reference's two loops, and gm R of its units
+# stability of the source loop, the sensing loop, M2's replica loop and the reference's two
+# loops, and gm R of its units
 record-loops: python netlists layout
-	$(call record,bias_loop ref_loop ref_loop_ng reference,--samples 0,loop_record.txt)
+	$(call record,source_loop sense_loop bias_loop ref_loop ref_loop_ng reference,--samples 0,loop_record.txt)
 
 record-twotone: python netlists layout
 	$(call record,twotone,,twotone_record.txt)

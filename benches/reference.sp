@@ -9,7 +9,7 @@ Rs rfin 0 50
 RL rfout 0 50
 xfix rfin rfout pdin vsup hohna_fixture
 
-.save v(xfix.xdut.xref.rs)
+.save v(xfix.xdut.xref.rs) v(xfix.xdut.vs)
 .save @m.xfix.xdut.xref.xma1.msky130_fd_pr__nfet_01v8[id] @m.xfix.xdut.xref.xma1.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xfix.xdut.xref.xma2.msky130_fd_pr__nfet_01v8[id] @m.xfix.xdut.xref.xma2.msky130_fd_pr__nfet_01v8[gm]
 .save @m.xfix.xdut.xref.xma3.msky130_fd_pr__nfet_01v8[id] @m.xfix.xdut.xref.xma3.msky130_fd_pr__nfet_01v8[gm]
@@ -25,7 +25,9 @@ let diode_gm = @m.xfix.xdut.xref.xma1.msky130_fd_pr__nfet_01v8[gm] + @m.xfix.xdu
 let resistor_id = @m.xfix.xdut.xref.xmp2.msky130_fd_pr__pfet_01v8[id]
 meas tran ref_branch avg diode_id from=1.5u to=2u
 meas tran gm_settled avg diode_gm from=1.5u to=2u
-meas tran v_settled avg v(xfix.xdut.xref.rs) from=1.5u to=2u
+* R1 runs from RS to VS, where the core's sources sit
+let r1_drop = v(xfix.xdut.xref.rs) - v(xfix.xdut.vs)
+meas tran v_settled avg r1_drop from=1.5u to=2u
 meas tran i_settled avg resistor_id from=1.5u to=2u
 let ref_gm_r = gm_settled * v_settled / i_settled
 let ref_branch_ua = 1e6 * ref_branch
