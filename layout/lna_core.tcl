@@ -151,8 +151,49 @@ proc stack {from x y} {
 # Stubs: m3 from a pin at (x, y) to the net's channel track, drawn once the
 # channel is laid out
 set stubs {}
-proc stub {net x y {pin m2} {width 0.45}} {
-    lappend ::stubs [list $net [grid $x] [grid $y] $pin $width]
+proc stub {net x y {pin m2} {width 0.45} {via {}}} {
+    lappend ::stubs [list $net [grid $x] [grid $y] $pin $width $via]
+}
+
+# Supply metal. Metal 3 of VSS and VDD is listed as it is drawn, and so are
+# the metal 4 and metal 5 areas of each net, so that via3 and via4 can be cut
+# wherever a net's layers overlap once the channel is laid out.
+set supplies {VSS VDD}
+set supply_wires {}
+proc supply_m3 {net x1 y1 x2 y2} {
+    if {$net in $::supplies} { lappend ::supply_wires [list $net $x1 $y1 $x2 $y2] }
+}
+
+proc plate {layer net x1 y1 x2 y2} {
+    lappend ::plates($layer.$net) [list $x1 $y1 $x2 $y2]
+}
+
+# Metal 4 of a supply from y in a row to the net's band in the channel,
+# and metal 5 of VSS from y to the channel's VSS plane (VDD has no metal 5)
+proc riser {net x1 x2 y} {
+    set edge $::riser_edge($net.[expr {$y > 0 ? "A" : "B"}])
+    plate m4 $net $x1 [expr {min($y, $edge)}] $x2 [expr {max($y, $edge)}]
+}
+
+proc rise5 {net x1 x2 y} {
+    if {$net ne "VSS"} return
+    set edge [expr {$y > 0 ? [lindex $::spine 1] - 0.1 : [lindex $::spine 0] + 0.1}]
+    plate m5 $net $x1 [expr {min($y, $edge)}] $x2 [expr {max($y, $edge)}]
+}
+
+# Metal 2 and 3 over one area, joined by a via2 array
+proc pad {net x1 y1 x2 y2} {
+    rect m2 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    supply_m3 $net $x1 $y1 $x2 $y2
+}
+
+# Metal 1 to 3 over one area, with via1 and via2 arrays
+proc full_pad {net x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    pad $net $x1 $y1 $x2 $y2
 }
 
 # Guard ring through contact centres x1 y1 x2 y2, tap type psd or nsd
@@ -218,9 +259,12 @@ proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1} {width 0.45}} {
     set xs [strips $cx $l $nf]
     set drains {}
     set sources {}
+    # a supply source takes the even strips, one more than the odd ones and
+    # the outer ones among them
+    set supply [expr {$source in $::supplies}]
     set i 0
     foreach x $xs {
-        if {$i % 2 == 0} { lappend drains $x } else { lappend sources $x }
+        if {($i % 2 == 0) != $supply} { lappend drains $x } else { lappend sources $x }
         incr i
     }
 
@@ -237,10 +281,21 @@ proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1} {width 0.45}} {
     set hw [expr {$w / 2.0}]
     set ys [expr {$cy - $hw / 2.0 - 0.075}]
     set yd [expr {$cy + $hw / 2.0 + 0.075}]
-    strap $sources [expr {$cy - $hw + 0.1}] [expr {$cy - 0.25}] $source_pins
-    strap $drains [expr {$cy + 0.25}] [expr {$cy + $hw - 0.1}] $drain_pins
-    foreach x $source_pins { stub $source $x $ys m2 $width }
+    # a supply source strap takes 65% of the finger, for more via1
+    set split [expr {$supply ? 0.3 * $hw : 0}]
+    strap $sources [expr {$cy - $hw + 0.1}] [expr {$cy + $split - 0.25}] $source_pins
+    strap $drains [expr {$cy + $split + 0.25}] [expr {$cy + $hw - 0.1}] $drain_pins
+    set via {}
+    if {$supply} {
+        set via [expr {$cy > 0 ? $cy - $hw + 0.1 : $cy + $split - 0.25}]
+    }
+    foreach x $source_pins { stub $source $x $ys m2 $width $via }
     foreach x $drain_pins { stub $drain $x $yd m2 $width }
+    if {$supply} {
+        set blocked [list $gate_x 0.45]
+        foreach x $drain_pins { lappend blocked $x $width }
+        source_pad $source $xs $sources $cy $hw $split $l $nf $blocked
+    }
 
     # short fingers have their gate contacts on alternate ends
     set p [pitch $l $nf]
@@ -254,6 +309,52 @@ proc mos {cx cy w l nf gate source drain {nsource 1} {ndrain 1} {width 0.45}} {
         rect m1 $left [expr {$by - 0.115}] [expr {$left + 0.2}] [expr {$gy + 0.115}]
     }
     gate_pin $gate $gate_x $gy
+}
+
+# Supply source strap grown into a pad: metal 1 beside the outer strips,
+# metal 2 and 3 over the device's width and out to pad_low, which the group
+# sets on the source side. Above the channel the drain and gate stubs cross
+# the pad, so its metal 3 is cut around them.
+proc source_pad {net xs sources cy hw split l nf blocked} {
+    set ya [expr {$cy - $hw}]
+    set yb [expr {$cy + $split - 0.25}]
+    set first [lindex $xs 0]
+    set last [lindex $xs end]
+    set x1 [expr {$first - 0.2}]
+    set x2 [expr {$last + 0.2}]
+    # short fingers join their gate rows with a metal 1 bar left of the
+    # first strip
+    if {!($nf > 1 && $l < 0.26)} {
+        set x1 [expr {$first - 0.6}]
+        rect m1 $x1 $ya [expr {$first + 0.13}] $yb
+        rect via1 [expr {$x1 + 0.06}] [expr {$ya + 0.06}] [expr {$first + 0.13}] [expr {$yb - 0.06}]
+    }
+    if {[lindex $sources end] == $last} {
+        set x2 [expr {$last + 0.6}]
+        rect m1 [expr {$last - 0.13}] $ya $x2 $yb
+        rect via1 [expr {$last - 0.13}] [expr {$ya + 0.06}] [expr {$x2 - 0.06}] [expr {$yb - 0.06}]
+    }
+    set y1 [expr {min($::pad_low, $ya)}]
+    rect m2 $x1 $y1 $x2 $yb
+
+    set segments [list [list $x1 $x2]]
+    if {$cy > 0} {
+        foreach {x width} $blocked {
+            set cut_left [expr {$x - $width / 2.0 - 0.45}]
+            set cut_right [expr {$x + $width / 2.0 + 0.45}]
+            set kept {}
+            foreach segment $segments {
+                lassign $segment a b
+                if {$cut_left > $a} { lappend kept [list $a [expr {min($b, $cut_left)}]] }
+                if {$cut_right < $b} { lappend kept [list [expr {max($a, $cut_right)}] $b] }
+            }
+            set segments $kept
+        }
+    }
+    foreach segment $segments {
+        lassign $segment a b
+        if {$b - $a >= 0.5} { pad $net $a $y1 $b $yb }
+    }
 }
 
 # The unused lower gate contact of a single finger, grown to the minimum
@@ -279,6 +380,15 @@ proc narrow {cx cy w l gate source drain} {
     stub $drain [expr {$xd - 0.95}] $cy
     stub $source [expr {$xs + 0.95}] $cy
     gate_pin $gate $cx [expr {$cy + $hw + 0.275}]
+
+    # a supply source gets a pad beside its strip and a column clear of the
+    # gate contacts, from pad_low to pad_high
+    if {$source in $::supplies} {
+        set x2 [expr {$xs + 1.25}]
+        full_pad $source [expr {$xs - 0.13}] [expr {$cy - $hw}] $x2 [expr {$cy + $hw}]
+        set x1 [expr {max($cx + 0.53, $cx + max(0.25, $l / 2.0) + 0.14, $xs - 0.13)}]
+        full_pad $source $x1 $::pad_low $x2 $::pad_high
+    }
 }
 
 # Dummy finger: source, drain and gate on one metal 2 patch to its tie net
@@ -308,6 +418,22 @@ proc res_pin {net x y} {
     stub $net $x $y m3
 }
 
+# Supply head: the whole metal 1 head taken up to metal 3, and over the
+# pin beside it if there is one
+proc res_head {net cx y w {pin {}} {wide 0}} {
+    set hw [expr {$w / 2.0 - 0.05}]
+    set x1 [expr {$cx - $hw}]
+    set x2 [expr {$cx + $hw}]
+    if {$pin ne ""} {
+        set x1 [expr {min($x1, $pin - 0.25)}]
+        set x2 [expr {max($x2, $pin + 0.25)}]
+    }
+    full_pad $net $x1 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
+    if {$wide > $hw} {
+        pad $net [expr {$cx - $wide}] [expr {$y - 1.0}] [expr {$cx + $wide}] [expr {$y + 1.0}]
+    }
+}
+
 proc jumper {x1 x2 y} {
     rect m1 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
 }
@@ -331,6 +457,14 @@ proc two_pin {name x edge side near far {jog 1}} {
     set cy [resistor $name $cx $edge $side]
     set yn [head_y $cy $l [expr {-$side}]]
     set yf [head_y $cy $l $side]
+    set jogged [expr {$w > 3 ? "" : $cx + $jog * 1.0}]
+    foreach net [list $near $far] y [list $yn $yf] pin [list {} $jogged] {
+        if {$net in $::supplies} {
+            res_head $net $cx $y $w $pin
+            riser $net [expr {$cx - max($w / 2.0, 1.0)}] [expr {$cx + max($w / 2.0, 1.0)}] \
+                [expr {$y + $side * 1.2}]
+        }
+    }
     if {$w > 3} {
         res_pin $near [expr {$cx + $jog * 1.5}] $yn
         res_pin $far [expr {$cx - $jog * 1.5}] $yf
@@ -353,13 +487,32 @@ proc mim {name cx cy top bottom dir} {
     set edge [expr {$cy + $dir * $l / 2.0}]
     set yv [expr {$edge + $dir * 2.2}]
     set y1 [expr {$edge - $dir * 1.0}]
-    rect m4 [expr {$xt - 0.4}] [expr {min($y1, $yv) - 0.3}] [expr {$xt + 0.4}] [expr {max($y1, $yv) + 0.3}]
+    set stub_m4 [list [expr {$xt - 0.4}] [expr {min($y1, $yv) - 0.3}] [expr {$xt + 0.4}] [expr {max($y1, $yv) + 0.3}]]
+    rect m4 {*}$stub_m4
+    lappend ::foreign_m4 $stub_m4
     rect via3 [expr {$xt - 0.2}] [expr {$yv - 0.2}] [expr {$xt + 0.2}] [expr {$yv + 0.2}]
     rect m3 [expr {$xt - 0.3}] [expr {$yv - 0.3}] [expr {$xt + 0.3}] [expr {$yv + 0.3}]
     stub $top $xt $yv m3 0.6
     set xb [expr {$cx + $w / 2.0 + 0.55}]
     stub $bottom $xb [expr {$edge - $dir * 0.5}] m3 0.6
-    return [list [expr {$cx - $w / 2.0 - 0.93}] [expr {$cx + $w / 2.0 + 0.93}]]
+
+    set left [expr {$cx - $w / 2.0 - 0.93}]
+    set right [expr {$cx + $w / 2.0 + 0.93}]
+    set bottom_y [expr {$cy - $l / 2.0 - 0.14}]
+    set top_y [expr {$cy + $l / 2.0 + 0.14}]
+    lappend ::keep_out [list [expr {$left - 0.3}] [expr {$bottom_y - 0.3}] [expr {$right + 0.3}] [expr {$top_y + 0.3}]]
+
+    # A supply bottom plate is taken up from the generator's metal 4 strip
+    # along its right side, widened to 0.4 um short of the next MIM's top
+    # plate. Metal 5 covers the MIM too unless its top plate is an RF node.
+    if {$bottom in $::supplies} {
+        set far [expr {$dir < 0 ? $top_y : $bottom_y}]
+        riser $bottom [expr {$right - 0.5}] [expr {$right + 1.495}] $far
+        set x1 [expr {$name in $::covered ? $left - 0.2 : $right - 0.65}]
+        rise5 $bottom $x1 [expr {$right + 1.645}] [expr {$far - $dir * 0.2}]
+        set ::mim_m5($name) [list $x1 [expr {$right + 1.645}]]
+    }
+    return [list $left $right]
 }
 
 # MIM placed from x with its channel side 2.5 um off the row edge; returns
@@ -376,7 +529,9 @@ proc mim_at {name x edge side top bottom} {
 # Device rows in one guard ring. Elements: {mos KEY gate source drain
 # nsource ndrain width}, {narrow KEY gate source drain} or {dummy KEY net}.
 # side is +1 for a row above the channel (edge is its bottom), -1 below.
-proc group {x0 edge side tap ringnet elements} {
+# A supply net given as plate is laid over the group on metal 4, and VSS
+# on metal 5 as well, down to the channel's bands.
+proc group {x0 edge side tap ringnet elements {plate {}}} {
     set wmax 0
     foreach element $elements {
         set wmax [expr {max($wmax, [lindex $::dims([lindex $element 1]) 0])}]
@@ -388,6 +543,17 @@ proc group {x0 edge side tap ringnet elements} {
     }
     set ring_x1 [expr {$x0 + 0.205}]
     set x [expr {$ring_x1 + 1.0}]
+    set ring_y1 [expr {$cy - $wmax / 2.0 - 1.0}]
+    set ring_y2 [expr {$cy + $wmax / 2.0 + 1.5}]
+
+    # supply pads reach out to the ring on the source side, and below the
+    # channel through it
+    if {$side > 0} {
+        set ::pad_low $ring_y1
+    } else {
+        set ::pad_low [expr {$ring_y1 - 0.6}]
+    }
+    set ::pad_high [expr {$ring_y2 - 0.6}]
 
     foreach element $elements {
         lassign [concat $element {{} {} {} 1 1 0.45}] kind key gate source drain nsource ndrain width
@@ -409,8 +575,6 @@ proc group {x0 edge side tap ringnet elements} {
     }
 
     set ring_x2 [expr {$x + 0.1}]
-    set ring_y1 [expr {$cy - $wmax / 2.0 - 1.0}]
-    set ring_y2 [expr {$cy + $wmax / 2.0 + 1.5}]
     ring $tap $ring_x1 $ring_y1 $ring_x2 $ring_y2
     if {$tap eq "nsd"} {
         rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
@@ -418,6 +582,21 @@ proc group {x0 edge side tap ringnet elements} {
     set ry [expr {$side > 0 ? $ring_y1 : $ring_y2}]
     stack li [expr {$ring_x1 + 0.35}] $ry
     stub $ringnet [expr {$ring_x1 + 0.35}] $ry m3
+
+    if {$plate ne ""} {
+        set far [expr {$side > 0 ? $ring_y2 + 0.3 : $::pad_low - 0.3}]
+        set x1 [expr {$ring_x1 - 0.3}]
+        set x2 [expr {$ring_x2 + 0.3}]
+        # a neighbour's plate of the same net is joined, since a narrow notch
+        # between two wide plates breaks met4.5a
+        if {[info exists ::last_plate] && [lindex $::last_plate 0] eq $plate
+                && $x1 > [lindex $::last_plate 2] && $x1 - [lindex $::last_plate 2] < 1.5} {
+            set x1 [expr {[lindex $::last_plate 2] - 0.1}]
+        }
+        riser $plate $x1 $x2 $far
+        rise5 $plate [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] [expr {$far + $side * 0.2}]
+        set ::last_plate [list $plate $x1 $x2 $far]
+    }
     return [expr {$ring_x2 + 0.205}]
 }
 
@@ -467,6 +646,28 @@ foreach side {B A} entries [list $lower $upper] {
 set row_a [expr {$y + 1.0}]
 set row_b -1.0
 
+# Supply bands on metal 4 along the channel: VSS over its lower track, VDD
+# over the middle and VSS over its upper track. Metal 5 of VSS covers the
+# channel up to the top of the upper VSS band, which leaves the RF tracks
+# above it free of supply metal.
+proc track_edge {key end} {
+    return [expr {$::track($key) + $end * $::track_width($key) / 2.0}]
+}
+set band(VDD) [list [track_edge VDD.B -1] [expr {[track_edge VDD.A 1] + 0.1}]]
+set band(VSS.B) [list [expr {$row_b + 0.45}] [expr {[lindex $band(VDD) 0] - 0.4}]]
+set band(VSS.A) [list [expr {[lindex $band(VDD) 1] + 0.4}] [expr {[track_edge VSS.A 1] + 0.2}]]
+set riser_edge(VDD.A) [expr {[lindex $band(VDD) 1] - 0.1}]
+set riser_edge(VDD.B) [expr {[lindex $band(VDD) 0] + 0.5}]
+set riser_edge(VSS.A) [expr {[lindex $band(VSS.A) 0] + 0.1}]
+set riser_edge(VSS.B) [expr {[lindex $band(VSS.B) 1] - 0.1}]
+set spine [list $row_b [lindex $band(VSS.A) 1]]
+
+# MIMs whose top plate may lie under VSS metal 5, and areas that via3 keeps
+# out of, around every MIM
+set covered {CSN CG1 CC2 CG2}
+set keep_out {}
+set foreign_m4 {}
+
 # Row above the channel: RFIN sense, input and cascode devices, D2 tank,
 # then the amplifier's output stage and compensation
 set x 0
@@ -494,7 +695,7 @@ set x [two_pin RM [expr {$x + 1.0}] $row_a 1 X XM]
 # is bridged beside it at the right end as well
 set x [group [expr {$x + 1.0}] $row_a 1 psd VSS {
     {mos MEC OUT1 VSS X 2 2} {mos MN X VSS VS 10 6 0.6}
-}]
+} VSS]
 set x [two_pin RVS [expr {$x + 1.0}] $row_a 1 VS VSS]
 
 # Row below the channel: switches, mirrors, PMOS, resistors, MIMs, then the
@@ -504,7 +705,7 @@ set x [group $x $row_b -1 psd VSS {
     {narrow MSW1 FCH VG NG} {narrow MSW2 FCH VG2 VR2}
     {narrow MPD1 PD VSS VG} {narrow MPD2 PD VSS VG2}
     {narrow MPD4 PD VSS VR2} {narrow MPD5 PD VSS IBC}
-}]
+} VSS]
 # Mirror fingers in the order ABCD DCBA ABCD ..., dummies at both ends
 set drain {MB0 IBC MBT VB MBP VBP MBA2 VR2}
 set fingers {}
@@ -514,11 +715,12 @@ for {set i 0} {$i < [size_of MB0 nf]} {incr i} {
         lappend fingers [list mos unit_$name IBC VSS [dict get $drain $name]]
     }
 }
-set x [group [expr {$x + 1.0}] $row_b -1 psd VSS [concat {{dummy dummy_MB0}} $fingers {{dummy dummy_MB0}}]]
+set x [group [expr {$x + 1.0}] $row_b -1 psd VSS [concat {{dummy dummy_MB0}} $fingers {{dummy dummy_MB0}}] VSS]
 foreach {name gate source drain body} {MPT VB VT VB VT  MPC2 VB RD2 VR2 RD2} {
     set x [group [expr {$x + 2.5}] $row_b -1 nsd $body [list [list mos $name $gate $source $drain]]]
 }
-set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}}]
+set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}} VDD]
+set mpu_plate $last_plate
 
 # Resistor array: equal units, series chain for VT, parallel units for the
 # replica load
@@ -540,6 +742,11 @@ foreach {a b y} [list RT1 RT2 $bottom RT2 RT3 $top RT3 RT4 $bottom RT4 RT5 $top 
 res_pin VDD $rx(RT1) $top
 res_pin VT $rx(RT6) $top
 res_pin VDD $rx(RD2A) $top
+# The array's supply heads also take metal 2 and 3 over part of the gap to
+# their neighbours. RD2B keeps its bare head, since its RD2 stub runs up
+# past it.
+foreach name {RT1 RD2A} { res_head VDD $rx($name) $top [size_of $name W] {} 1.1 }
+riser VDD [expr {[lindex $mpu_plate 2] - 0.1}] [expr {$rx(RD2B) + 1.0}] [expr {$top - 1.3}]
 res_pin RD2 $rx(RD2B) $bottom
 foreach x $rx(dummy_R) {
     res_pin VSS $x $top
@@ -556,7 +763,8 @@ set x [mim_at CG2 $x $row_b -1 VG2 VSS]
 set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {
     {mos MPB VBP VDD VBP} {narrow MPU2 PDB VDD VBP}
     {narrow MTAIL VBP VDD TAIL} {mos MEP VBP VDD X}
-}]
+} VDD]
+set mpb_plate $last_plate
 # Matched pairs side by side in one orientation, each between dummies
 set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL {
     {dummy dummy_MEA1 TAIL} {mos MEA1 VSN TAIL NA} {mos MEA2 VS TAIL OUT1} {dummy dummy_MEA1 TAIL}
@@ -564,18 +772,18 @@ set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL {
 set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
     {dummy dummy_MEL1} {narrow MEL1 NA VSS NA} {narrow MEL2 NA VSS OUT1} {dummy dummy_MEL1}
     {narrow MPD6 PD VSS X}
-}]
+} VSS]
 
 # Each stub goes to the track of its own row
 set keyed {}
 foreach stub $stubs {
-    lassign $stub net x y pin width
+    lassign $stub net x y pin width via
     set key $net.[expr {$y > 0 ? "A" : "B"}]
     if {![info exists track($key)]} {
         puts stderr "no track for $key"
         exit 1
     }
-    lappend keyed [list $key $x $y $pin $width]
+    lappend keyed [list $key $x $y $pin $width $via]
 }
 
 # Stubs must not touch one another
@@ -627,6 +835,7 @@ foreach end {-1 1} {
         lappend reach($net.B) $bridge
         set hw [expr {$width / 2.0}]
         rect m3 [expr {$bridge - $hw}] [expr {$track($net.B) - 0.3}] [expr {$bridge + $hw}] [expr {$track($net.A) + 0.3}]
+        supply_m3 $net [expr {$bridge - $hw}] [expr {$track($net.B) - 0.3}] [expr {$bridge + $hw}] [expr {$track($net.A) + 0.3}]
         foreach side {A B} {
             set t $track($net.$side)
             rect via2 [expr {$bridge - $hw + 0.1}] [expr {$t - 0.15}] [expr {$bridge + $hw - 0.1}] [expr {$t + 0.15}]
@@ -648,14 +857,193 @@ foreach key $tracks {
             [lindex $span($key) 1] [expr {$y + $width / 2.0}]
 }
 foreach stub $keyed {
-    lassign $stub key x y pin width
+    lassign $stub key x y pin width via
     set t $track($key)
     set hw [expr {$width / 2.0}]
     set hv [expr {$hw - 0.075}]
-    rect m3 [expr {$x - $hw}] [expr {min($y, $t) - 0.2}] [expr {$x + $hw}] [expr {max($y, $t) + 0.2}]
+    set box [list [expr {$x - $hw}] [expr {min($y, $t) - 0.2}] [expr {$x + $hw}] [expr {max($y, $t) + 0.2}]]
+    rect m3 {*}$box
+    supply_m3 [lindex [split $key .] 0] {*}$box
     rect via2 [expr {$x - $hv}] [expr {$t - 0.15}] [expr {$x + $hv}] [expr {$t + 0.15}]
     if {$pin eq "m2"} {
         rect via2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+    # a supply pin has via2 along all of its strap
+    if {$via ne ""} {
+        rect via2 [expr {$x - $hv}] [expr {min($y, $via) + 0.05}] [expr {$x + $hv}] [expr {max($y, $via) - 0.05}]
+    }
+}
+
+# Rectangle helpers for the supply metal, boxes as {x1 y1 x2 y2}
+proc gap {p q} {
+    lassign $p a b c d
+    lassign $q e f g h
+    return [expr {max($e - $c, $a - $g, $f - $d, $b - $h)}]
+}
+
+proc overlap {p q} {
+    lassign $p a b c d
+    lassign $q e f g h
+    return [list [expr {max($a, $e)}] [expr {max($b, $f)}] [expr {min($c, $g)}] [expr {min($d, $h)}]]
+}
+
+proc shrunk {box margin} {
+    lassign $box a b c d
+    return [list [expr {$a + $margin}] [expr {$b + $margin}] [expr {$c - $margin}] [expr {$d - $margin}]]
+}
+
+proc fits {box size} {
+    lassign $box a b c d
+    return [expr {$c - $a >= $size && $d - $b >= $size}]
+}
+
+# Parts of box outside the area k
+proc outside {box k} {
+    lassign $box a b c d
+    lassign $k e f g h
+    if {$e >= $c || $g <= $a || $f >= $d || $h <= $b} { return [list $box] }
+    set parts {}
+    if {$f > $b} { lappend parts [list $a $b $c $f] }
+    if {$h < $d} { lappend parts [list $a $h $c $d] }
+    set low [expr {max($b, $f)}]
+    set high [expr {min($d, $h)}]
+    if {$e > $a} { lappend parts [list $a $low $e $high] }
+    if {$g < $c} { lappend parts [list $g $low $c $high] }
+    return $parts
+}
+
+proc inside {x y boxes margin} {
+    foreach box $boxes {
+        lassign $box a b c d
+        if {$x - $margin >= $a && $x + $margin <= $c && $y - $margin >= $b && $y + $margin <= $d} { return 1 }
+    }
+    return 0
+}
+
+# A band of metal 4 along the channel, cut 0.4 um clear of the other net's
+# risers
+proc band {net x1 y1 x2 y2} {
+    set other [expr {$net eq "VSS" ? "VDD" : "VSS"}]
+    set cuts {}
+    foreach box $::plates(m4.$other) {
+        lassign $box a b c d
+        if {$b < $y2 + 0.4 && $d > $y1 - 0.4} { lappend cuts [list [expr {$a - 0.4}] [expr {$c + 0.4}]] }
+    }
+    set from $x1
+    foreach cut [lsort -real -index 0 $cuts] {
+        lassign $cut a b
+        if {$a > $from} { plate m4 $net $from $y1 [expr {min($a, $x2)}] $y2 }
+        set from [expr {max($from, $b)}]
+    }
+    if {$from < $x2} { plate m4 $net $from $y1 $x2 $y2 }
+}
+
+# Channel ends, and the right end of the RF tracks
+set x_left 1e9
+set x_right -1e9
+foreach key [array names span] {
+    lassign $span($key) a b
+    set x_left [expr {min($x_left, $a)}]
+    set x_right [expr {max($x_right, $b)}]
+}
+set rf_end -1e9
+foreach net {IN D1 S2 D2} {
+    if {[info exists span($net.A)]} { set rf_end [expr {max($rf_end, [lindex $span($net.A) 1] + 1.0)}] }
+}
+
+# VDD also runs down to the core's lower edge below the PMOS groups, where
+# it has pins of its own, and so does VSS under CG2
+set y_bottom 1e9
+foreach box $plates(m5.VSS) { set y_bottom [expr {min($y_bottom, [lindex $box 1])}] }
+set edge_pins {}
+foreach {x1 x2 y} [list [lindex $mpu_plate 1] [expr {$rx(RD2B) + 1.0}] [lindex $mpu_plate 3] \
+                      [lindex $mpb_plate 1] [lindex $mpb_plate 2] [lindex $mpb_plate 3]] {
+    plate m4 VDD $x1 $y_bottom $x2 [expr {$y + 0.1}]
+    lappend edge_pins VDD metal4 [expr {($x1 + $x2) / 2.0}]
+}
+lassign $mim_m5(CG2) x1 x2
+lappend edge_pins VSS metal5 [expr {($x1 + $x2) / 2.0}]
+
+# Bands and the VSS plane over the channel. Above the upper VSS band the RF
+# tracks run at the left, so VSS fills the channel only to their right.
+lassign $band(VSS.B) y1 y2
+band VSS $x_left $y1 $x_right $y2
+lassign $band(VDD) y1 y2
+band VDD $x_left $y1 $x_right $y2
+lassign $band(VSS.A) y1 y2
+band VSS $x_left $y1 $x_right $y2
+band VSS $rf_end $y1 $x_right [expr {$row_a - 0.45}]
+lassign $spine y1 y2
+plate m5 VSS $x_left $y1 $x_right $y2
+plate m5 VSS $rf_end [expr {$y2 - 0.1}] $x_right [expr {$row_a - 0.4}]
+
+# Supply metal 4 keeps 0.4 um from the other net's and from the MIMs' own
+foreach net $supplies other {VDD {}} {
+    foreach box $plates(m4.$net) {
+        foreach near [concat [expr {$other eq "" ? {} : $plates(m4.$other)}] $foreign_m4] {
+            if {[gap $box $near] < 0.399} {
+                puts stderr "metal 4 clash: $net $box and $near"
+                incr ::clashes
+            }
+        }
+    }
+}
+
+foreach net $supplies {
+    foreach box $plates(m4.$net) { rect m4 {*}$box }
+}
+foreach box $plates(m5.VSS) { rect m5 {*}$box }
+
+# via3 wherever a supply's metal 3 lies on its own metal 4, away from the
+# MIMs
+foreach item $supply_wires {
+    set net [lindex $item 0]
+    foreach box $plates(m4.$net) {
+        set parts [list [overlap [lrange $item 1 end] $box]]
+        foreach k $keep_out {
+            set kept {}
+            foreach part $parts { lappend kept {*}[outside $part $k] }
+            set parts $kept
+        }
+        foreach part $parts {
+            set cut [shrunk $part 0.06]
+            if {[fits $cut 0.32]} { rect via3 {*}$cut }
+        }
+    }
+}
+
+# via4 wherever VSS metal 4 lies under its metal 5, as squares on a grid of
+# each plate's own and 0.42 um apart where plates overlap. Large via4 areas
+# of different extents would give cuts closer than via4.2 allows.
+set pitch4 1.7
+foreach box $plates(m4.VSS) {
+    lassign $box a b c d
+    set nx [expr {int(floor(($c - $a - 1.22) / $pitch4)) + 1}]
+    set ny [expr {int(floor(($d - $b - 1.22) / $pitch4)) + 1}]
+    set x0 [expr {($a + $c) / 2.0 - ($nx - 1) * $pitch4 / 2.0}]
+    set y0 [expr {($b + $d) / 2.0 - ($ny - 1) * $pitch4 / 2.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [grid [expr {$x0 + $i * $pitch4}]]
+            set y [grid [expr {$y0 + $j * $pitch4}]]
+            if {![inside $x $y $plates(m5.VSS) 0.72]} continue
+            set bx [expr {int(floor($x / 5.0))}]
+            set by [expr {int(floor($y / 5.0))}]
+            set near 0
+            foreach di {-1 0 1} {
+                foreach dj {-1 0 1} {
+                    set key [expr {$bx + $di}],[expr {$by + $dj}]
+                    if {![info exists cuts4($key)]} continue
+                    foreach point $cuts4($key) {
+                        lassign $point u v
+                        if {max(abs($u - $x), abs($v - $y)) < 1.6} { set near 1 }
+                    }
+                }
+            }
+            if {$near} continue
+            lappend cuts4($bx,$by) [list $x $y]
+            rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+        }
     }
 }
 
@@ -678,13 +1066,36 @@ foreach item $shared {
 }
 
 # Ports on the tracks
-foreach net {IN D1 S2 D2 IBC NG VG VS PD PDB FCH VDD VSS} {
+foreach net {IN D1 S2 D2 IBC NG VG VS PD PDB FCH} {
     set key [expr {[info exists reach($net.B)] ? "$net.B" : "$net.A"}]
     set x [lindex [lsort -real $reach($key)] 0]
     set y $track($key)
     box values [grid [expr {$x - 0.4}]] [grid [expr {$y - 0.1}]] [grid [expr {$x - 0.2}]] [grid [expr {$y + 0.1}]]
     label $net c metal2
     port make
+}
+
+# Supply pins at both ends of the core, VDD on its metal 4 band and VSS on
+# metal 5; the second label of each joins the first one's port
+foreach {net layer from to} [list VDD metal4 {*}$band(VDD) VSS metal5 {*}$spine] {
+    set index {}
+    set y [expr {($from + $to) / 2.0}]
+    foreach x [list [expr {$x_left + 1.0}] [expr {$x_right - 1.0}]] {
+        box values [grid [expr {$x - 0.5}]] [grid [expr {$y - 0.5}]] [grid [expr {$x + 0.5}]] [grid [expr {$y + 0.5}]]
+        label $net c $layer
+        if {$index eq ""} {
+            port make
+            set index [port index]
+        } else {
+            port make $index
+        }
+    }
+}
+foreach {net layer x} $edge_pins {
+    set y [expr {$y_bottom + 1.0}]
+    box values [grid [expr {$x - 0.5}]] [grid [expr {$y - 0.5}]] [grid [expr {$x + 0.5}]] [grid [expr {$y + 0.5}]]
+    label $net c $layer
+    port make [port $net index]
 }
 
 if {[info exists clashes]} {
