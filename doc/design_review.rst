@@ -5,7 +5,11 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and a second review of the plan followed. The
 revision that holds M1's gm rather than its current was reviewed too (R15 to
 R19), and the bias built for it was then given to one reviewer who had only
-the specification and the change (R20 to R24). Each row below is a failing
+the specification and the change (R20 to R24). The revision that refers the
+bias to M1's own source, with the margin step and the gain step, was reviewed
+in the same way (R25 to R30), and the bias built for it was given to one
+reviewer who had only the specification, that revision and the change (V1 to
+V6). Each row below is a failing
 case that was shown, the fix taken into the design, and the test or run that
 covers it. "Open" rows are also in the pending list of the sign-off
 configuration. Figures named "extracted" come from the drawn core.
@@ -104,9 +108,11 @@ configuration. Figures named "extracted" come from the drawn core.
      - L2's loss resistance lifts M1's source by tens of millivolts while the
        replica's source sits on VSS.
      - minor
-     - The replica has a res_high_po of 28 times L2's resistance in its
-       source.
-     - The sparam bench prints m1_id_ma and m1_vs_mv at every corner.
+     - First a res_high_po in the replica's source copied L2's resistance.
+       That copy is gone: the reference now floats on VS, which lna_core
+       holds at RFIN's sensed DC level (R26).
+     - The sparam bench prints m1_id_ma and m1_vs_mv at every corner, and
+       the rows of our own repeat the rows with 0.5 ohm in L2.
    * - R10
      - A 0 dBm phone blocker at 1.75 GHz can take Vds of M1 and M2 near 3 V
        at ff_cold.
@@ -239,18 +245,21 @@ configuration. Figures named "extracted" come from the drawn core.
      - The larger 5 um core units bring it to 5.9% over ten samples at tt.
        Reaching 3% would take about four times the reference's and the
        replicas' area and current, which the power row does not allow.
-     - Rows s21_mismatch and s11_mismatch (worst 16.5 dB and -13.1 dB at
-       tt). Open in the pending list (m1_current_sigma). The noise figure
-       is not run over mismatch in CI.
+     - Rows s21_mismatch and s11_mismatch at tt, and
+       s11_mismatch_ff_cold. Without the old source degeneration the
+       sigma is 9.2% at tt (V2). Open in the pending list
+       (m1_current_sigma), with three attempts in the design notes. The
+       noise figure is not run over mismatch in CI.
    * - R22
      - RS1 copied L2 in parallel with the bench's 50 ohm source, so the bias
        depended on the DC resistance of whatever drives RFIN: -21% of M1's
        current with a DC-blocked source, +75% and 21.1 mW with a
        DC-grounded one.
      - major
-     - RFIN must be AC coupled, as the port table says. The board fixture
-       of every bench has a 1 nF DC block, and RS1 copies L2's loss
-       resistance alone.
+     - The board fixture of every bench has a 1 nF DC block. Since the bias
+       now senses RFIN's own DC level, a DC-grounded 50 ohm source moves
+       M1's current by 0.5% at tt (schematic, bench fixture with the block
+       shorted), so the block is no longer needed by the bias.
      - Every row through benches/fixture.spice, and the startup and
        core_bias benches with their own DC blocks.
    * - R23
@@ -258,8 +267,9 @@ configuration. Figures named "extracted" come from the drawn core.
        VG below the detector's trip, and at ss the NMOS switches across RG1
        and RG2 hardly conduct at 0.88 V with a 1.62 V gate.
      - minor
-     - The detector device is 1.5 um wide and IBD 5 uA, which trips at
-       every corner. The switches are 12 um wide, but at ss they still
+     - The detector device was 1.5 um wide and IBD 5 uA, which tripped at
+       every corner. With its source on VS it is now one of M1's 5 um
+       fingers (R30). The switches are 12 um wide, but at ss they still
        leave RG1 and RG2 in the path, and the replica loops charge the
        gates through them in about 0.1 us. A boosted switch gate was not
        built.
@@ -274,3 +284,118 @@ configuration. Figures named "extracted" come from the drawn core.
        current at ss_cold by a few percent, inside the margin of every row
        there.
      - Rows at ss_cold and the crossing ss at -20 C and 1.98 V.
+   * - R25
+     - A low-gain mode that loads D1 or D2 cannot meet its IIP3, blocking or
+       gate-oxide budgets, since M1 passes the whole input current whatever
+       follows it.
+     - blocker
+     - The gain step is a bypass: the amplifier is powered down and a
+       switched path carries RFIN to RFOUT.
+     - Not built yet; the gain step is the next block.
+   * - R26
+     - A bias that follows RFIN's DC level closes a positive loop through
+       M1 and L2 (0.57 at DC with 43.5 ohm), stretches its time constants
+       and removes the source degeneration that divided the replica's
+       mismatch by about three.
+     - major
+     - The reference's core, R1 and every NG-gated NMOS sit on VS, which a
+       two-stage amplifier holds at RFIN's level sensed through RSN (10 k)
+       and CSN (0.2 pF, ten times faster than the 50 ns gate feed). M1 takes
+       NG as its gate. A replica source held at RFIN could not sink its
+       current at 1.3 mV (design notes).
+     - Rows sense_loop_gain (peak -4.3 dB at worst, positive feedback
+       below unity), source_loop_margin (74 degrees at worst),
+       reference_pg_margin, wakeup and wakeup_l2_dc (0.44 us at worst),
+       s11_mismatch_ff_cold (-10.3 dB at worst) and the noise split.
+   * - R27
+     - A tap at D2 alone cannot bring IIP3 to -5 dBm at ff_cold.
+     - major
+     - A 30 ohm series resistor after Cout, and a supply feed into the sink
+       mirror that holds the sink between 4.4 and 4.8 mA. The tap was tried
+       and left out. M1 at a higher inversion level at ff_cold did not
+       come, because K = 15 lowers the density there (R28).
+     - Rows iip3 and iip3_stretch (model, -4.3 dBm at worst, ss_cold), the
+       two-tone record within 1 dB of the model, and S22 in band of -15 dB
+       or less (sparam).
+   * - R28
+     - No temperature law fits both cold corners into the Rin window, and
+       M1 sits near weak inversion at ff_cold.
+     - major
+     - The spread of 4 (gm/I) dV does not shrink with density (6 to 7.5%
+       between ff_cold and ss_cold from 60 to 400 uA a finger), so higher
+       inversion is no fix. K = 15 puts the resistor-side units in weak
+       inversion, and M1's gm + gmb then moves by 8% from ss_hot to
+       ff_cold, against 36% with K = 4. Two other causes were found and
+       fixed: IBC ran 12% high at ff_cold (output cascodes) and the
+       level-shift current fell there (a PG mirror).
+     - Rows s11 and nf at every corner, and the crossings record.
+   * - R29
+     - A lower Rin at tt overspends the power budget.
+     - major
+     - The replica of M1 and its loop (0.54 mA) went with the floating
+       reference, which paid for 21 input fingers and the follower's
+       larger sink.
+     - Rows power and power_l2_dc (extracted).
+   * - R30
+     - The fast-charge detector trips at a fixed VG, which moves by about
+       0.1 V with L2's DC resistance.
+     - minor
+     - The detector's source is on VS, so it compares VG - VS, M1's own
+       Vgs, with one of M1's fingers.
+     - Row fch_settled at both ends of L2's DC resistance (about 1 mV).
+   * - V1
+     - The drawn core still had the old devices when the review started,
+       so no extracted row could run. M1's bias partners, the core units,
+       now sit in cgm_ref, which is not drawn.
+     - blocker
+     - lna_core redrawn with the new devices and pins, and its supplies
+       strapped on metal 4 and 5 below 1 ohm from every supply terminal.
+       cgm_ref is drawn with the rest of the blocks after the gain step,
+       its units placed beside M1.
+     - lna_core's configuration (DRC, LVS, extraction, m1_current) and
+       every row of hohna on the extracted core. cgm_ref undrawn is open
+       with the rest of the blocks.
+   * - V2
+     - M1's current spreads with a sigma of 9.2% at tt and about 11% at
+       ff_cold, and the worst of ten samples at ff_cold reaches -9.4 dB of
+       S11.
+     - major
+     - The reference dominates (6.4% in its unit current). Larger cores
+       were tried: 16 + 16 units meet 3% but break the power limit.
+     - Open in the pending list (m1_current_sigma), with three attempts in
+       the design notes. Row s11_mismatch_ff_cold holds.
+   * - V3
+     - No row held the new loops, the reference loops were read with VS at
+       VSS, and the margin printed 418 degrees where the unwrapped phase
+       had gained a turn.
+     - major
+     - Rows for the source loop, the sensing loop, the PG loop in the whole
+       macro, the NG loop and M2's replica loop. The margin is read as a
+       lag of 0 to 360 degrees at the crossing. Broken at NG in the macro,
+       the sensing path through M1 stays closed, so the NG loop is read in
+       cgm_ref alone; closed-loop kicks at four corners settled.
+     - Rows source_loop_margin, sense_loop_gain, reference_pg_margin,
+       reference_ng_margin, replica_loop_margin, a test of the lost turn in
+       tests/test_loop.py, and doc/records/loop_record.txt.
+   * - V4
+     - With 0.5 ohm at ss_hot the amplifier's second stage saturates, MN is
+       a 2.5 ohm switch and VS ends 0.36 mV above RFIN (0.5 mV at
+       ss_hot_rclow), not the 0.1 mV the schematic claimed.
+     - minor
+     - The claim now states 0.1 to 0.5 mV. The error moves M1's current by
+       about 1%.
+     - Rows at 0.5 ohm.
+   * - V5
+     - Power at tt with 0.5 ohm (20.7 mW), Rin at tt (34.7 and 33.1 ohm)
+       and S21 at ff_cold missed the plan's budgets with 22 fingers.
+     - minor
+     - 21 fingers and a rebalanced sink: 20.6 mW, Rin 36.2 and 34.6 ohm,
+       S21 13.3 dB at ff_cold (extracted).
+     - Rows power_l2_dc and s21.
+   * - V6
+     - The coil model took a DC resistance above the coil's whole loss and
+       put a negative resistance across it without a word.
+     - minor
+     - Such a value now divides by zero in the coil file, which stops the
+       run, and the model bench fails on it.
+     - tests/test_model_bench.py.

@@ -189,3 +189,13 @@ Without the degeneration of the old bias, the reference's mismatch reaches M1's 
 | 3 | 16 + 16 | 1.6% | 2.0% | 1.96 mA | 22.44 mW |
 
 Only the third meets 3%, and it breaks the 21 mW limit. The second adds 0.8 mW, which would take the supply power with 0.5 ohm in L2 (20.62 mW as built, extracted) past 21 mW; that case was not simulated with its core. The figure stays in the pending list with its value as built. The S11 rows over mismatch hold with it (at ff_cold the worst of ten samples is -10.3 dB at 0.5 ohm).
+
+## Layout of the new core
+
+Redrawing lna_core for the floating reference met these, each fixed in layout/lna_core.tcl. MIMs placed 1 um apart broke capm.11 at 468 places, because the generator draws the plate about 0.73 um left of the cell's centre, so every MIM now has a 1.5 um margin. On the extracted core, twenty single 5 um fingers of M1 carry 4.63 mA in the core bias bench at ff_cold where the schematic's 20-finger device carries 4.35 mA, because Magic writes no nrd and nrs. With the bench's core unit at its own Vgs the row read 5.03 mA, above its 5 mA bound, which was an artefact of the bench: the unit now has its drain 0.8 V above its gate, as cgm_ref holds its core drains near VDD, and M1 carries 2.5 to 2.9 mA.
+
+The first redraw left VSS and VDD on 1.5 um metal 2 tracks, about 30 ohm end to end, which a capacitance-only extraction cannot see. The supplies now run on metal 4 bands and a metal 5 plane with risers and via arrays, below 1 ohm from every supply terminal of CG1, CG2, CT, CSN, MN, the mirror and the PMOS devices (Magic's resistance extraction with the kit's sheet and via resistances). On the way, a metal 4 plate joined to the last plate drawn shorted VDD to VSS, a widened pad on RD2B's head shorted RD2 to VDD, overlapping via4 arrays broke via4.2 at 47 places, and a 0.81 um notch between plates broke met4.5a. The straps add 180 fF to VG and VG2 in parallel with their 5 pF and move S21 at tt by 0.02 dB.
+
+## Measurement script failures of the compression record
+
+`signoff sim` prints at most 30 figures a line and cuts the rest, so one bench with 45 figures would have lost blocker_1db_dbm from the record; compression and blocking are two benches. In an ngspice control block `if $case eq 'a30'` failed and every run took the deck's default level, so the sweeps use `foreach` with `alterparam`. The "never compresses" case is a figure (`ip1db_in_sweep = 0`), since signoff drops lines that are not figures. The first test of window drift spread the blocker's line into the wanted bin with a gain step over the whole output, and the synthetic step now scales only the wanted tone.
