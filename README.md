@@ -2,24 +2,25 @@
 
 Hohna is the 1.575 GHz low-noise amplifier hard macro of a wrist-worn satellite-positioning receiver, on SKY130 (sky130A). It takes the antenna signal at a 50 ohm input and drives a 50 ohm port, runs from 1.62 to 1.98 V over -20 to 85 C, and has a power-down pin so that the duty-cycled receiver can switch it off and wake it in well under a microsecond.
 
-The core is a low-voltage modified cascode. The input drives M1 at its source, so the match is set by gm + gmb and the body effect helps. M1's drain coil L1 is magnetically coupled to L4 at the source of M2, and C2 joins the two nodes, so no two devices stack between the rails. A source follower drives the output through an on-chip DC block. A level detector ends the fast charge of the gate decoupling after a power-down release.
+The core is a low-voltage modified cascode. The input drives M1 at its source, so the match is set by gm + gmb and the body effect helps. M1's drain coil L1 is magnetically coupled to L4 at the source of M2, and C2 joins the two nodes, so no two devices stack between the rails. A source follower drives the output through an on-chip DC block and a 30 ohm series resistor, which brings the output near 50 ohm and trades 3 dB of gain for linearity. A level detector ends the fast charge of the gate decoupling after a power-down release.
 
-The bias holds M1's and M2's gm, not their current. A constant-gm reference made of M1's own 5 um fingers sets a current density at which a finger's gm follows 1/R of one res_high_po resistor, with both of its core drains held about 0.3 V below VDD, where M1's drain sits. Each common-gate device takes its gate from a replica of its own fingers in a small loop that holds the replica's drain 0.25 V below VDD and sets its current by a ratio of matched resistor units. The input resistance then follows the resistor corner alone, plus the load term of the common-gate input, from 28 ohm at ff_cold to 47 ohm at ss_hot.
+The bias holds M1's gm whatever the DC resistance of the input coil L2. A constant-gm reference made of M1's own 5 um fingers (K = 15) has the sources of its core units, its resistor and every NG-gated device on a net VS, and a two-stage amplifier in the core holds VS at the DC level of RFIN, sensed through a 10 kohm resistor. M1 takes the reference's NG as its gate, so it always sees a core unit's gate-source voltage and runs at the units' current density, whether L2 carries 0.5 or 43.5 ohm. With the resistor-side units deep in weak inversion, M1's gm + gmb moves by 8% over the corners, and the input resistance runs from about 30 ohm (ff_cold) to 40 ohm (ss_hot). M2 takes its gate from a replica of two of its fingers in a small loop that holds the replica's drain 0.25 V below VDD.
 
 ```
                  VDD              VDD                VDD
                   |                |                  |
                  L1 ....k....     L3 || RSH          M3 (follower)
                   |         :      |                  |
- RFIN --+-- M1 -- D1 --C2-- S2 -- M2 -- D2 --------- gate     source --||-- RFOUT
+ RFIN --+-- M1 -- D1 --C2-- S2 -- M2 -- D2 --------- gate     source --||--RO-- RFOUT
         |   |gate           |     |gate                        |      Cout
        L2   VG             L4    VG2                          sink
         |                   |
        VSS                 VSS
 
  PD --> pd_ctrl --PDB, FCH--> lna_core, cgm_ref, sf_buffer
- cgm_ref --IBC--> core mirror and replicas --RG1, CG1--> VG, --RG2, CG2--> VG2
- cgm_ref --IBB--> follower sink      cgm_ref --IBD--> VG level detector
+ RFIN --RSN--> source amplifier --MN--> VS --> cgm_ref core sources
+ cgm_ref --NG--> RG1, CG1 --> VG      cgm_ref --IBC--> M2 replica --RG2, CG2--> VG2
+ cgm_ref --IBB--> follower sink       cgm_ref --IBD--> level detector on VG - VS
 ```
 
 ## Results
