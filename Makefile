@@ -23,7 +23,7 @@ build/netlist/%.spice: cells/%.sch
 
 # Magic draws the core; stdin is closed so that a failing script cannot wait
 # at Magic's prompt
-layout: build/layout/lna_core.gds
+layout: build/layout/lna_core.gds build/layout/lna_core.spice
 
 build/layout/lna_core.gds: layout/lna_core.tcl
 	@mkdir -p build/layout
@@ -31,6 +31,12 @@ build/layout/lna_core.gds: layout/lna_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1 \
 	  || { tail -20 build/layout/lna_core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/lna_core.log; echo "magic wrote no layout"; exit 1; }
+
+# the merged extraction that the macro's benches simulate
+build/layout/%.spice: build/layout/%.gds layout/extract.tcl
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/$*.extract.log 2>&1 \
+	  || { tail -20 build/layout/$*.extract.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.extract.log; echo "magic wrote no extraction of $*"; exit 1; }
 
 picture: doc/lna_core_layout.png
 

@@ -1075,6 +1075,18 @@ foreach net {IN D1 S2 D2 IBC NG VG VS PD PDB FCH} {
     port make
 }
 
+# Inner nets are labelled too, since the merged extraction keeps only
+# labelled names and the loop benches break the core at X
+foreach key $tracks {
+    lassign [split $key .] net side
+    if {$net in {IN D1 S2 D2 IBC NG VG VS PD PDB FCH VDD VSS} || [info exists named($net)]} continue
+    set named($net) 1
+    set x [lindex [lsort -real $reach($key)] 0]
+    set y $track($key)
+    box values [grid [expr {$x - 0.4}]] [grid [expr {$y - 0.1}]] [grid [expr {$x - 0.2}]] [grid [expr {$y + 0.1}]]
+    label [string tolower $net] c metal2
+}
+
 # Supply pins at both ends of the core, VDD on its metal 4 band and VSS on
 # metal 5; the second label of each joins the first one's port
 foreach {net layer from to} [list VDD metal4 {*}$band(VDD) VSS metal5 {*}$spine] {
