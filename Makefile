@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
-  record-twotone record-model record-blocker record-compression record-crossings record-loops \
+  record-dc-source record-twotone record-model record-blocker record-compression record-crossings record-loops \
   datasheet clean
 
 all: netlists layout
@@ -96,6 +96,12 @@ record-noise: python netlists layout
 # loops, and gm R of its units
 record-loops: python netlists layout
 	$(call record,source_loop sense_loop bias_loop ref_loop ref_loop_ng reference,--samples 0,loop_record.txt)
+
+# a source that grounds RFIN at DC (board resistance 1 mohm beside the DC block) against the DC block alone
+DC_SOURCE := --samples 0 --at rboard=1e12,1m
+
+record-dc-source: python netlists layout
+	$(call record,sparam noise,$(DC_SOURCE),dc_source_record.txt)
 
 record-twotone: python netlists layout
 	$(call record,twotone,,twotone_record.txt)

@@ -4,6 +4,9 @@
 .param lbond = 1n
 .param lgnd = 0.15n
 
+* the board's DC path beside its DC block, open unless a record sets it
+.param rboard = 1e12
+
 .subckt hohna_fixture RFIN RFOUT PDIN VSUP
 * supply bond wire
 Lvdd VSUP nvdd {lbond}
@@ -18,6 +21,7 @@ xdrv PDIN 0 0 VSUP VSUP PD sky130_fd_sc_hd__inv_2
 
 * The board blocks DC at RFIN, so L2 alone carries M1's current, as the bias assumes.
 Cdc RFIN RFPIN 1n
+Rboard RFIN RFPIN {rboard}
 
 xdut RFPIN RFOUT PD VDD VSS hohna_lna
 .ends
