@@ -116,12 +116,12 @@ record-compression: python netlists layout
 
 # each block's shortest bench at the crossings, judged by the locked rows
 record-crossings: python netlists layout
-	$(call record,sparam noise model startup wakeup pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
+	$(call record,sparam noise model startup wakeup wakeup_pulse pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
 
 # Datasheet plots in doc/plots and Touchstone files in build/touchstone, from runs at every
 # RF corner with one signoff sim folder a bench.
 DATASHEET_OUT := build/datasheet
-DATASHEET_BENCHES := sparam noise_sweep wakeup
+DATASHEET_BENCHES := sparam noise_sweep wakeup wakeup_pulse
 comma := ,
 space := $(subst x, ,x)
 

@@ -15,11 +15,12 @@ from matplotlib.figure import Figure
 from hohna.compression import name_level
 from hohna.errors import MeasurementError
 from hohna.noise import input_noise_power, noise_figure_db
-from hohna.post import parse_arguments, release_runs
+from hohna.post import parse_arguments
 from hohna.records import record_figures
 from hohna.sweep import band_values, require_cover, value_at
 from hohna.touchstone import read_s2p
 from hohna.twoport import magnitude_db
+from hohna.wakeup import Release
 from hohna.wrdata import read_table
 
 # signoff writes this line into a run's cells.spice when the core comes from its layout
@@ -27,6 +28,7 @@ EXTRACTED = "* lna_core, extracted by Magic"
 
 SPARAM_SPAN = (0.5e9, 3.0e9)
 NOISE_SPAN = (1.2e9, 2.0e9)
+WAKE_BENCHES = ("wakeup", "wakeup_pulse")
 WAKE_SPAN_US = (-0.1, 1.1)
 WAKE_FLOOR_DB = -12.0
 # The model's cubic terms hold up to a few dB past the 1 dB point, and further on
@@ -215,9 +217,16 @@ def read_noise(runs, corners, options):
 
 # Wake-up
 
+def read_release(runs, bench, corner, options):
+    path = run_folder(runs, bench, corner) / options.file
+    rise, release = options.pd
+    return Release(read_table(path, "time"), rise, release, options)
+
+
 def read_wakeups(runs, corners, options):
-    """Each corner's settled gain and release runs."""
-    return {corner.name: release_runs(options, run_folder(runs, "wakeup", corner.name))
+    """Each corner's release run of every wake-up bench, a list in the order of WAKE_BENCHES."""
+    return {corner.name: [read_release(runs, bench, corner.name, options[bench])
+                          for bench in WAKE_BENCHES]
             for corner in corners}
 
 
@@ -380,23 +389,23 @@ def plot_noise(path, sweeps, band, f0, limit_db, stretch_db):
 
 
 def plot_wakeup(path, wakeups, limit_db, limit_us):
-    """Gain against its settled value after the release, one panel per release run."""
-    first = next(iter(wakeups.values()))[1]
+    """Gain against its settled value after the release, one panel per wake-up bench."""
+    first = next(iter(wakeups.values()))
     figure, panels = _figure(1, len(first))
     for index, axes in enumerate(panels):
         axes.axhspan(-limit_db, limit_db, color=BAND_COLOUR, label=f"within {limit_db:g} dB")
-        for corner, (reference, runs) in wakeups.items():
+        for corner, runs in wakeups.items():
             run = runs[index]
             time_us = (run.track.time - run.release) * 1e6
             inside = (time_us >= WAKE_SPAN_US[0]) & (time_us <= WAKE_SPAN_US[1])
-            gain = np.maximum(run.track.gain_db[inside] - reference, WAKE_FLOOR_DB)
+            gain = np.maximum(run.track.gain_db[inside] - run.gain_db, WAKE_FLOOR_DB)
             axes.plot(time_us[inside], gain, label=f"{corner}, {run.wake_us:.2f} us")
         axes.axvline(limit_us, color=LIMIT_COLOUR, linewidth=2, label=f"limit {limit_us:g} us")
         axes.set_xlim(*WAKE_SPAN_US)
         axes.set_ylim(WAKE_FLOOR_DB, 3)
         axes.set_xlabel("Time after PD release (us)")
-        axes.set_title(f"{first[index].track.path.name}, PD released at "
-                       f"{first[index].release * 1e6:g} us", fontsize="medium")
+        high_ns = (first[index].release - first[index].rise) * 1e9
+        axes.set_title(f"{WAKE_BENCHES[index]}, PD high for {high_ns:.0f} ns", fontsize="medium")
         axes.grid(True, alpha=0.4)
         axes.legend(fontsize="small", loc="lower right")
     panels[0].set_ylabel("Gain less settled gain (dB)")
@@ -486,7 +495,7 @@ def make_datasheet(args):
     corners = configuration.corners
     sparam = configuration.post_options("sparam")
     noise = configuration.post_options("noise_sweep")
-    wake = configuration.post_options("wakeup")
+    wake = {bench: configuration.post_options(bench) for bench in WAKE_BENCHES}
     band = tuple(sparam.match_band)
 
     # Every input first, so that no file is written from part of the runs
@@ -503,7 +512,7 @@ def make_datasheet(args):
         source = run_folder(args.runs, "sparam", name) / sparam.file
         row = sparam_figures(networks[name], source, sparam.f0, band)
         row.update(sweeps[name].figures(noise.f0, band))
-        row["t_wake_us"] = max(run.wake_us for run in wakeups[name][1])
+        row["t_wake_us"] = max(run.wake_us for run in wakeups[name])
         tone, blocked = compression[name]
         model = models[name]
         row["p1db_in_dbm"] = tone.level
@@ -527,7 +536,8 @@ def make_datasheet(args):
         plot_sparameter(plots / "sparam_s22.png", networks, 1, 1, "S22", band),
         plot_noise(plots / "noise_figure.png", sweeps, band, noise.f0,
                    configuration.limit("nf", "max"), configuration.limit("nf_typical", "max")),
-        plot_wakeup(plots / "wakeup.png", wakeups, wake.limit_db, configuration.limit("wakeup", "max")),
+        plot_wakeup(plots / "wakeup.png", wakeups, wake["wakeup"].limit_db,
+                    configuration.limit("wakeup", "max")),
         plot_compression(plots / "gain_compression.png", compression, models, MODEL_LEVELS_DBM),
     ]
 

@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
 from hohna.twoport import sparam_figures
 from hohna.twotone import TwoTone, iip3_figures
+from hohna.wakeup import Release
 from hohna.wrdata import read_table
 
 CARRIER = 1.575e9
@@ -48,69 +48,18 @@ def noise(args, folder):
     return figures
 
 
-def _track(args, folder, name):
-    table = read_table(folder / name, "time")
-    return GainTrack(table, args.output, args.source, args.f0, args.cycles)
-
-
 def function(args, folder):
-    track = _track(args, folder, args.file)
+    table = read_table(folder / args.file, "time")
+    track = GainTrack(table, args.output, args.source, args.f0, args.cycles)
     gain = track.settled(args.tail, args.steady_db)
     last = track.last_outside(gain, args.limit_db)
     settle = 0.0 if last is None else last
     return {"gain_db": gain, "t_settle_us": settle * 1e6}
 
 
-def run_figure_name(name):
-    """t_wake_settled_us for wake_settled.txt."""
-    stem = re.sub(r"[^a-z0-9]+", "_", Path(name).stem.lower()).strip("_")
-    stem = re.sub(r"^wake(_|$)", "", stem)
-    if not stem:
-        raise MeasurementError(f"no figure name can be made from {name}")
-    return f"t_wake_{stem}_us"
-
-
-class Release:
-    """One release run, its gain track and its wake-up time."""
-
-    def __init__(self, figure, track, release, wake_us):
-        self.figure = figure
-        self.track = track
-        self.release = release
-        self.wake_us = wake_us
-
-
-def release_runs(args, folder):
-    """Settled gain of the reference run, and every release run measured against it."""
-    if not args.run:
-        raise MeasurementError("wakeup needs at least one --run FILE RELEASE")
-    reference = _track(args, folder, args.reference).settled(args.tail, args.steady_db)
-
-    # Each release run
-    runs = []
-    for name, release in args.run:
-        figure = run_figure_name(name)
-        if figure in [run.figure for run in runs]:
-            raise MeasurementError(f"two runs give the figure {figure}")
-        track = _track(args, folder, name)
-        if not track.time[0] <= release < track.time[-1]:
-            raise MeasurementError(f"{track.path}: release at {release:g} s is outside the run")
-        if not abs(track.gain_db[-1] - reference) <= args.limit_db:
-            raise MeasurementError(
-                f"{track.path}: gain is still more than {args.limit_db:g} dB "
-                f"from the reference at the end of the run")
-        last = track.last_outside(reference, args.limit_db, after=release)
-        wake_us = 0.0 if last is None else (last - release) * 1e6
-        runs.append(Release(figure, track, release, wake_us))
-    return reference, runs
-
-
 def wakeup(args, folder):
-    reference, runs = release_runs(args, folder)
-    figures = {"t_wake_us": max(run.wake_us for run in runs)}
-    figures.update({run.figure: run.wake_us for run in runs})
-    figures["gain_ref_db"] = reference
-    return figures
+    rise, release = args.pd
+    return Release(read_table(folder / args.file, "time"), rise, release, args).figures()
 
 
 def replica_loops(args, folder):
@@ -184,8 +133,8 @@ def _parser():
     transient.add_argument("--output", default="v(rfout)", help="output vector")
     transient.add_argument("--source", default="v(emf)", help="source EMF vector")
     transient.add_argument("--cycles", type=int, default=4, help="window length in tone cycles")
-    transient.add_argument("--tail", type=float, default=0.2,
-                           help="part of the run, at its end, that gives the settled gain")
+    transient.add_argument("--tail", type=float, default=100e-9,
+                           help="time in s at the end of the run that gives the settled gain")
     transient.add_argument("--steady-db", type=float, default=0.1,
                            help="largest gain spread allowed in the settled part")
     transient.add_argument("--limit-db", type=float, default=1.0,
@@ -217,10 +166,14 @@ def _parser():
     bench.set_defaults(measure=function)
 
     bench = benches.add_parser("wakeup", parents=[common, transient],
-                               help="wake-up time after a power-down release")
-    bench.add_argument("--reference", required=True, help="run with PD low throughout")
-    bench.add_argument("--run", nargs=2, action="append", metavar=("FILE", "RELEASE"),
-                       help="release run and its release time in s")
+                               help="wake-up time and supply surge after a power-down release")
+    bench.add_argument("--file", default="wakeup.txt")
+    bench.add_argument("--pd", type=float, nargs=2, required=True, metavar=("RISE", "RELEASE"),
+                       help="PD high from RISE to RELEASE in s, RISE at the start of the run "
+                            "for a run that begins in power-down")
+    bench.add_argument("--supply", default="ivdd", help="supply current vector, into the macro")
+    bench.add_argument("--off-ua", type=float, default=1.0,
+                       help="largest mean supply current in uA before a release from the start")
     bench.set_defaults(measure=wakeup)
 
     bench = benches.add_parser("bias_loop", parents=[common],
@@ -283,23 +236,8 @@ def _parser():
     return parser
 
 
-def _release_runs(parser, args):
-    """Release times as numbers."""
-    runs = []
-    for name, release in args.run or []:
-        try:
-            runs.append((name, float(release)))
-        except ValueError:
-            parser.error(f"release time {release!r} of {name} is not a number")
-    args.run = runs
-
-
 def parse_arguments(argv=None):
-    parser = _parser()
-    args = parser.parse_args(argv)
-    if args.bench == "wakeup":
-        _release_runs(parser, args)
-    return args
+    return _parser().parse_args(argv)
 
 
 def main(argv=None):

@@ -89,10 +89,12 @@ class GainTrack:
         self.time = time[0] + (np.arange(self.gain_db.size) + window / 2) / f0
 
     def settled(self, tail, steady_db):
-        """Mean gain over the last `tail` of the run, which must be steady within `steady_db`."""
-        if not 0 < tail < 1:
-            raise MeasurementError(f"settled part {tail:g} must lie between 0 and 1")
-        first = int(np.ceil(len(self.rows) * (1 - tail)))
+        """Mean gain over the last `tail` seconds, which must be steady within `steady_db`."""
+        if not tail > 0:
+            raise MeasurementError(f"settled part of {tail:g} s is not positive")
+        first = len(self.rows) - int(np.floor(tail * self.f0 * (1 + 1e-9)))
+        if first < 0:
+            raise MeasurementError(f"{self.path}: run is too short for a settled part of {tail:g} s")
         gain = self.gain_db[first:]
         if gain.size < MIN_SETTLED_WINDOWS:
             raise MeasurementError(f"{self.path}: run too short for a settled part")

@@ -44,10 +44,11 @@ def uneven_time(duration, step=10e-12, seed=3):
 
 
 def tone_run(path, duration, gain_db, emf_amplitude=0.02, f0=CARRIER,
-             points_per_cycle=16, offset=None):
+             points_per_cycle=16, offset=None, extra=None):
     """Transient file of a tone whose gain follows `gain_db(time)`.
 
     The output amplitude is half the EMF's times the gain, as across a matched load.
+    `extra` maps more vector names to functions of time.
     """
     time = np.arange(0, duration, 1 / (f0 * points_per_cycle))
     phase = 2 * np.pi * f0 * time
@@ -56,7 +57,9 @@ def tone_run(path, duration, gain_db, emf_amplitude=0.02, f0=CARRIER,
     output = 0.5 * emf_amplitude * gain * np.sin(phase + 0.7)
     if offset is not None:
         output = output + offset(time)
-    write_wrdata(path, ["time", "v(rfout)", "v(emf)"], [time, output, emf])
+    extra = extra or {}
+    write_wrdata(path, ["time", "v(rfout)", "v(emf)", *extra],
+                 [time, output, emf, *(column(time) for column in extra.values())])
 
 
 def db(value):

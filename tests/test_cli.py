@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from conftest import CASES
-from hohna.post import main, run_figure_name
+from hohna.post import main
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -65,13 +65,3 @@ def test_unknown_bench_fails(tmp_path):
     result = run_post("gain", "--dir", str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
-
-
-@pytest.mark.parametrize("name, figure", [
-    ("wake_settled.txt", "t_wake_settled_us"),
-    ("wake_pulse.txt", "t_wake_pulse_us"),
-    ("Release-2.txt", "t_wake_release_2_us"),
-    ("runs/wake_second.dat", "t_wake_second_us"),
-])
-def test_run_figure_names(name, figure):
-    assert run_figure_name(name) == figure

@@ -50,12 +50,13 @@ def write_noise(path, excess, frequency=NOISE_SWEEP):
                  [frequency, density, 10 * density])
 
 
-def settled(time):
-    return np.full_like(time, 15.0)
+def released(rise, release, ready):
+    """Gain settled before `rise`, off while PD is high, settled again `ready` us after the release."""
+    return lambda time: np.where((time >= rise) & (time < release + ready * 1e-6), -25.0, 14.7)
 
 
-def released(at, ready):
-    return lambda time: np.where(time < at + ready * 1e-6, -25.0, 14.7)
+def supply(rise, release):
+    return lambda time: np.where((time >= rise) & (time < release), 1e-8, 0.011)
 
 
 def folder(runs, bench, corner, extracted=True):
@@ -72,11 +73,10 @@ def make_runs(runs, corners):
         write_s2p(path / "sparam.s2p", SWEEP,
                   constant_network(values["s21"], values["s11"], values["s12"], values["s22"]))
         write_noise(folder(runs, "noise_sweep", corner) / "noise_sweep.txt", values["excess"])
-        path = folder(runs, "wakeup", corner)
-        tone_run(path / "wake_ref.txt", 0.3e-6, settled)
-        for name, at, ready in [("wake_settled.txt", 0.1e-6, values["wake"][0]),
-                                ("wake_pulse.txt", 0.15e-6, values["wake"][1])]:
-            tone_run(path / name, 0.6e-6, released(at, ready))
+        for bench, rise, release, ready in [("wakeup", 0, 0.1e-6, values["wake"][0]),
+                                            ("wakeup_pulse", 0.05e-6, 0.15e-6, values["wake"][1])]:
+            tone_run(folder(runs, bench, corner) / f"{bench}.txt", 0.6e-6,
+                     released(rise, release, ready), extra={"ivdd": supply(rise, release)})
         folder(runs, "model", corner, extracted=False)
         (runs / "model" / "spec" / "model" / corner / "model_params.json").write_text(
             f'{{"corner": "{corner}"}}\n')
@@ -169,7 +169,9 @@ def test_project_configuration():
     assert configuration.limit("nf", "max") == 5
     assert configuration.limit("wakeup", "max") == 1
     wake = configuration.post_options("wakeup")
-    assert wake.run == [("wake_settled.txt", 0.2e-6), ("wake_pulse.txt", 0.3e-6)]
+    assert (wake.file, wake.pd) == ("wakeup.txt", [0, 100e-9])
+    pulse = configuration.post_options("wakeup_pulse")
+    assert (pulse.file, pulse.pd) == ("wakeup_pulse.txt", [50e-9, 150e-9])
     noise = configuration.post_options("noise_sweep")
     assert (noise.file, noise.rs, noise.t0) == ("noise_sweep.txt", 50, 290)
     assert configuration.post_options("sparam").match_band == [1.559e9, 1.606e9]
@@ -282,7 +284,7 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     assert tt[:6] == pytest.approx([13.98, -20, -6.02, -40, 3.01, 3.01], abs=0.006)
     assert ss_hot[:6] == pytest.approx([12.04, -13.98, -12.04, -33.98, 4.77, 4.77], abs=0.006)
 
-    # Wake-up: the later of the two releases, at most one window past the step
+    # Wake-up: the slower of the two benches, at most two windows past the step
     assert 0.25 <= tt[6] <= 0.25 + 2 * HOP_US
     assert 0.30 <= ss_hot[6] <= 0.30 + 2 * HOP_US
 
@@ -385,8 +387,9 @@ def damage(runs, part):
     ("noise_sweep", "remove", "noise_sweep.txt"),
     ("noise_sweep", " 1.5e9 nan 1e-9", "noise_sweep.txt"),
     ("wakeup", "corner"),
-    ("wakeup", "remove", "wake_pulse.txt"),
-    ("wakeup", " 1e-7 0.1", "wake_ref.txt"),
+    ("wakeup", "schematic"),
+    ("wakeup_pulse", "remove", "wakeup_pulse.txt"),
+    ("wakeup", " 1e-7 0.1 0.2", "wakeup.txt"),
     ("model", "corner"),
     ("model", "remove", "model_params.json"),
 ])

@@ -11,7 +11,7 @@ def step(before, after, at):
 
 def test_gain_step_from_ngspice(post):
     # Gain steps from -12.04 dB to 0 dB at 10 ns
-    figures = post("function", "--file", str(CASES / "function_step.txt"))
+    figures = post("function", "--file", str(CASES / "function_step.txt"), "--tail", "10e-9")
     assert post.code == 0
     assert figures["gain_db"] == pytest.approx(0, abs=0.01)
     assert 0.0102 <= figures["t_settle_us"] <= 0.0110
@@ -57,7 +57,8 @@ def test_vector_and_file_options(post, tmp_path):
     time = np.arange(0, 0.1e-6, 1 / (1.575e9 * 16))
     emf = 0.01 * np.cos(2 * np.pi * 1.575e9 * time)
     write_wrdata(tmp_path / "other.txt", ["time", "v(a)", "v(b)"], [time, emf, 4 * emf])
-    figures = post("function", "--file", "other.txt", "--output", "v(b)", "--source", "v(a)")
+    figures = post("function", "--file", "other.txt", "--output", "v(b)", "--source", "v(a)",
+                   "--tail", "50e-9")
     assert figures["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.01)
 
 
@@ -67,10 +68,19 @@ def test_gain_still_moving_fails(post, tmp_path):
     assert "settled" in post.stderr
 
 
-def test_longer_settled_part_sees_the_step(post, tmp_path):
-    tone_run(tmp_path / "function.txt", 1e-6, step(10, 12, 0.7e-6))
-    assert post("function")["gain_db"] == pytest.approx(12, abs=0.01)
-    assert post.failed("function", "--tail", "0.5")
+def test_settled_gain_from_the_last_100_ns(post, tmp_path):
+    tone_run(tmp_path / "function.txt", 1e-6, step(10, 12, 0.85e-6))
+    figures = post("function")
+    assert figures["gain_db"] == pytest.approx(12, abs=0.01)
+    assert figures["t_settle_us"] == pytest.approx(0.85, abs=1e-3)
+    assert post.failed("function", "--tail", "200e-9")
+    assert "settled" in post.stderr
+
+
+@pytest.mark.parametrize("tail", ["0", "-1e-7", "2e-6"])
+def test_settled_part_outside_the_run_fails(post, tmp_path, tail):
+    tone_run(tmp_path / "function.txt", 1e-6, lambda time: 0 * time + 6)
+    assert post.failed("function", "--tail", tail)
 
 
 @pytest.mark.parametrize("gain_db", [lambda time: 0 * time - np.inf])

@@ -14,4 +14,9 @@ post = "python3 -m hohna.post noise --file noise_sweep.txt"
 [[bench]]
 name = "wakeup"
 deck = "benches/wakeup.sp"
-post = "python3 -m hohna.post wakeup --reference wake_ref.txt --run wake_settled.txt 0.1e-6 --run wake_pulse.txt 0.15e-6"
+post = "python3 -m hohna.post wakeup --pd 0 100e-9"
+
+[[bench]]
+name = "wakeup_pulse"
+deck = "benches/wakeup_pulse.sp"
+post = "python3 -m hohna.post wakeup --file wakeup_pulse.txt --pd 50e-9 150e-9"
