@@ -173,7 +173,8 @@ def _parser():
                             "for a run that begins in power-down")
     bench.add_argument("--supply", default="ivdd", help="supply current vector, into the macro")
     bench.add_argument("--off-ua", type=float, default=1.0,
-                       help="largest mean supply current in uA before a release from the start")
+                       help="largest mean supply current in uA over the first half of a "
+                            "power-down that starts the run")
     bench.set_defaults(measure=wakeup)
 
     bench = benches.add_parser("bias_loop", parents=[common],

@@ -86,7 +86,7 @@ make test       # installs the Python packages and runs the tests
 ```
 
 `signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K in doc/records. `make record-noise` records the noise split and M1's gamma there too.
-`make record-twotone` records the gain, IM3 and IIP3 of a transient two-tone run (-40 dBm per tone at 1.575 and 1.580 GHz) at every RF corner. `make datasheet` runs the sparam, noise_sweep, wakeup and model benches at every RF corner, draws the datasheet's plots in doc/plots and writes a Touchstone file of every corner in build/touchstone.
+`make record-twotone` records the gain, IM3 and IIP3 of a transient two-tone run (-40 dBm per tone at 1.575 and 1.580 GHz) at every RF corner. `make datasheet` runs the sparam, noise_sweep, wakeup, wakeup_pulse and model benches at every RF corner, draws the datasheet's plots in doc/plots and writes a Touchstone file of every corner in build/touchstone.
 `make record-compression` records, at every RF corner, the gain of a 1.575 GHz tone from -30 to -5 dBm and that of a -40 dBm tone beside a 1.75 GHz blocker from -30 to -10 dBm, from transient runs, with the input P1dB and the blocker level for 1 dB of gain loss. It takes about 19 minutes a corner, and `make datasheet` reads its record.
 `make record-blocker` records the peak terminal voltages of M1, M2, the follower and its sink under a 0 dBm blocker at 1.75 GHz at every RF corner, with the largest input power that keeps them all within 1.98 V.
 `make record-crossings` runs the shortest bench of each block at the corner crossings in records/crossings.toml and records every figure with the locked row's verdict.
