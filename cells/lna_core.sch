@@ -33,7 +33,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=D2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VG2}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=S2}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {second common-gate stage, same finger and current density as M1. More gm here lowers M2 noise at ss_hot} 340 50 0 0 0.2 0.2 {}
+T {second common-gate stage with M1's finger, at the density that its replica sets. More gm here lowers M2 noise at ss_hot} 340 50 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C2 W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l9 lab=D1}
@@ -97,7 +97,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=RT6 W=1.41 L=8.5 mult=1 model
 C {lab_pin.sym} 600 770 0 0 {name=l59 lab=RTE}
 C {lab_pin.sym} 600 830 0 0 {name=l60 lab=VT}
 C {lab_pin.sym} 580 800 0 0 {name=l61 lab=VSS}
-T {six units in series, the same unit as RD2 so the ratio holds over corners} -40 850 0 0 0.2 0.2 {}
+T {six units in series. RD2A and RD2B share their width, so only the heads move the ratio over corners} -40 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=MPT L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 770 0 0 {name=l62 lab=VT}
 C {lab_pin.sym} 780 800 0 0 {name=l63 lab=VB}
@@ -209,20 +209,22 @@ C {lab_pin.sym} 2120 1440 0 0 {name=l561 lab=VSS}
 T {MN off in power-down} 2060 1490 0 0 0.2 0.2 {}
 
 T {replica loop for M2} -100 1480 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RD2A W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+T {L = 11 against the VT units' 8.5, so MR2 carries about 0.19 mA and M2 about 2.0 mA at tt, which keeps the supply
+within 20.5 mW in every coil form} -40 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RD2A W=1.41 L=11 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 1570 0 0 {name=l92 lab=VDD}
 C {lab_pin.sym} 0 1630 0 0 {name=l93 lab=RD2}
 C {lab_pin.sym} -20 1600 0 0 {name=l94 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 120 1600 0 0 {name=RD2B W=1.41 L=8.5 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 120 1600 0 0 {name=RD2B W=1.41 L=11 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 0 {name=l95 lab=VDD}
 C {lab_pin.sym} 120 1630 0 0 {name=l96 lab=RD2}
 C {lab_pin.sym} 100 1600 0 0 {name=l97 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MR2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l98 lab=RD2}
 C {lab_pin.sym} 380 1600 0 0 {name=l99 lab=VR2}
-C {lab_pin.sym} 420 1630 0 0 {name=l100 lab=VSS}
+C {lab_pin.sym} 420 1630 0 0 {name=l100 lab=SR}
 C {lab_pin.sym} 420 1600 0 0 {name=l101 lab=VSS}
-T {two fingers of M2, 1:11. L4 lifts S2 by only 7 mV, so no source resistor} 360 1650 0 0 0.2 0.2 {}
+T {two fingers of M2, 1:11, with its source on SR at S2's sensed level} 360 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1600 0 0 {name=MPC2 L=0.5 W=40 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l102 lab=RD2}
 C {lab_pin.sym} 780 1600 0 0 {name=l103 lab=VB}
@@ -283,3 +285,76 @@ C {lab_pin.sym} 780 2400 0 0 {name=l147 lab=PD}
 C {lab_pin.sym} 820 2430 0 0 {name=l148 lab=VSS}
 C {lab_pin.sym} 820 2400 0 0 {name=l149 lab=VSS}
 T {discharge in a few ns so a short PD pulse re-arms the fast charge} -40 2450 0 0 0.2 0.2 {}
+
+T {M2's source level} -100 2560 0 0 0.35 0.35 {}
+T {MR2 floats on SR, which the amplifier below holds at the DC level of S2, sensed through RSS. M2 then
+sees its replica's Vgs whatever L4's DC resistance. In power-down MPU3 turns MNR fully on, so SR starts
+at VSS after a release, and M2 runs below its replica's current, not above, while the loop settles.} -100 2590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2680 0 0 {name=RSS W=0.69 L=20 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 0 2650 0 0 {name=l601 lab=S2}
+C {lab_pin.sym} 0 2710 0 0 {name=l602 lab=S2N}
+C {lab_pin.sym} -20 2680 0 0 {name=l603 lab=VSS}
+T {10 k sense, 0.002 of F - 1} -40 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 2680 0 0 {name=CSS W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 150 2650 0 0 {name=l604 lab=S2N}
+C {lab_pin.sym} 150 2710 0 0 {name=l605 lab=VSS}
+T {0.2 pF, RF at S2N about 26 dB down} 110 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2680 0 0 {name=MTAIL2 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2650 0 0 {name=l606 lab=VDD}
+C {lab_pin.sym} 380 2680 0 0 {name=l607 lab=VBP}
+C {lab_pin.sym} 420 2710 0 0 {name=l608 lab=TAIL2}
+C {lab_pin.sym} 420 2680 0 0 {name=l609 lab=VDD}
+T {10 uA tail} 360 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2680 0 0 {name=MEB1 L=2 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2650 0 0 {name=l610 lab=TAIL2}
+C {lab_pin.sym} 580 2680 0 0 {name=l611 lab=S2N}
+C {lab_pin.sym} 620 2710 0 0 {name=l612 lab=NA2}
+C {lab_pin.sym} 620 2680 0 0 {name=l613 lab=TAIL2}
+T {PMOS pair as in the VS amplifier} 560 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2680 0 0 {name=MEB2 L=2 W=40 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2650 0 0 {name=l614 lab=TAIL2}
+C {lab_pin.sym} 780 2680 0 0 {name=l615 lab=SR}
+C {lab_pin.sym} 820 2710 0 0 {name=l616 lab=OUT2}
+C {lab_pin.sym} 820 2680 0 0 {name=l617 lab=TAIL2}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2680 0 0 {name=MEM1 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2650 0 0 {name=l618 lab=NA2}
+C {lab_pin.sym} 980 2680 0 0 {name=l619 lab=NA2}
+C {lab_pin.sym} 1020 2710 0 0 {name=l620 lab=VSS}
+C {lab_pin.sym} 1020 2680 0 0 {name=l621 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2680 0 0 {name=MEM2 L=4 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2650 0 0 {name=l622 lab=OUT2}
+C {lab_pin.sym} 1180 2680 0 0 {name=l623 lab=NA2}
+C {lab_pin.sym} 1220 2710 0 0 {name=l624 lab=VSS}
+C {lab_pin.sym} 1220 2680 0 0 {name=l625 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 2680 0 0 {name=MEC2 L=4 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 2650 0 0 {name=l626 lab=X2}
+C {lab_pin.sym} 1380 2680 0 0 {name=l627 lab=OUT2}
+C {lab_pin.sym} 1420 2710 0 0 {name=l628 lab=VSS}
+C {lab_pin.sym} 1420 2680 0 0 {name=l629 lab=VSS}
+T {four times MEM2 at four times its current} 1360 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2680 0 0 {name=MEP2 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2650 0 0 {name=l630 lab=VDD}
+C {lab_pin.sym} 1580 2680 0 0 {name=l631 lab=VBP}
+C {lab_pin.sym} 1620 2710 0 0 {name=l632 lab=X2}
+C {lab_pin.sym} 1620 2680 0 0 {name=l633 lab=VDD}
+T {20 uA} 1560 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 2680 0 0 {name=RM2 W=0.69 L=4 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 1800 2650 0 0 {name=l634 lab=X2}
+C {lab_pin.sym} 1800 2710 0 0 {name=l635 lab=XM2}
+C {lab_pin.sym} 1780 2680 0 0 {name=l636 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 2680 0 0 {name=CM2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1950 2650 0 0 {name=l637 lab=XM2}
+C {lab_pin.sym} 1950 2710 0 0 {name=l638 lab=OUT2}
+T {0.8 pF Miller cap} 1910 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 2680 0 0 {name=MNR L=0.15 W=200 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2170 2650 0 0 {name=l639 lab=SR}
+C {lab_pin.sym} 2130 2680 0 0 {name=l640 lab=X2}
+C {lab_pin.sym} 2170 2710 0 0 {name=l641 lab=VSS}
+C {lab_pin.sym} 2170 2680 0 0 {name=l642 lab=VSS}
+T {keeps SR within 0.2 mV of S2 at ss_hot with every coil at 0.5 ohm} 2110 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 2680 0 0 {name=MPU3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2370 2650 0 0 {name=l643 lab=VDD}
+C {lab_pin.sym} 2330 2680 0 0 {name=l644 lab=PDB}
+C {lab_pin.sym} 2370 2710 0 0 {name=l645 lab=X2}
+C {lab_pin.sym} 2370 2680 0 0 {name=l646 lab=VDD}
+T {MNR on in power-down} 2310 2730 0 0 0.2 0.2 {}

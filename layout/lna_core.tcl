@@ -28,20 +28,31 @@ set size(MPD2)  {W 1 L 0.15 nf 1}
 set size(MPD4)  {W 1 L 0.15 nf 1}
 set size(MPD5)  {W 1 L 0.15 nf 1}
 set size(MPD6)  {W 1 L 0.15 nf 1}
+set size(MTAIL2) {W 4 L 1 nf 1}
+set size(MEB1)  {W 40 L 2 nf 2}
+set size(MEB2)  {W 40 L 2 nf 2}
+set size(MEM1)  {W 8 L 4 nf 1}
+set size(MEM2)  {W 8 L 4 nf 1}
+set size(MEC2)  {W 32 L 4 nf 4}
+set size(MEP2)  {W 8 L 1 nf 2}
+set size(MNR)   {W 200 L 0.15 nf 40}
+set size(MPU3)  {W 1 L 0.15 nf 1}
 set size(RT1)   {W 1.41 L 8.5}
 set size(RT2)   {W 1.41 L 8.5}
 set size(RT3)   {W 1.41 L 8.5}
 set size(RT4)   {W 1.41 L 8.5}
 set size(RT5)   {W 1.41 L 8.5}
 set size(RT6)   {W 1.41 L 8.5}
-set size(RD2A)  {W 1.41 L 8.5}
-set size(RD2B)  {W 1.41 L 8.5}
+set size(RD2A)  {W 1.41 L 11}
+set size(RD2B)  {W 1.41 L 11}
 set size(RSH)   {W 5.73 L 4.5}
 set size(RSN)   {W 0.69 L 20}
 set size(RM)    {W 0.69 L 4}
 set size(RVS)   {W 1.41 L 8.5}
 set size(RG1)   {W 0.69 L 20}
 set size(RG2)   {W 0.69 L 10}
+set size(RSS)   {W 0.69 L 20}
+set size(RM2)   {W 0.69 L 4}
 set size(C2)    {W 12 L 12}
 set size(CT)    {W 23 L 23}
 set size(CSN)   {W 10 L 10}
@@ -49,6 +60,8 @@ set size(CM)    {W 60 L 60}
 set size(CC2)   {W 20 L 20}
 set size(CG1)   {W 49 L 49}
 set size(CG2)   {W 49 L 49}
+set size(CSS)   {W 10 L 10}
+set size(CM2)   {W 20 L 20}
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/lna_core.gds"}]
 
@@ -75,7 +88,7 @@ proc make_mim {w l} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 }
 
-set pmos {MPT MPC2 MPU MPB MPU2 MTAIL MEA1 MEA2 MEP}
+set pmos {MPT MPC2 MPU MPB MPU2 MTAIL MEA1 MEA2 MEP MTAIL2 MEB1 MEB2 MEP2 MPU3}
 foreach name [array names size] {
     set w [size_of $name W]
     set l [size_of $name L]
@@ -623,9 +636,9 @@ foreach name $mirrors {
 # Bridged nets are nested, the lowest in the lower half being the highest in
 # the upper half and the outermost, so that no bridge crosses another track.
 set widths {VSS 1.5 VDD 1.0 D2 1.0 S2 1.0 D1 1.0 IN 1.0 VS 1.0}
-set lower {VSS VDD {IBC TAIL} VB {VT NA} PD PDB {FCH X} {NG OUT1} VBP VG VG2 VR2 {RD2 VS} VSN}
-set upper {{VSN VS} {RD2 OUT1} {VR2 X} {VG2 XM} VG VDD VSS D2 S2 D1 IN}
-set right_bridged {X OUT1 VS}
+set lower {VSS VDD {IBC TAIL TAIL2} {VB OUT2} {VT NA NA2} {PD X2} PDB {FCH X} {NG OUT1} VBP {VG XM2} VG2 VR2 {RD2 VS} VSN SR S2N}
+set upper {S2N SR {VSN VS} {RD2 OUT1} {VR2 X} {VG2 XM} VG VDD VSS D2 S2 D1 IN}
+set right_bridged {X OUT1 VS SR S2N}
 set both_ends {VSS}
 set y 0.5
 foreach side {B A} entries [list $lower $upper] {
@@ -682,10 +695,12 @@ set x [group $x $row_a 1 psd VSS [list \
 set x [mim_at C2 $x $row_a 1 D1 S2]
 set x [group [expr {$x + 2.0}] $row_a 1 psd VSS {
     {dummy dummy_M2} {mos M2a VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
-    {mos MR2 VR2 VSS RD2} {dummy dummy_M2}
+    {mos MR2 VR2 SR RD2} {dummy dummy_M2}
     {mos M2b VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
 }]
-set x [two_pin RSH [expr {$x + 1.5}] $row_a 1 D2 VDD]
+set x [two_pin RSS [expr {$x + 1.5}] $row_a 1 S2 S2N]
+set x [mim_at CSS $x $row_a 1 S2N VSS]
+set x [two_pin RSH [expr {$x + 2.0}] $row_a 1 D2 VDD]
 set x [mim_at CT $x $row_a 1 D2 VSS]
 set x [mim_at CG1 $x $row_a 1 VG VSS]
 
@@ -722,21 +737,25 @@ foreach {name gate source drain body} {MPT VB VT VB VT  MPC2 VB RD2 VR2 RD2} {
 set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {{narrow MPU PDB VDD VB}} VDD]
 set mpu_plate $last_plate
 
-# Resistor array: equal units, series chain for VT, parallel units for the
-# replica load
+# Resistor array: series chain for VT, and the replica load as two longer
+# parallel units of the same width. Every unit has its upper head at one
+# height, so only the replica pair's lower heads sit apart.
 set units {dummy_R RT1 RT2 RT3 RT4 RT5 RT6 RD2A RD2B dummy_R}
 set pitch_r 2.8
 set x [expr {$x + 2.0}]
 foreach name $units {
     lappend rx($name) [expr {$x + 1.0}]
-    set ry [resistor $name [expr {$x + 1.0}] $row_b -1 [size_of RT1 L]]
+    set unit_l [expr {$name in {RD2A RD2B} ? [size_of $name L] : [size_of RT1 L]}]
+    set unit_y [resistor $name [expr {$x + 1.0}] $row_b -1 $unit_l]
+    if {$name ni {RD2A RD2B}} { set ry $unit_y }
     set x [expr {$x + $pitch_r}]
 }
 set l [size_of RT1 L]
 set top [head_y $ry $l 1]
 set bottom [head_y $ry $l -1]
+set bottom_rd2 [head_y [expr {$ry + ($l - [size_of RD2A L]) / 2.0}] [size_of RD2A L] -1]
 foreach {a b y} [list RT1 RT2 $bottom RT2 RT3 $top RT3 RT4 $bottom RT4 RT5 $top RT5 RT6 $bottom \
-                     RD2A RD2B $top RD2A RD2B $bottom] {
+                     RD2A RD2B $top RD2A RD2B $bottom_rd2] {
     jumper $rx($a) $rx($b) $y
 }
 res_pin VDD $rx(RT1) $top
@@ -747,7 +766,7 @@ res_pin VDD $rx(RD2A) $top
 # past it.
 foreach name {RT1 RD2A} { res_head VDD $rx($name) $top [size_of $name W] {} 1.1 }
 riser VDD [expr {[lindex $mpu_plate 2] - 0.1}] [expr {$rx(RD2B) + 1.0}] [expr {$top - 1.3}]
-res_pin RD2 $rx(RD2B) $bottom
+res_pin RD2 $rx(RD2B) $bottom_rd2
 foreach x $rx(dummy_R) {
     res_pin VSS $x $top
     rect m1 $x [expr {$bottom - 0.25}] [expr {$x + 1.15}] [expr {$bottom + 0.25}]
@@ -773,6 +792,20 @@ set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
     {dummy dummy_MEL1} {narrow MEL1 NA VSS NA} {narrow MEL2 NA VSS OUT1} {dummy dummy_MEL1}
     {narrow MPD6 PD VSS X}
 } VSS]
+
+# Amplifier that holds SR at S2's sensed level, and its sink
+set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {
+    {mos MEP2 VBP VDD X2} {narrow MTAIL2 VBP VDD TAIL2} {narrow MPU3 PDB VDD X2}
+} VDD]
+set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL2 {
+    {dummy dummy_MEA1 TAIL2} {mos MEB1 S2N TAIL2 NA2} {mos MEB2 SR TAIL2 OUT2} {dummy dummy_MEA1 TAIL2}
+}]
+set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
+    {dummy dummy_MEL1} {narrow MEM1 NA2 VSS NA2} {narrow MEM2 NA2 VSS OUT2} {dummy dummy_MEL1}
+    {mos MEC2 OUT2 VSS X2} {mos MNR X2 VSS SR 6 4 0.6}
+} VSS]
+set x [two_pin RM2 [expr {$x + 1.0}] $row_b -1 X2 XM2]
+set x [mim_at CM2 $x $row_b -1 XM2 OUT2]
 
 # Each stub goes to the track of its own row
 set keyed {}
