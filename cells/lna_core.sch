@@ -358,3 +358,25 @@ C {lab_pin.sym} 2330 2680 0 0 {name=l644 lab=PDB}
 C {lab_pin.sym} 2370 2710 0 0 {name=l645 lab=X2}
 C {lab_pin.sym} 2370 2680 0 0 {name=l646 lab=VDD}
 T {MNR on in power-down} 2310 2730 0 0 0.2 0.2 {}
+
+T {wake-up clamp} -100 2880 0 0 0.35 0.35 {}
+T {Until MN's gate has slewed after a release, VS would float up with no sink and lift NG and M1's gate with it.
+MCL holds VS at RFIN while X is low, and lets go once X passes about 0.45 V} -40 2940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3040 0 0 {name=MCL L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3010 0 0 {name=l700 lab=VS}
+C {lab_pin.sym} -20 3040 0 0 {name=l701 lab=CLG}
+C {lab_pin.sym} 20 3070 0 0 {name=l702 lab=IN}
+C {lab_pin.sym} 20 3040 0 0 {name=l703 lab=VSS}
+T {two fingers of M1's width: a few ohm against VS's sink, about 10 fF at RFIN when off} -40 3090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3040 0 0 {name=MCI L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 3010 0 0 {name=l704 lab=CLG}
+C {lab_pin.sym} 380 3040 0 0 {name=l705 lab=X}
+C {lab_pin.sym} 420 3070 0 0 {name=l706 lab=VSS}
+C {lab_pin.sym} 420 3040 0 0 {name=l707 lab=VSS}
+T {inverter on X. 5 um wide, since a 1 um finger's higher threshold leaves CLG high at MN's settled gate voltage} 360 3090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 3040 0 0 {name=MPCL L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 3010 0 0 {name=l708 lab=VDD}
+C {lab_pin.sym} 780 3040 0 0 {name=l709 lab=VSS}
+C {lab_pin.sym} 820 3070 0 0 {name=l710 lab=CLG}
+C {lab_pin.sym} 820 3040 0 0 {name=l711 lab=VDD}
+T {weak long pull-up, a few uA, so MCI pulls CLG near VSS once X has risen} 760 3090 0 0 0.2 0.2 {}

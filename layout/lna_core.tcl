@@ -37,6 +37,9 @@ set size(MEC2)  {W 32 L 4 nf 4}
 set size(MEP2)  {W 8 L 1 nf 2}
 set size(MNR)   {W 200 L 0.15 nf 40}
 set size(MPU3)  {W 1 L 0.15 nf 1}
+set size(MCL)   {W 10 L 0.15 nf 2}
+set size(MCI)   {W 5 L 0.15 nf 1}
+set size(MPCL)  {W 1 L 4 nf 1}
 set size(RT1)   {W 1.41 L 8.5}
 set size(RT2)   {W 1.41 L 8.5}
 set size(RT3)   {W 1.41 L 8.5}
@@ -88,7 +91,7 @@ proc make_mim {w l} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
 }
 
-set pmos {MPT MPC2 MPU MPB MPU2 MTAIL MEA1 MEA2 MEP MTAIL2 MEB1 MEB2 MEP2 MPU3}
+set pmos {MPT MPC2 MPU MPB MPU2 MTAIL MEA1 MEA2 MEP MTAIL2 MEB1 MEB2 MEP2 MPU3 MPCL}
 foreach name [array names size] {
     set w [size_of $name W]
     set l [size_of $name L]
@@ -636,9 +639,9 @@ foreach name $mirrors {
 # Bridged nets are nested, the lowest in the lower half being the highest in
 # the upper half and the outermost, so that no bridge crosses another track.
 set widths {VSS 1.5 VDD 1.0 D2 1.0 S2 1.0 D1 1.0 IN 1.0 VS 1.0}
-set lower {VSS VDD {IBC TAIL TAIL2} {VB OUT2} {VT NA NA2} {PD X2} PDB {FCH X} {NG OUT1} VBP {VG XM2} VG2 VR2 {RD2 VS} VSN SR S2N}
-set upper {S2N SR {VSN VS} {RD2 OUT1} {VR2 X} {VG2 XM} VG VDD VSS D2 S2 D1 IN}
-set right_bridged {X OUT1 VS SR S2N}
+set lower {VSS VDD {IBC TAIL TAIL2} {VB OUT2} {VT NA NA2} {PD X2} PDB {FCH X} {NG OUT1} VBP {VG XM2} VG2 VR2 {RD2 VS} VSN SR S2N CLG}
+set upper {CLG S2N SR {VSN VS} {RD2 OUT1} {VR2 X} {VG2 XM} VG VDD VSS D2 S2 D1 IN}
+set right_bridged {X OUT1 VS SR S2N CLG}
 set both_ends {VSS}
 set y 0.5
 foreach side {B A} entries [list $lower $upper] {
@@ -691,7 +694,8 @@ set x [two_pin RSN [expr {$x + 1.0}] $row_a 1 IN VSN -1]
 # its own fingers and clear the dummies
 set pins [expr {max(2, [size_of M1 nf] / 4)}]
 set x [group $x $row_a 1 psd VSS [list \
-    {dummy dummy_M1} [list mos M1 VG IN D1 $pins $pins 0.6] {dummy dummy_M1}]]
+    {dummy dummy_M1} [list mos M1 VG IN D1 $pins $pins 0.6] {dummy dummy_M1} \
+    {mos MCL CLG VS IN}]]
 set x [mim_at C2 $x $row_a 1 D1 S2]
 set x [group [expr {$x + 2.0}] $row_a 1 psd VSS {
     {dummy dummy_M2} {mos M2a VG2 S2 D2 3 3 0.6} {dummy dummy_M2}
@@ -790,12 +794,13 @@ set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL {
 }]
 set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
     {dummy dummy_MEL1} {narrow MEL1 NA VSS NA} {narrow MEL2 NA VSS OUT1} {dummy dummy_MEL1}
-    {narrow MPD6 PD VSS X}
+    {narrow MPD6 PD VSS X} {narrow MCI X VSS CLG}
 } VSS]
 
 # Amplifier that holds SR at S2's sensed level, and its sink
 set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {
     {mos MEP2 VBP VDD X2} {narrow MTAIL2 VBP VDD TAIL2} {narrow MPU3 PDB VDD X2}
+    {narrow MPCL VSS VDD CLG}
 } VDD]
 set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL2 {
     {dummy dummy_MEA1 TAIL2} {mos MEB1 S2N TAIL2 NA2} {mos MEB2 SR TAIL2 OUT2} {dummy dummy_MEA1 TAIL2}
