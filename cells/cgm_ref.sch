@@ -75,33 +75,35 @@ C {lab_pin.sym} 2480 200 0 0 {name=l83 sig_type=std_logic lab=VSS}
 T {sets M1's current density, about 120 uA a finger at tt} 2440 260 0 0 0.2 0.2 {}
 
 T {Core sources} -40 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=0.5 W=240 nf=30 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1 L=1 W=480 nf=60 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l84 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l85 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 20 -170 0 1 {name=l86 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 20 -200 0 1 {name=l87 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP2 L=0.5 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP2 L=1 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -200 0 0 {name=l89 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 220 -170 0 1 {name=l90 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 220 -200 0 1 {name=l91 sig_type=std_logic lab=VDD}
-T {MP2 is two of MP1's thirty 8 um fingers. Wide, so
-both stay saturated with 0.2 V across them} -60 -140 0 0 0.2 0.2 {}
+T {MP2 is four of MP1's sixty 8 um fingers. Wide, so
+both stay saturated with 0.2 V across them; L = 1 at twice the width keeps W/L and
+quarters the gate area's mismatch against L = 0.5, which cut M1's current sigma at
+ff_cold from 11% to 9.5% over 30 fixed-seed samples} -60 -140 0 0 0.2 0.2 {}
 
 T {Outputs} 360 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MIBC L=0.5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MIBC L=1 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l93 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 420 -170 0 1 {name=l94 sig_type=std_logic lab=CIBC}
 C {lab_pin.sym} 420 -200 0 1 {name=l95 sig_type=std_logic lab=VDD}
 T {1/24 of MP1, 20 uA} 360 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MIBB L=0.5 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=MIBB L=1 W=20 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l97 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 620 -170 0 1 {name=l98 sig_type=std_logic lab=CIBB}
 C {lab_pin.sym} 620 -200 0 1 {name=l99 sig_type=std_logic lab=VDD}
 T {20 uA} 560 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MIBD L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MIBD L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -230 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l101 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 820 -170 0 1 {name=l102 sig_type=std_logic lab=CIBD}
@@ -126,7 +128,7 @@ C {lab_pin.sym} 820 10 0 1 {name=l308 sig_type=std_logic lab=CIBD}
 C {lab_pin.sym} 780 40 0 0 {name=l309 sig_type=std_logic lab=VBR}
 C {lab_pin.sym} 820 70 0 1 {name=l310 sig_type=std_logic lab=IBD}
 C {lab_pin.sym} 820 40 0 1 {name=l311 sig_type=std_logic lab=VDD}
-T {four times the mirror width, so a lower Vsg than MCA's keeps the mirror saturated} 360 100 0 0 0.2 0.2 {}
+T {four times the mirror's W/L, so a lower Vsg than MCA's keeps the mirror saturated} 360 100 0 0 0.2 0.2 {}
 
 
 T {Drain loops} -40 -700 0 0 0.3 0.3 {}
@@ -182,7 +184,7 @@ T {PG loop, to VDD so supply steps do not reach the gates} 1960 -500 0 0 0.2 0.2
 T {Level-shift current} 400 -820 0 0 0.3 0.3 {}
 T {MTS mirrors a PG copy, about 4 uA at every corner. Mirrored from NG by a long device, it
 fell to 3.4 uA at ff_cold and took XA to 0.17 V below VDD, where MP1 left saturation.} 400 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -720 0 0 {name=MPTS L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -720 0 0 {name=MPTS L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -750 0 1 {name=l320 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -720 0 0 {name=l321 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1220 -690 0 1 {name=l322 sig_type=std_logic lab=CNTS}
