@@ -59,8 +59,8 @@ test: python
 signoff: python netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Sweeps and records: signoff sim of each bench at each corner, written to
-# doc/records/FILE whether the figures pass or not. The arguments are the benches,
+# Sweeps and records: signoff sim of each bench at each corner, the corners side by side,
+# written in their order to doc/records/FILE whether the figures pass or not. The arguments are the benches,
 # the options and the file, then optionally a configuration and its corners, which
 # replace signoff/hohna.toml and the RF corners and add the row verdicts.
 RF_CORNERS := tt ss_hot ss_cold ff_cold
@@ -71,14 +71,20 @@ GROUND := --samples 0 --at lgnd=0.05n,0.1n,0.15n,0.2n,0.3n
 RECORD_OUT := build/records
 
 define record
-	@mkdir -p doc/records
+	@rm -rf $(RECORD_OUT)/$@ && mkdir -p doc/records $(RECORD_OUT)/$@
+	@for corner in $(or $(5),$(RF_CORNERS)); do \
+	  { for bench in $(1); do \
+	      signoff sim $(or $(4),signoff/hohna.toml) $$bench --corner $$corner \
+	        --out $(RECORD_OUT)/$@/$$corner $(2) -j 2 \
+	        | grep -v mismatch | grep -E "^($$bench$(if $(4),|row)) " || exit 1; \
+	    done; } > $(RECORD_OUT)/$@/$$corner.txt 2> $(RECORD_OUT)/$@/$$corner.err \
+	    && echo ok > $(RECORD_OUT)/$@/$$corner.done & \
+	done; wait
 	@{ echo "# Written by make $@: signoff sim $(or $(4),signoff/hohna.toml) of $(1) at $(or $(5),$(RF_CORNERS)) $(2)"; \
 	  for corner in $(or $(5),$(RF_CORNERS)); do \
-	    for bench in $(1); do \
-	      signoff sim $(or $(4),signoff/hohna.toml) $$bench --corner $$corner \
-	        --out $(RECORD_OUT)/$@ $(2) \
-	        | grep -v mismatch | grep -E "^($$bench$(if $(4),|row)) " || exit 1; \
-	    done; \
+	    test -f $(RECORD_OUT)/$@/$$corner.done \
+	      || { cat $(RECORD_OUT)/$@/$$corner.err >&2; echo "$@ failed at $$corner" >&2; exit 1; }; \
+	    cat $(RECORD_OUT)/$@/$$corner.txt; \
 	  done; } > doc/records/$(3)
 	@cat doc/records/$(3)
 endef

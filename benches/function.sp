@@ -17,7 +17,7 @@ xfix rfin rfout pdin vsup hohna_fixture
 .control
 set wr_singlescale
 set wr_vecnames
-tran 25p 1u 0 25p
+tran 25p 1.3u 0 25p
 linearize v(rfout) v(emf)
 wrdata function.txt v(rfout) v(emf)
 .endc

@@ -358,6 +358,12 @@ C {lab_pin.sym} 2330 2680 0 0 {name=l644 lab=PDB}
 C {lab_pin.sym} 2370 2710 0 0 {name=l645 lab=X2}
 C {lab_pin.sym} 2370 2680 0 0 {name=l646 lab=VDD}
 T {MNR on in power-down} 2310 2730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 2680 0 0 {name=MPD7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2570 2650 0 0 {name=l712 lab=OUT2}
+C {lab_pin.sym} 2530 2680 0 0 {name=l713 lab=PD}
+C {lab_pin.sym} 2570 2710 0 0 {name=l714 lab=VSS}
+C {lab_pin.sym} 2570 2680 0 0 {name=l715 lab=VSS}
+T {MEC2 off in power-down, so that MPU3 draws no current through it} 2510 2730 0 0 0.2 0.2 {}
 
 T {wake-up clamp} -100 2880 0 0 0.35 0.35 {}
 T {Until MN's gate has slewed after a release, VS would float up with no sink and lift NG and M1's gate with it.

@@ -28,6 +28,7 @@ set size(MPD2)  {W 1 L 0.15 nf 1}
 set size(MPD4)  {W 1 L 0.15 nf 1}
 set size(MPD5)  {W 1 L 0.15 nf 1}
 set size(MPD6)  {W 1 L 0.15 nf 1}
+set size(MPD7)  {W 1 L 0.15 nf 1}
 set size(MTAIL2) {W 4 L 1 nf 1}
 set size(MEB1)  {W 40 L 2 nf 2}
 set size(MEB2)  {W 40 L 2 nf 2}
@@ -794,7 +795,7 @@ set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL {
 }]
 set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
     {dummy dummy_MEL1} {narrow MEL1 NA VSS NA} {narrow MEL2 NA VSS OUT1} {dummy dummy_MEL1}
-    {narrow MPD6 PD VSS X} {narrow MCI X VSS CLG}
+    {narrow MPD6 PD VSS X} {narrow MPD7 PD VSS OUT2} {narrow MCI X VSS CLG}
 } VSS]
 
 # Amplifier that holds SR at S2's sensed level, and its sink
