@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
   record-dc-source record-twotone record-model record-blocker record-compression record-crossings record-loops \
-  datasheet clean
+  record-extraction datasheet clean
 
 all: netlists layout
 
@@ -98,10 +98,10 @@ sweep-ground: python netlists layout
 record-noise: python netlists layout
 	$(call record,noise_split gamma,--schematic,noise_record.txt)
 
-# stability of the source loop, the sensing loop, M2's replica loop and the reference's two
+# stability of the source loop, the sensing loop, M2's replica loops (gate and source) and the reference's two
 # loops, and gm R of its units
 record-loops: python netlists layout
-	$(call record,source_loop sense_loop bias_loop ref_loop ref_loop_ng reference,--samples 0,loop_record.txt)
+	$(call record,source_loop sense_loop bias_loop replica_source_loop ref_loop ref_loop_ng reference,--samples 0,loop_record.txt)
 
 # a source that grounds RFIN at DC (board resistance 1 mohm beside the DC block) against the DC block alone
 DC_SOURCE := --samples 0 --at rboard=1e12,1m
@@ -129,6 +129,26 @@ record-compression: python netlists layout
 # each block's shortest bench at the crossings, judged by the locked rows
 record-crossings: python netlists layout
 	$(call record,sparam noise model startup wakeup wakeup_pulse pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
+
+# lna_core from the project's merged extraction against signoff's own extraction at tt: the same
+# benches with the cell's extracted key left out of a copy of the configuration, so that signoff
+# extracts the layout itself
+EXTRACTION_OUT := build/records/record-extraction
+
+record-extraction: python netlists layout
+	@rm -rf $(EXTRACTION_OUT) && mkdir -p $(EXTRACTION_OUT) doc/records
+	sed '/^extracted = /d' signoff/hohna.toml > $(EXTRACTION_OUT)/own_extraction.toml
+	! grep -q '^extracted' $(EXTRACTION_OUT)/own_extraction.toml
+	@{ echo "# Written by make record-extraction: signoff sim of sparam (--samples 10) and noise at tt, series form,"; \
+	  echo "# with signoff/hohna.toml (merged) and with a copy that leaves lna_core to signoff's own extraction (own)"; \
+	  for config in signoff/hohna.toml $(EXTRACTION_OUT)/own_extraction.toml; do \
+	    name=$$(case $$config in signoff/*) echo merged;; *) echo own;; esac); \
+	    for bench in sparam noise; do \
+	      signoff sim $$config $$bench --corner tt --at rdc_l2=0 --samples 10 -j 4 \
+	        --out $(EXTRACTION_OUT)/$$name | grep -E "^$$bench tt" | sed "s/^/$$name: /" || exit 1; \
+	    done; \
+	  done; } > doc/records/extraction_record.txt
+	@cat doc/records/extraction_record.txt
 
 # Datasheet plots in doc/plots and Touchstone files in build/touchstone, from runs at every
 # RF corner with one signoff sim folder a bench.

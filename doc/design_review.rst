@@ -9,7 +9,8 @@ the specification and the change (R20 to R24). The revision that refers the
 bias to M1's own source, with the margin step and the gain step, was reviewed
 in the same way (R25 to R30), and the bias built for it was given to one
 reviewer who had only the specification, that revision and the change (V1 to
-V6). Each row below is a failing
+V6). The revision after the bias landed, with benches that fit CI and real
+coils, was reviewed in the same way (R31 to R35). Each row below is a failing
 case that was shown, the fix taken into the design, and the test or run that
 covers it. "Open" rows are also in the pending list of the sign-off
 configuration. Figures named "extracted" come from the drawn core.
@@ -399,3 +400,65 @@ configuration. Figures named "extracted" come from the drawn core.
      - Such a value now divides by zero in the coil file, which stops the
        run, and the model bench fails on it.
      - tests/test_model_bench.py.
+   * - R31
+     - With every coil at 0.5 ohm M2 carried 15% more current at tt and the
+       supply reached 21.1 mW: L4's DC drop lifts S2, which MR2, with its
+       source on VSS, did not see. A replica drain held at D2's level
+       starves MPC2.
+     - blocker
+     - MR2's source sits on SR, held at S2's sensed level (RSS and CSS) by
+       a PMOS-input amplifier and the sink MNR; the replica's drain stays
+       0.25 V below VDD. RD2A and RD2B at L = 11 put M2 near 2.0 mA at tt.
+     - Rows with every coil at 0.5 ohm (s21, s11, stability, nf and
+       wakeup_coils_dc at every corner, power_coils_dc and
+       power_budget_coils_dc at tt: 19.85 mW), row
+       replica_source_loop_margin (86.8 degrees at tt), and the replica
+       fault patch tests/faults/m2_replica_one_finger.patch, rebased and
+       caught by row power. Closed.
+   * - R32
+     - Three macro copies a deck on a 203-transistor extraction took CI
+       past 163 core-minutes and the wake-up runs past signoff's
+       30-minute time-out.
+     - blocker
+     - lna_core is simulated from the project's merged extraction
+       (layout/extract.tcl, ``mult`` beside ``M``); one copy a deck, the
+       wake-up and PD-pulse wake-up as separate benches with their
+       settled gain from the run's last 100 ns; the function run a 200 ns
+       ramp and a 1.3 us end.
+     - Bench times in the design notes (at most 167 core-seconds a
+       corner), the CI time in the README from a clean-clone run. Closed.
+   * - R33
+     - After a release VS floated up until MN's gate had slewed; at
+       ff_cold with 0.5 ohm the supply current peaked at 4.4 times its
+       settled value.
+     - major
+     - MCL clamps VS to RFIN while X is low, gated through the inverter
+       MCI with the long pull-up MPCL; it lets go once X passes about
+       0.45 V.
+     - Rows wakeup_surge, wakeup_surge_l2_dc, wakeup_surge_coils_dc,
+       wakeup_pulse_surge and wakeup_pulse_surge_l2_dc (at most 1.5, worst
+       1.23 at ss_cold with 0.5 ohm), and rows wakeup, wakeup_l2_dc,
+       wakeup_coils_dc and wakeup_pulse (worst 0.57 us at ss_hot). Closed.
+   * - R34
+     - The macro netlist holds the coils and five ports, so it cannot be
+       the LVS source, and an extracted cgm_ref renumbers the devices
+       that the reference's loop benches break.
+     - major
+     - To be built with the blocks' layout: a nine-port hohna_lna as the
+       LVS source with a bench wrapper for the coils, and loop benches
+       that select devices by gate and drain net.
+     - Not built: macro_assembly and layout_cgm_ref in the pending list.
+       Open.
+   * - R35
+     - Fixed-seed mismatch depends on W, L and count only, so placement
+       does not reduce M1's sampled sigma, and more reference current
+       breaks the power budget.
+     - major
+     - Contributors ranked one mismatch group at a time on 30 samples at
+       ff_cold (diode-side units 8.3%, mirror 5.3%); the PMOS mirrors at
+       L = 1 and twice the width took the sigma from 11% to 9.5%. Sixteen
+       resistor-side units were tried and raised M1's current at ff_cold.
+     - Row s11_mismatch_ff_cold (-9.82 dB, met); s11_mismatch_budget and
+       m1_current_sigma (6.9% at tt, 9.3% at ff_cold over 30 samples)
+       pending; ``make record-mismatch`` not built yet (record_mismatch
+       in the pending list). Open.

@@ -24,7 +24,8 @@ from hohna.wakeup import Release
 from hohna.wrdata import read_table
 
 # signoff writes this line into a run's cells.spice when the core comes from its layout
-EXTRACTED = "* lna_core, extracted by Magic"
+# signoff marks the cell it extracted itself, and the project's merged extraction that it took
+EXTRACTED = ("* lna_core, extracted by Magic", "* lna_core, extracted by the project")
 
 SPARAM_SPAN = (0.5e9, 3.0e9)
 NOISE_SPAN = (1.2e9, 2.0e9)
@@ -140,7 +141,7 @@ def run_folder(runs, bench, corner, extracted=True):
         cells = folder / "cells.spice"
         if not cells.is_file():
             raise MeasurementError(f"{cells}: missing")
-        if EXTRACTED not in (line.strip() for line in cells.read_text().splitlines()):
+        if not any(line.strip() in EXTRACTED for line in cells.read_text().splitlines()):
             raise MeasurementError(f"{folder}: lna_core was simulated from its schematic, "
                                    "the datasheet needs the extracted core")
     return folder

@@ -360,6 +360,17 @@ def test_missing_model_fails(runs, tmp_path, capsys, monkeypatch):
     assert not (tmp_path / "plots").exists()
 
 
+def test_run_of_the_merged_extraction_is_taken(runs):
+    """signoff marks the project's merged extraction as its own line; a schematic run has neither."""
+    spec = runs / "sparam" / "spec" / "sparam"
+    (spec / "tt" / "cells.spice").write_text(
+        "* The cells of bench sparam\n* lna_core, extracted by the project\n* lna_core\n")
+    assert datasheet.run_folder(runs, "sparam", "tt") == spec / "tt"
+    (spec / "tt" / "cells.spice").write_text("* The cells of bench sparam\n* lna_core\n")
+    with pytest.raises(datasheet.MeasurementError, match="from its schematic"):
+        datasheet.run_folder(runs, "sparam", "tt")
+
+
 def damage(runs, part):
     """Remove or spoil one input of the run tree."""
     spec = runs / part[0] / "spec" / part[0]

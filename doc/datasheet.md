@@ -1,31 +1,35 @@
 # Hohna: 1.575 GHz low-noise amplifier on SKY130
 
-Hohna is the low-noise amplifier hard macro of a wrist-worn satellite-positioning receiver, built on sky130A. It amplifies the antenna signal at 1.575 GHz by about 17 dB with a noise figure of 3.5 dB at typical, drives a 50 ohm port, draws 18.8 mW from 1.8 V, and wakes from power-down in about 0.2 us, so the duty-cycled receiver can switch it off between fixes.
+Hohna is the low-noise amplifier hard macro of a wrist-worn satellite-positioning receiver, built on sky130A. It amplifies the antenna signal at 1.575 GHz by about 14 dB with a noise figure of 3.45 dB at typical, drives a 50 ohm port, draws 19.0 mW from 1.8 V, and wakes from power-down in 0.2 to 0.6 us, so the duty-cycled receiver can switch it off between fixes.
 
-The core is a low-voltage modified cascode. RFIN drives M1 at its source, so the match is set by gm + gmb and the body effect helps. M1's drain coil L1 is magnetically coupled to L4 at the source of M2, and C2 joins the two nodes, so no two devices stack between the rails. A source follower drives RFOUT through an on-chip DC block. The bias holds the gm of M1 and M2 over process and temperature, through a constant-gm reference made of M1's own fingers and a replica loop for each device.
+The core is a low-voltage modified cascode. RFIN drives M1 at its source, so the match is set by gm + gmb and the body effect helps. M1's drain coil L1 is magnetically coupled to L4 at the source of M2, and C2 joins the two nodes, so no two devices stack between the rails. A source follower drives RFOUT through an on-chip DC block. A constant-gm reference made of M1's own fingers floats on VS, which a sense amplifier holds at RFIN's DC level, so M1 runs at the reference's current density whatever L2's DC resistance; M2's replica floats on SR, held at S2's DC level by a second amplifier. A clamp ties VS to RFIN after a power-down release until the sense amplifier has taken over.
 
 ```
                  VDD              VDD                VDD
                   |                |                  |
                  L1 ....k....     L3 || RSH          M3 (follower)
                   |         :      |                  |
- RFIN --+-- M1 -- D1 --C2-- S2 -- M2 -- D2 --------- gate     source --||-- RFOUT
+ RFIN --+-- M1 -- D1 --C2-- S2 -- M2 -- D2 --------- gate     source --||--RO-- RFOUT
         |   |gate           |     |gate                        |      Cout
        L2   VG             L4    VG2                          sink
         |                   |
        VSS                 VSS
 
+ RFIN --RSN,CSN--> VSN --> sense amplifier --X--> MN sinks VS --> cgm_ref core sources
+ RFIN --MCL-- VS           MCL on while X is low (inverter MCI, pull-up MPCL)
+ cgm_ref --NG--> RG1, CG1 --> VG
+ S2 --RSS,CSS--> S2N --> SR amplifier --X2--> MNR holds SR --> MR2's source
+ cgm_ref --IBC--> MR2 replica loop --RG2, CG2--> VG2
+ cgm_ref --IBB--> follower sink       cgm_ref --IBD--> level detector on VG - VS
  PD --> pd_ctrl --PDB, FCH--> lna_core, cgm_ref, sf_buffer
- cgm_ref --IBC--> core mirror and replicas --RG1, CG1--> VG, --RG2, CG2--> VG2
- cgm_ref --IBB--> follower sink      cgm_ref --IBD--> VG level detector
 ```
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
-| RFIN | in | 50 ohm antenna input. It sits at VSS through L2 and must be AC coupled on the board (1 nF is assumed). |
-| RFOUT | out | 50 ohm output, AC coupled on chip by Cout (11 pF) |
+| RFIN | in | 50 ohm antenna input, at VSS through L2. A source that holds RFIN at VSS for DC is allowed: every row holds with it (doc/records/dc_source_record.txt, `make record-dc-source`, a 1 mohm path beside the board's 1 nF DC block); the worst figures are S11 of -10.68 dB at ff_cold and a noise figure of 4.43 dB at ss_hot, both with every coil at 0.5 ohm. |
+| RFOUT | out | 50 ohm output, AC coupled on chip by Cout |
 | PD | in | CMOS level power-down, high is off. There is no internal pull, so it must be driven. |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and package paddle |
@@ -38,71 +42,99 @@ The core is a low-voltage modified cascode. RFIN drives M1 at its source, so the
 | Temperature | -20 to 85 C |
 | Signal frequency | 1.559 to 1.606 GHz |
 | Source and load | 50 ohm |
+| VSS inductance to board ground | at most 0.3 nH |
+| VDD bond wire | 0.5 to 2 nH |
+| DC resistance of each coil | 0 to its whole loss at 1.575 GHz; the figures are given for the series form and for 0.5 ohm |
 
-The figures assume the package of every testbench: a VDD bond wire of 1 nH and 0.3 ohm, a ground connection of 0.15 nH and 0.1 ohm from VSS to board ground, and a 1 nF DC block at RFIN on the board. The VSS inductance, counted per ground pin, must be 0.15 nH or less. At 0.2 nH Rollett K at ff_cold falls to 1.04, and at 0.3 nH it is 0.59 with S11 at -8.0 dB (doc/records/ground_sweep.txt, `make sweep-ground`). The VDD bond wire may lie anywhere from 0.5 to 2 nH (doc/records/bondwire_sweep.txt, `make sweep-bondwire`). The four coils L1 to L4 are outside the drawn core, as lumped models with a Q of 10 at 1.575 GHz and a coupling of 0.8 between L1 and L4 (L1 16 nH, L2 44 nH, L3 7 nH, L4 3 nH).
+The figures assume the package of every testbench: a VDD bond wire of 1 nH and 0.3 ohm, a ground connection of 0.15 nH and 0.1 ohm from VSS to board ground, and a 1 nF DC block at RFIN on the board. With 0.3 nH of VSS inductance K at ff_cold is still 2.55 and S11 -9.36 dB with every coil at 0.5 ohm (doc/records/ground_sweep.txt, `make sweep-ground`). Over a VDD bond wire from 0.5 to 2 nH S21 stays above 12.30 dB, S11 below -10.65 dB and K above 4.51 in every coil form (doc/records/bondwire_sweep.txt, `make sweep-bondwire`).
+
+The four coils L1 to L4 are outside the drawn core, as lumped models with a Q of 10 at 1.575 GHz and a coupling of 0.8 between L1 and L4 (L1 16 nH, L2 44 nH, L3 7 nH, L4 3 nH). Two forms are stated conditions of every figure. In the series form a coil's whole loss is a series resistance, so L2 has 43.5 ohm of DC resistance. In the parallel form a coil has a DC resistance of its own, rdc_l1 to rdc_l4 in macro/coils.spice, and the rest of its loss across it; the rows run L2 alone at 0.5 ohm and every coil at 0.5 ohm. The bias holds M1's current density at any DC resistance of L2, since the reference floats on RFIN's sensed DC level.
 
 ## Figures
 
-Every transistor figure below comes from `signoff run signoff/hohna.toml`, which simulates the extracted layout of lna_core with the other blocks from their schematics and the coils as lumped models. The spec table that this run writes (build/signoff/hohna/spec/table.md) holds the same numbers. Model figures come from the model bench in the same run, which takes its parameters from that netlist at the same corner. Noise figures come from ngspice's .noise, with the source referred to 290 K at every corner. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, -20 C, passives high) and ff_cold (1.98 V, -20 C, passives low).
+Every transistor figure below comes from `signoff run signoff/hohna.toml` in the CI run named in the README, which simulates the project's merged extraction of lna_core's layout with the other blocks from their schematics and the coils as lumped models (build/signoff/hohna/spec/table.md holds the same numbers). Model figures come from the model bench in the same run. Noise figures come from ngspice's .noise, with the source referred to 290 K at every corner. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C, passives high), ss_cold (1.62 V, -20 C, passives high) and ff_cold (1.98 V, -20 C, passives low).
 
 | Figure | Limit | Worst | Worst corner | Typical (tt) | Source |
 |---|---|---|---|---|---|
-| S21 at 1.575 GHz | at least 11 dB | 16.7 dB | ss_hot | 17.1 dB | extracted layout |
-| Noise figure at 1.575 GHz | at most 5 dB | 4.50 dB | ss_hot | 3.53 dB | extracted layout |
-| Noise figure at tt (stretch) | at most 3.5 dB | | | 3.53 dB, missed | extracted layout |
-| Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -9.92 dB | ff_cold | -13.7 dB | extracted layout |
-| IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | -8.5 dBm | ff_cold | -6.9 dBm | model |
-| IIP3 (stretch) | at least -5 dBm | -8.5 dBm, missed | ff_cold | -6.9 dBm | model |
-| Model S21 against the transistors | within 1 dB | 0.02 dB | tt | 0.02 dB | model and extracted layout |
-| Wake-up to within 1 dB of final gain | at most 1 us | 0.35 us | ss_hot | 0.21 us | extracted layout |
+| S21 at 1.575 GHz | at least 11 dB | 13.30 dB | ff_cold | 13.94 dB | extracted layout |
+| S21, every coil at 0.5 ohm | at least 11 dB | 12.32 dB | ff_cold | 13.22 dB | extracted layout |
+| Noise figure at 1.575 GHz | at most 5 dB | 4.26 dB | ss_hot | 3.45 dB | extracted layout |
+| Noise figure, L2 at 0.5 ohm / every coil at 0.5 ohm | at most 5 dB | 4.13 / 4.43 dB | ss_hot | 3.37 / 3.68 dB | extracted layout |
+| Noise figure budget | at most 4.2 dB | 4.26 dB, missed | ss_hot | | extracted layout |
+| Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -11.49 dB | ff_cold | -13.94 dB | extracted layout |
+| Worst S11, every coil at 0.5 ohm | at most -9 dB | -10.70 dB | ff_cold | -12.17 dB | extracted layout |
+| Worst S11 over 10 mismatch samples | at most -9 dB | -9.82 dB | ff_cold, L2 at 0.5 ohm | -13.04 dB | extracted layout |
+| Worst S11 over 10 mismatch samples, budget | at most -10.5 dB | -9.82 dB, missed | ff_cold, L2 at 0.5 ohm | | extracted layout |
+| IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm (stretch -5 dBm) | -4.31 dBm | ss_cold | -2.61 dBm | model |
+| Model S21 against the transistors | within 1 dB | 0.025 dB | tt | 0.025 dB | model and extracted layout |
+| Wake-up to within 1 dB of final gain | at most 1 us | 0.57 us | ss_hot | 0.36 us | extracted layout |
+| Peak supply current after a release over its settled value | at most 1.5 | 1.23 | ss_cold, L2 at 0.5 ohm | 1.02 | extracted layout |
 | Power-down current at 85 C | at most 5 uA | 0.067 uA | ff_cold | | extracted layout |
-| Supply power at tt | at most 21 mW | | | 18.8 mW | extracted layout |
-| Least Rollett K, 10 MHz to 10 GHz | at least 1 | 1.48 | ff_cold | 2.05 | extracted layout |
-| Reference current after start-up | at least 1 uA | 16.2 uA | ss_cold | | extracted layout |
-| Gain in a transient from zero supply | at least 11 dB | 16.6 dB | ss_hot | 17.1 dB | extracted layout |
-| S21 over 10 mismatch samples at tt | at least 11 dB | 16.6 dB | sample 5 | | extracted layout |
-| Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.2 dB | sample 4 | | extracted layout |
+| Supply power at tt | at most 21 mW (budget 20.5 mW) | 19.85 mW, every coil at 0.5 ohm | | 18.96 mW | extracted layout |
+| Least Rollett K, 10 MHz to 10 GHz | at least 1 | 4.67 | ff_cold, L2 at 0.5 ohm | 6.04 | extracted layout |
+| Reference current after start-up | at least 1 uA | 12.5 uA | ff_cold | | extracted layout |
+| Gain in a transient from zero supply | at least 11 dB | 13.23 dB | ff_cold | 13.95 dB | extracted layout |
+| S21 over 10 mismatch samples at tt | at least 11 dB | 13.74 dB | sample 3 | | extracted layout |
 
-The following figures have no limit. They come from benches of the same configuration, recorded in doc/records: the S-parameters and input resistance by `make sweep-ground` (its 0.15 nH rows, ground_sweep.txt), the model figures by `make record-model` (model_record.txt), the two-tone IIP3 by `make record-twotone` (twotone_record.txt), input compression and blocking by `make record-compression` (compression_record.txt) and the safe input by `make record-blocker` (blocker_record.txt).
+The following figures have no limit. The S-parameters and input resistance come from the same run's sparam bench (series form), the model figures from `make record-model` (doc/records/model_record.txt), the two-tone IIP3 from `make record-twotone` (twotone_record.txt), input compression and blocking from `make record-compression` (compression_record.txt) and the safe input from `make record-blocker` (blocker_record.txt).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| S22 at 1.575 GHz | -5.7 dB | -8.4 dB | -7.8 dB | -4.2 dB | extracted layout |
-| S12 at 1.575 GHz | -33.0 dB | -34.0 dB | -33.8 dB | -31.5 dB | extracted layout |
-| Input resistance at 1.575 GHz | 39 ohm | 47 ohm | 46 ohm | 28 ohm | extracted layout |
-| Input 1 dB compression | -18.4 dBm | -18.4 dBm | -19.4 dBm | -19.9 dBm | extracted layout, transient |
-| Input 1 dB compression, model | -16.5 dBm | -17.0 dBm | -17.7 dBm | -18.1 dBm | model |
-| Model's input P1dB less the transistors' | 2.0 dB | 1.4 dB | 1.7 dB | 1.8 dB | model and extracted layout |
-| 1.75 GHz blocker for 1 dB of gain loss | -19.6 dBm | -17.8 dBm | -18.9 dBm | -22.9 dBm | extracted layout, transient |
-| 1.75 GHz blocker for 1 dB of gain loss, model | -18.1 dBm | -17.0 dBm | -18.0 dBm | -21.6 dBm | model |
-| Model's blocking level less the transistors' | 1.5 dB | 0.8 dB | 1.0 dB | 1.3 dB | model and extracted layout |
-| Gain lost under a -30 dBm 1.75 GHz blocker | 0.06 dB | 0.05 dB | 0.06 dB | 0.14 dB | model |
-| IIP3 from a transient two-tone run | -7.1 dBm | -7.5 dBm | -8.1 dBm | -8.6 dBm | extracted layout |
-| Largest safe input at 1.75 GHz | -21.6 dBm | -13.9 dBm | -14.0 dBm | -42.4 dBm | extracted layout |
+| S22 at 1.575 GHz | -24.8 dB | -23.3 dB | -27.7 dB | -15.4 dB | extracted layout |
+| S12 at 1.575 GHz | -36.0 dB | -37.0 dB | -36.5 dB | -34.6 dB | extracted layout |
+| Input resistance at 1.575 GHz | 37.2 ohm | 41.3 ohm | 39.1 ohm | 31.1 ohm | extracted layout |
+| M1 / M2 current | 2.73 / 2.01 mA | 2.96 / 2.19 mA | 2.53 / 1.83 mA | 1.72 / 1.25 mA | extracted layout |
+| IIP3 from a transient two-tone run | -3.10 dBm | -4.12 dBm | -4.28 dBm | -2.81 dBm | extracted layout |
+| Model IIP3 less the two-tone run's | 0.49 dB | 0.03 dB | -0.03 dB | 0.07 dB | model and extracted layout |
+| Input 1 dB compression | -14.8 dBm | -15.5 dBm | -16.0 dBm | -14.7 dBm | extracted layout, transient |
+| Input 1 dB compression, model | -12.2 dBm | -13.6 dBm | -13.8 dBm | -12.4 dBm | model |
+| Model's input P1dB less the transistors' | 2.65 dB | 1.91 dB | 2.21 dB | 2.36 dB | model and extracted layout |
+| 1.75 GHz blocker for 1 dB of gain loss | -16.5 dBm | -15.3 dBm | -15.9 dBm | -18.4 dBm | extracted layout, transient |
+| 1.75 GHz blocker for 1 dB of gain loss, model | -14.4 dBm | -14.3 dBm | -14.8 dBm | -16.1 dBm | model |
+| Model's blocking level less the transistors' | 2.08 dB | 1.05 dB | 1.13 dB | 2.31 dB | model and extracted layout |
+| Gain lost under a -30 dBm 1.75 GHz blocker | 0.03 dB | 0.03 dB | 0.03 dB | 0.04 dB | model |
+| Largest safe input at 1.75 GHz | -22.0 dBm | -14.8 dBm | -15.0 dBm | -44.9 dBm | extracted layout |
 
 ## Linearity
 
-The model gives IIP3 from the quadratic and cubic terms of M1, M2 and the follower with its sink, each fitted to DC sweeps of the kit devices at their operating point. The follower is fitted with 50 ohm returned to its quiescent output, so its load current comes out of the sink's bias as it does in the amplifier. The follower sets IIP3 at every corner (about -6.4 dBm on its own at tt, against +4.6 dBm for M1 and +7.5 dBm for M2). The model agrees with a transient two-tone run of the extracted core (`make record-twotone`, -40 dBm per tone) within 0.2 dB at every corner (doc/records/model_iip3_error.txt).
+The model gives IIP3 from the quadratic and cubic terms of M1, M2 and the follower with its sink, each fitted to DC sweeps of the kit devices at their operating point. The follower sets IIP3 at every corner (-1.6 dBm on its own at tt, against +5.4 dBm for M1 and +8.4 dBm for M2). The model agrees with a transient two-tone run of the extracted core (`make record-twotone`, -40 dBm per tone) within 0.07 dB at ss_hot, ss_cold and ff_cold, and reads 0.49 dB high at tt (doc/records/model_iip3_error.txt).
 
-Input compression and blocking come from transient runs of the extracted core (`make record-compression`, doc/records/compression_record.txt), because the model's cubic terms read both too late. The compression bench drives one tone at 1.575 GHz from -30 to -5 dBm, and the blocking bench a -40 dBm tone at 1.575 GHz beside a 1.75 GHz blocker from -30 to -10 dBm, both through the board fixture. The levels lie 1 dB apart near the 1 dB points and 2.5 dB apart elsewhere. Each level is a run of its own that starts from the operating point and settles for 320 cycles of the tone. The gain is then read from a spectrum of the last 72 cycles, which are also 80 cycles of the blocker, so every mixing product falls on a line. Each 1 dB point is interpolated between levels and counted from the gain at the lowest level. The time step is 1/64 of the blocker's cycle, which at tt reads every gain within 0.014 dB of a step half as long. The test suite runs the same step and window on a tank and a cubic of known response and reads every gain within 0.02 dB. A corner takes about 19 minutes of CPU for both benches.
+Input compression and blocking come from transient runs of the extracted core (`make record-compression`, doc/records/compression_record.txt), because the model's cubic terms read both too late. The compression bench drives one tone at 1.575 GHz from -30 to -5 dBm, and the blocking bench a -40 dBm tone at 1.575 GHz beside a 1.75 GHz blocker from -30 to -10 dBm, both through the board fixture. The levels lie 1 dB apart near the 1 dB points and 2.5 dB apart elsewhere. Each level is a run of its own that starts from the operating point and settles for 320 cycles of the tone. The gain is then read from a spectrum of the last 72 cycles, which are also 80 cycles of the blocker, so every mixing product falls on a line. Each 1 dB point is interpolated between levels and counted from the gain at the lowest level. The time step is 1/64 of the blocker's cycle. Both benches take about 11 minutes of ngspice run time a corner (the run folders of the record of 2026-12-25, taken while other records ran beside it).
 
-The model reads the input P1dB 1.4 to 2.0 dB later than the transistors, and the blocking level 0.8 to 1.5 dB later, so its figures stand beside the transistors' in the table and as dashed lines in the plot. The dashed lines stop once the model has lost 3 dB, since its cubic terms hold only a few dB past the 1 dB point. Note that the model counts its loss from -40 dBm and the record from -30 dBm, where the gain at tt is already about 0.04 dB below S21. Counted from S21, the transistors' input P1dB at tt would read about 0.1 dB lower.
+The model reads the input P1dB 1.9 to 2.7 dB later than the transistors, and the blocking level 1.1 to 2.3 dB later (`make datasheet`, build/datasheet/figures.txt), so its figures stand beside the transistors' in the table and as dashed lines in the plot. The dashed lines stop once the model has lost 3 dB, since its cubic terms hold only a few dB past the 1 dB point. The model counts its loss from -40 dBm and the record from -30 dBm, where the gain is already a few hundredths of a dB below S21.
 
-The largest safe input is the 1.75 GHz blocker level that keeps every terminal pair of M1, M2, the follower and its sink within 1.98 V, from a transient run with a 0 dBm blocker scaled down (`make record-blocker`). M2's drain swings furthest. At ff_cold its quiescent drain-source voltage is already within 20 mV of 1.98 V, so the figure there is -42 dBm. A phone transmitter next to the wrist can exceed these levels, and the gain step that follows this macro must keep it in range.
+The largest safe input is the 1.75 GHz blocker level that keeps every terminal pair of M1, M2, the follower and its sink within 1.98 V, from a transient run with a 0 dBm blocker scaled down (`make record-blocker`). M2's drain-source voltage limits it at every corner: under a 0 dBm blocker it peaks at 3.14 V at tt and 3.37 V at ff_cold, where its quiescent drain-source voltage is already close to 1.98 V, so the figure there is -44.9 dBm. A phone transmitter next to the wrist can exceed these levels; the gain step is to keep it in range.
 
 ## Power-down and wake-up
 
-With PD high, the reference, the replica loops and the follower's sink are off, and the gates of M1 and M2 are pulled to VSS. The supply current is then 0.067 uA at ff, 85 C. The kit's models have no gate tunnelling, so this figure leaves out gate leakage.
+With PD high, the reference, the replica loops, both amplifiers and the follower's sink are off, the gates of M1 and M2 are pulled to VSS, and MPD7 holds the SR amplifier's output low. The supply current is then 0.067 uA at ff, 85 C. The kit's models have no gate tunnelling, so this figure leaves out gate leakage.
 
-After PD falls, the reference restarts and a fast-charge pulse bypasses the gate filters RG1 and RG2 until a level detector sees VG near its target. The gain is within 1 dB of its final value 0.21 us after release at tt and 0.35 us at ss_hot. Each figure is the later of two releases, one from settled power-down and one after a 100 ns PD pulse.
+After PD falls, the reference restarts and a fast-charge pulse bypasses the gate filters RG1 and RG2 until a level detector sees VG near its target. Until the sense amplifier's output X passes about 0.45 V, MCL ties VS to RFIN, so the reference's current cannot lift VS, NG and VG, and the peak supply current stays within 1.23 times its settled value at every corner and coil form. The gain is within 1 dB of its final value 0.36 us after release at tt and 0.57 us at ss_hot in the series form, and 0.45 us at ss_hot after a 100 ns PD pulse. In the series form the bias keeps a slow tail: RFIN's DC level settles with a time constant near 0.25 us through the board's 1 nF DC block and L2's 43.5 ohm, within the positive sensing loop, so at ss_hot the gain is still 0.3 dB short at 1.0 us and within 0.03 dB by 1.5 us (a 2.5 us run of the function deck, described in the design notes).
 
 ## Noise
 
-Noise figure comes from ngspice's .noise on the extracted core, with the source's noise referred to 290 K and the load noiseless. The kit's models have rgatemod = 0, so gate resistance adds no noise in these runs, and the layout keeps M1's gate fingers at 5 um. M1's channel noise is about three quarters of F - 1 at every corner (doc/records/noise_record.txt). The model's noise figure, from the same device noise solved in its own network, agrees with .noise within 0.02 dB.
+Noise figure comes from ngspice's .noise on the extracted core, with the source's noise referred to 290 K and the load noiseless; its operating point converges by gmin stepping at every corner. The kit's models have rgatemod = 0, so gate resistance adds no noise in these runs, and the layout keeps M1's gate fingers at 5 um. The split of F - 1 by block on the schematic (`make record-noise`, doc/records/noise_record.txt):
+
+| Share of F - 1 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Noise figure, schematic | 3.52 dB | 4.21 dB | 3.14 dB | 3.02 dB |
+| F - 1 | 1.25 | 1.63 | 1.06 | 1.00 |
+| M1 | 0.93 | 1.24 | 0.80 | 0.68 |
+| M2 | 0.03 | 0.06 | 0.04 | 0.04 |
+| Coils L1 to L4 | 0.12 | 0.15 | 0.10 | 0.10 |
+| D2 shunt RSH | 0.10 | 0.10 | 0.07 | 0.10 |
+| Follower | 0.06 | 0.07 | 0.05 | 0.07 |
+| M1's gamma | 1.56 | 1.67 | 1.67 | 1.58 |
+
+M1 sets two thirds (ff_cold) to three quarters (ss_hot) of F - 1, and the most at ss_hot, where its gm is lowest (33.2 mS against 38.0 mS at tt). The model's noise figure, from the same device noise solved in its own network, agrees with .noise within 0.01 dB.
+
+## Mismatch
+
+Over 30 fixed-seed samples (`signoff sim signoff/hohna.toml sparam --samples 30`, series form) M1's current spreads with a sigma of 6.9% at tt and 9.3% at ff_cold. Ranked one group of devices at a time at ff_cold, the reference's diode-side core units set most of it (8.3%), then its PMOS mirror (5.3%), and M1 itself 2.0%. The worst S11 over the ten samples of the rows is -13.04 dB at tt and -9.82 dB at ff_cold with L2 at 0.5 ohm, within the -9 dB limit and above the -10.5 dB budget. The 100-sample record of S11, NF and M1's current is not built yet.
 
 ## Plots
 
-The plots are made by `make datasheet`, which runs the sparam, noise_sweep, wakeup and model benches at every corner on the extracted core and writes them with hohna/datasheet.py. It also writes a Touchstone file of every corner, build/touchstone/hohna_CORNER.s2p, for system simulation. The compression plot takes the transistors' gain from doc/records/compression_record.txt, so `make record-compression` must have run on the same design.
+The plots are made by `make datasheet`, which runs the sparam, noise_sweep, wakeup, wakeup_pulse and model benches at every corner on the extracted core and writes them with hohna/datasheet.py. It also writes a Touchstone file of every corner, build/touchstone/hohna_CORNER.s2p, for system simulation. The compression plot takes the transistors' gain from doc/records/compression_record.txt.
 
 ![S21 at every corner](plots/sparam_s21.png)
 
@@ -116,6 +148,6 @@ The plots are made by `make datasheet`, which runs the sparam, noise_sweep, wake
 
 ![Gain against input level and against a 1.75 GHz blocker, transient runs of the extracted core and the model](plots/gain_compression.png)
 
-The drawn core, 39,000 um^2 (`make picture`):
+The drawn core, 77,200 um^2 (`make picture`):
 
 ![lna_core layout](lna_core_layout.png)

@@ -199,3 +199,55 @@ The first redraw left VSS and VDD on 1.5 um metal 2 tracks, about 30 ohm end to 
 ## Measurement script failures of the compression record
 
 `signoff sim` prints at most 30 figures a line and cuts the rest, so one bench with 45 figures would have lost blocker_1db_dbm from the record; compression and blocking are two benches. In an ngspice control block `if $case eq 'a30'` failed and every run took the deck's default level, so the sweeps use `foreach` with `alterparam`. The "never compresses" case is a figure (`ip1db_in_sweep = 0`), since signoff drops lines that are not figures. The first test of window drift spread the blocker's line into the wanted bin with a gain step over the whole output, and the synthetic step now scales only the wanted tone.
+
+## The wake-up rows ran past signoff's time-out
+
+The first wake-up deck simulated three copies of the macro for 1.9 us at a 25 ps step, and once lna_core was drawn a copy held 203 transistors, since Magic writes every finger of M1, M2, MN and the amplifier as a device of its own. At about 8 core-ms a copy a step the deck ran past signoff's 30-minute limit at tt, and a whole `signoff run` took 47 minutes with the wake-up rows unmeasured. The core is now simulated from the project's own merged extraction (layout/extract.tcl: `flatten`, then `ext2spice merge aggressive`, with `mult=N` added beside Magic's `M=N` so that the kit's mismatch scales with the joined width), 71 devices with the clamp and MPD7. The wake-up benches run one copy each, released at 100 ns and ended at 1.3 us, with the settled gain taken from the run's own last 100 ns, and the release after a 100 ns PD pulse is a bench of its own. Against signoff's own extraction at tt the merged netlist gave NF 3.405 dB (3.404), S21 14.12 dB (14.13), S11 -13.48 dB (-13.47) and a function gain of 14.17 dB (14.18), before the clamp was added; on the design as it stands `make record-extraction` gives the same M1 and M2 currents, S21 within 0.004 dB, S11 within 0.03 dB and the same NF (doc/records/extraction_record.txt).
+
+Bench time per corner, summed over every `at` case and sample, from the run folders of the `signoff run signoff/hohna.toml` of 2026-12-25 (8 runs at a time on 8 cores): wake-up 134 to 167 core-seconds, the PD-pulse wake-up 97 to 109, function 41 to 55, sparam with its mismatch samples 3 to 32, start-up 10 to 12, the rest under 15. The whole run took 3 min 40 s.
+
+## The source loop surged at wake-up
+
+In power-down MPD6 holds X, MN's gate, at VSS. After a release the reference's current reaches VS about 60 ns before the VS amplifier's own bias, and X stays near 0 V until about 185 ns, so VS floated up to about 0.5 V with only RVS to sink it, NG and VG followed it through the fast-charge bypass, and M1 ran far above its bias: at ff_cold with L2 at 0.5 ohm the supply current peaked at 4.4 times its settled value (one-copy wake-up bench on the merged extraction). Tried first, on copies of that run's netlist:
+
+- X pulled to VDD in power-down: the loop could not bring X down, since CM holds 1.8 V across it and the first stage has 10 uA; M1 stayed underbiased at tt.
+- OUT1 pulled up in power-down: MEC then pulled X low and the current was larger still.
+- VS clamped to RFIN under FCH, with X shorted to OUT1 under FCH: a ratio of 2.42 at ff_cold with 0.5 ohm, because FCH hung half on, its detector sensing VG - VS.
+- X shorted to OUT1 alone: 4.34, no help.
+
+The clamp that stands is MCL, two 5 um fingers between VS and RFIN, gated by CLG, the output of an inverter on X: MCI (5 um, since a 1 um finger's higher threshold left CLG high at X's settled level) with MPCL, a 1 um by 4 um PMOS pull-up of a few uA. CLG is high in power-down, where no current flows, and after the release until X passes about 0.45 V; settled, CLG sits near 0.03 V at ss_hot and 0.28 V at ff_cold, where MCL passes under 1 pA. The peak supply current after a release is now 1.02 to 1.23 times its settled value over every corner and coil form (rows wakeup_surge, wakeup_surge_l2_dc, wakeup_surge_coils_dc, wakeup_pulse_surge and wakeup_pulse_surge_l2_dc), and the wake-up itself shortened, at ff_cold with 0.5 ohm from 0.35 us to 0.22 us.
+
+## The replica's amplifier drew 17 uA in power-down
+
+With M2's replica referred to S2, MPU3 pulls X2 to VDD in power-down so that MNR holds SR at VSS. OUT2 was left floating at about 0.65 V, where MEC2 conducted, and the supply current in power-down at ss_hot, 85 C, was 16.8 uA against the 5 uA limit (pdcurrent bench, first full run after the clamp; removing the clamp's three devices from that netlist left it unchanged, which put the cause elsewhere). MPD7, a minimum nfet on PD, now holds OUT2 at VSS: 0.06 uA at ss_hot.
+
+## The function run had not settled at ss_hot
+
+With the function bench ended at 1 us, its post refused the run at ss_hot: the gain still moved 0.29 dB over the last 100 ns. In the series form RFIN's DC level, and with it VS and NG, settles with a time constant near 0.25 us: the 1 nF DC block of the board and L2's 43.5 ohm close the positive sensing loop, whose gain is 0.6 there (row sense_loop_gain, -4.4 dB). A 2.5 us run of the same deck settled to 0.01 dB by 1.5 us, so the bench now ends at 1.3 us (45 to 55 core-seconds a corner). With 0.5 ohm in L2 the tail is gone.
+
+## The ten mismatch samples moved with every new device
+
+signoff draws a sample's mismatch in the order of the netlist's devices, so the three clamp devices, placed by the extraction among the rest, changed every later draw. With the same design otherwise, the worst S11 over the ten ff_cold samples went from -10.52 dB to -9.26 dB in the series form and -8.96 dB with L2 at 0.5 ohm, past the -9 dB row. M1's current sigma over those samples was 15% at ff_cold, where 30 samples give 11%, so the earlier figure had been a lucky draw.
+
+The contributors were ranked on 30 fixed-seed samples at ff_cold by keeping one group's mismatch and giving every other device `mult=1e9`, which the kit uses only in its mismatch terms (operating-point runs of the sparam deck, signoff's own start-up file). M1's current sigma: every device 9.1%, the diode-side core units 8.3%, the PMOS mirror MP1 and MP2 5.3%, the resistor-side units 3.3%, the drain loops 3.0%, lna_core's devices 2.5% (M1 alone 2.0%), R1 1.5%, with a floor near 1.5% from the devices that carry no `mult`. Three attempts followed:
+
+| Attempt | M1 sigma at ff_cold, 30 samples | Worst S11, ten samples at ff_cold, L2 at 0.5 ohm | Nominal S11 at ff_cold | Outcome |
+|---|---|---|---|---|
+| clamp added, mirrors L = 0.5 | 11% | -8.96 dB | -11.32 dB | -9 dB row missed |
+| PMOS mirrors twice as wide, L = 0.5 | not run over 30 | -9.61 dB (9 of 20 above -10.5) | -10.09 dB | rejected, nominal S11 moved up |
+| mirrors at L = 1 and twice the width | 9.5% | -9.59 dB | -11.49 dB | kept |
+| and sixteen resistor-side units, R1 at 170 um | 8.0% | not run | -10.69 dB | rejected: K = 60 raised M1's current at ff_cold by 9% |
+
+The mirrors at L = 1 keep W/L, so Vsg and headroom are unchanged, and quarter the gate area's mismatch; PG's capacitance grows about four times, the PG loop keeps 56 degrees at ff_cold, and the wake-up at ss_hot lengthened from 0.46 to 0.57 us. With MPD7 added, the `signoff run` of 2026-12-25 gives a worst of -9.82 dB over the ten samples with 0.5 ohm, and M1's current sigma over 30 samples is 6.9% at tt and 9.3% at ff_cold. The -10.5 dB budget stays pending with that figure. The diode-side units dominate and cannot grow without more reference current, which the 20.5 mW budget does not hold.
+
+## The noise budget at ss_hot
+
+M1 sets about four fifths of F - 1 at ss_hot (1.235 of 1.605 in the noise split before the S2 reference), M2 only 0.055. Three attempts at 4.2 dB, each from the noise bench on the extracted core:
+
+| Attempt | NF at ss_hot, series form | With L2 at 0.5 ohm | Supply at tt, every coil at 0.5 ohm |
+|---|---|---|---|
+| M2 at 2.37 mA, replica source on VSS | 4.207 dB | not recorded | 21.1 mW (past 20.5) |
+| M2 at 2.0 mA, replica against S2 | 4.231 dB | 4.106 dB | 20.11 mW |
+| and 5% more reference current (R1 at 124 um, mirrors at L = 1) | 4.195 dB | 4.063 dB | 20.78 mW (past 20.5) |
+
+Only more current in M1 moves it, and the reference current feeds M1, M2, the follower and the VS sink together, so 5% of it costs 0.9 mW. As built (mirrors at L = 1, R1 at 130 um) the noise figure is 4.26 dB in the series form and 4.13 dB with 0.5 ohm, and the budget stays pending with that figure. A wider M1 at the same current would lower Rin at ff_cold, where S11 over mismatch has no margin left.
