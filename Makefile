@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
   record-dc-source record-twotone record-model record-blocker record-compression record-crossings record-loops \
-  record-extraction datasheet clean
+  record-extraction record-mismatch datasheet clean
 
 all: netlists layout
 
@@ -149,6 +149,36 @@ record-extraction: python netlists layout
 	    done; \
 	  done; } > doc/records/extraction_record.txt
 	@cat doc/records/extraction_record.txt
+
+# Fixed-seed mismatch samples at ff_cold (least input resistance) and ss_hot (most noise), in the
+# series form and with L2 at 0.5 ohm: worst, mean and sigma of S11, M1's current and NF, and the
+# share of samples within the specification's limits and the project's budgets
+MISMATCH_OUT := build/records/record-mismatch
+MISMATCH_SAMPLES := 100
+MISMATCH_FIGURES := --figure sparam:s11_db:max:-9 --figure sparam:s11_db:max:-10.5 \
+  --figure sparam:m1_id_ma:max --figure noise:nf_db:max:5 --figure noise:nf_db:max:4.2
+
+record-mismatch: python netlists layout
+	@rm -rf $(MISMATCH_OUT) && mkdir -p $(MISMATCH_OUT) doc/records
+	@# signoff sim exits 1 on a missed row as well as on a failed run, so its status is not read:
+	@# hohna.mismatch fails on any sample without its figures
+	@for corner in ff_cold ss_hot; do \
+	  for bench in sparam noise; do \
+	    signoff sim signoff/hohna.toml $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) \
+	      --at rdc_l2=0,0.5 -j 8 --out $(MISMATCH_OUT)/$$corner/$$bench \
+	      > $(MISMATCH_OUT)/$$corner.$$bench.log 2>&1 || true; \
+	  done; \
+	done
+	@{ echo "# Written by make record-mismatch: signoff sim signoff/hohna.toml of sparam and noise at ff_cold and ss_hot"; \
+	  echo "# --samples $(MISMATCH_SAMPLES) --at rdc_l2=0,0.5 (seeds 1 to $(MISMATCH_SAMPLES)), read by python3 -m hohna.mismatch;"; \
+	  echo "# within: the share of samples within the bound of each line (S11 -9 dB and NF 5 dB are the"; \
+	  echo "# specification's limits, -10.5 dB and 4.2 dB the project's budgets; M1's current has none)"; \
+	  for corner in ff_cold ss_hot; do \
+	    echo "## $$corner"; \
+	    python3 -m hohna.mismatch $(MISMATCH_OUT)/$$corner $(MISMATCH_FIGURES) \
+	      --expect $(MISMATCH_SAMPLES) || exit 1; \
+	  done; } > doc/records/mismatch_record.txt
+	@cat doc/records/mismatch_record.txt
 
 # Datasheet plots in doc/plots and Touchstone files in build/touchstone, from runs at every
 # RF corner with one signoff sim folder a bench.

@@ -458,7 +458,9 @@ configuration. Figures named "extracted" come from the drawn core.
        ff_cold (diode-side units 8.3%, mirror 5.3%); the PMOS mirrors at
        L = 1 and twice the width took the sigma from 11% to 9.5%. Sixteen
        resistor-side units were tried and raised M1's current at ff_cold.
-     - Row s11_mismatch_ff_cold (-9.82 dB, met); s11_mismatch_budget and
-       m1_current_sigma (6.9% at tt, 9.3% at ff_cold over 30 samples)
-       pending; ``make record-mismatch`` not built yet (record_mismatch
-       in the pending list). Open.
+     - Row s11_mismatch_ff_cold (-9.82 dB, met); ``make record-mismatch``
+       (doc/records/mismatch_record.txt: over 100 samples at ff_cold S11
+       reaches -9.70 dB, all within -9 dB, 77% within -10.5 dB with 0.5
+       ohm; NF at ss_hot 4.41 dB, all within 5 dB, 25% within 4.2 dB in
+       the series form); s11_mismatch_budget and m1_current_sigma pending.
+       The record runs on the macro with only lna_core drawn. Open.

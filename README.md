@@ -69,9 +69,9 @@ The project's own rows in signoff/hohna.toml hold the same limits with real coil
 | Phase margin of the reference's PG loop / NG loop | at least 45 deg | 56.1 / 70.7 deg | ff_cold / ss_hot | met |
 | Phase margin of M2's replica gate loop / source loop | at least 45 deg | 86.2 / 86.8 deg | ff_cold / tt | met |
 
-At tt in the series form the run gives S21 of 13.94 dB, NF of 3.45 dB, in-band S11 of -13.94 dB (Rin 37.2 ohm), S22 of -24.8 dB at 1.575 GHz, S12 of -36.0 dB, K of 6.04, 18.96 mW with M1 at 2.73 mA and M2 at 2.01 mA, and a wake-up of 0.36 us. Over 30 fixed-seed mismatch samples M1's current spreads with a sigma of 6.9% at tt and 9.3% at ff_cold (`signoff sim signoff/hohna.toml sparam --samples 30`), against the plan's 3% at tt. Noise comes from ngspice's .noise with the source referred to 290 K at every corner; its operating point converges by gmin stepping at every corner, with no transient fallback.
+At tt in the series form the run gives S21 of 13.94 dB, NF of 3.45 dB, in-band S11 of -13.94 dB (Rin 37.2 ohm), S22 of -24.8 dB at 1.575 GHz, S12 of -36.0 dB, K of 6.04, 18.96 mW with M1 at 2.73 mA and M2 at 2.01 mA, and a wake-up of 0.36 us. Over fixed-seed mismatch samples M1's current spreads with a sigma of 6.9% at tt (30 samples, `signoff sim signoff/hohna.toml sparam --samples 30`) and 9.0% at ff_cold (100 samples, `make record-mismatch`), against the plan's 3% at tt. Noise comes from ngspice's .noise with the source referred to 290 K at every corner; its operating point converges by gmin stepping at every corner, with no transient fallback.
 
-signoff/pending lists what is not met or not built, with its reason: the noise-figure budget of 4.2 dB at ss_hot (best 4.26 dB in the series form) and the S11 budget of -10.5 dB over the ff_cold mismatch samples (best -9.82 dB), each after three recorded attempts in doc/design_notes.md; M1's current sigma; the gain step; the layout of cgm_ref, sf_buffer, pd_ctrl and vdd_decap; the assembled macro; and the 100-sample mismatch record.
+signoff/pending lists what is not met or not built, with its reason: the noise-figure budget of 4.2 dB at ss_hot (best 4.26 dB in the series form) and the S11 budget of -10.5 dB over the ff_cold mismatch samples (best -9.82 dB), each after three recorded attempts in doc/design_notes.md; M1's current sigma; the gain step; the layout of cgm_ref, sf_buffer, pd_ctrl and vdd_decap; and the assembled macro. Over 100 fixed-seed samples (`make record-mismatch`, doc/records/mismatch_record.txt) every sample meets the specification's S11 and NF limits at ff_cold and ss_hot in both L2 forms; the worst S11 is -9.70 dB at ff_cold with 0.5 ohm, where 77% of the samples meet the -10.5 dB budget, and the worst NF 4.41 dB at ss_hot in the series form, where 25% meet the 4.2 dB budget.
 
 `make record-noise` splits F - 1 by block on the schematic (the extracted core renumbers its devices) and reads M1's channel noise with the gamma bench. From doc/records/noise_record.txt:
 
@@ -124,6 +124,7 @@ lna_core is simulated from the project's merged extraction (layout/extract.tcl, 
 - `make record-dc-source` runs the sparam and noise benches with RFIN held at VSS by the source (1 mohm beside the board's DC block) against the DC block alone.
 - `make record-crossings` runs the shortest bench of each block at the corner crossings in records/crossings.toml and records every figure with the locked row's verdict.
 - `make record-extraction` compares the merged extraction with signoff's own at tt.
+- `make record-mismatch` runs 100 fixed-seed samples of the sparam and noise benches at ff_cold and ss_hot in both L2 forms and records the worst, mean and sigma of S11, M1's current and NF, with the share of samples within the specification's limits and the budgets (`python3 -m hohna.mismatch`).
 - `make record-model` is described under Model. `make datasheet` runs the sparam, noise_sweep, wakeup, wakeup_pulse and model benches at every RF corner, draws the datasheet's plots in doc/plots and writes a Touchstone file of every corner in build/touchstone.
 
 ## Ports

@@ -130,7 +130,20 @@ M1 sets two thirds (ff_cold) to three quarters (ss_hot) of F - 1, and the most a
 
 ## Mismatch
 
-Over 30 fixed-seed samples (`signoff sim signoff/hohna.toml sparam --samples 30`, series form) M1's current spreads with a sigma of 6.9% at tt and 9.3% at ff_cold. Ranked one group of devices at a time at ff_cold, the reference's diode-side core units set most of it (8.3%), then its PMOS mirror (5.3%), and M1 itself 2.0%. The worst S11 over the ten samples of the rows is -13.04 dB at tt and -9.82 dB at ff_cold with L2 at 0.5 ohm, within the -9 dB limit and above the -10.5 dB budget. The 100-sample record of S11, NF and M1's current is not built yet.
+Over 100 fixed-seed samples at ff_cold and ss_hot, in the series form and with L2 at 0.5 ohm (`make record-mismatch`, doc/records/mismatch_record.txt):
+
+| Figure | Case | Worst | Mean | Sigma | Within the specification's limit | Within the project's budget |
+|---|---|---|---|---|---|---|
+| S11 | ff_cold, series | -10.02 dB | -11.49 dB | 0.78 dB | 100% (-9 dB) | 90% (-10.5 dB) |
+| S11 | ff_cold, L2 at 0.5 ohm | -9.70 dB | -11.17 dB | 0.77 dB | 100% | 77% |
+| S11 | ss_hot, series / L2 at 0.5 ohm | -15.77 / -14.63 dB | -16.77 / -15.75 dB | 0.49 / 0.53 dB | 100% | 100% |
+| NF | ss_hot, series | 4.41 dB | 4.26 dB | 0.07 dB | 100% (5 dB) | 25% (4.2 dB) |
+| NF | ss_hot, L2 at 0.5 ohm | 4.30 dB | 4.13 dB | 0.07 dB | 100% | 82% |
+| NF | ff_cold, series / L2 at 0.5 ohm | 3.02 / 2.99 dB | 2.83 / 2.78 dB | 0.08 dB | 100% | 100% |
+| M1's current | ff_cold, series | 2.11 mA (highest) | 1.74 mA | 0.157 mA (9.0%) | | |
+| M1's current | ss_hot, series | 3.32 mA (highest) | 2.97 mA | 0.154 mA (5.2%) | | |
+
+Over 30 samples at tt (`signoff sim signoff/hohna.toml sparam --samples 30`) M1's current spreads with a sigma of 6.9%. Ranked one group of devices at a time at ff_cold, the reference's diode-side core units set most of it (8.3%), then its PMOS mirror (5.3%), and M1 itself 2.0%. The record runs on the macro with only lna_core drawn; the other blocks are simulated from their schematics.
 
 ## Plots
 

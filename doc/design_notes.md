@@ -238,7 +238,7 @@ The contributors were ranked on 30 fixed-seed samples at ff_cold by keeping one 
 | mirrors at L = 1 and twice the width | 9.5% | -9.59 dB | -11.49 dB | kept |
 | and sixteen resistor-side units, R1 at 170 um | 8.0% | not run | -10.69 dB | rejected: K = 60 raised M1's current at ff_cold by 9% |
 
-The mirrors at L = 1 keep W/L, so Vsg and headroom are unchanged, and quarter the gate area's mismatch; PG's capacitance grows about four times, the PG loop keeps 56 degrees at ff_cold, and the wake-up at ss_hot lengthened from 0.46 to 0.57 us. With MPD7 added, the `signoff run` of 2026-12-25 gives a worst of -9.82 dB over the ten samples with 0.5 ohm, and M1's current sigma over 30 samples is 6.9% at tt and 9.3% at ff_cold. The -10.5 dB budget stays pending with that figure. The diode-side units dominate and cannot grow without more reference current, which the 20.5 mW budget does not hold.
+The mirrors at L = 1 keep W/L, so Vsg and headroom are unchanged, and quarter the gate area's mismatch; PG's capacitance grows about four times, the PG loop keeps 56 degrees at ff_cold, and the wake-up at ss_hot lengthened from 0.46 to 0.57 us. With MPD7 added, the `signoff run` of 2026-12-25 gives a worst of -9.82 dB over the ten samples with 0.5 ohm, and M1's current sigma over 30 samples is 6.9% at tt and 9.3% at ff_cold. The -10.5 dB budget stays pending with that figure. Over 100 samples (`make record-mismatch`) the worst is -9.70 dB and 77% of the samples meet -10.5 dB with 0.5 ohm, 90% in the series form, and M1's current sigma at ff_cold is 9.0%. The diode-side units dominate and cannot grow without more reference current, which the 20.5 mW budget does not hold.
 
 ## The noise budget at ss_hot
 
