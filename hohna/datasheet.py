@@ -20,7 +20,7 @@ from hohna.records import record_figures
 from hohna.sweep import band_values, require_cover, value_at
 from hohna.touchstone import read_s2p
 from hohna.twoport import magnitude_db
-from hohna.wakeup import Release
+from hohna.wakeup import read_release
 from hohna.wrdata import read_table
 
 # signoff writes this line into a run's cells.spice when the core comes from its layout
@@ -218,15 +218,9 @@ def read_noise(runs, corners, options):
 
 # Wake-up
 
-def read_release(runs, bench, corner, options):
-    path = run_folder(runs, bench, corner) / options.file
-    rise, release = options.pd
-    return Release(read_table(path, "time"), rise, release, options)
-
-
 def read_wakeups(runs, corners, options):
     """Each corner's release run of every wake-up bench, a list in the order of WAKE_BENCHES."""
-    return {corner.name: [read_release(runs, bench, corner.name, options[bench])
+    return {corner.name: [read_release(run_folder(runs, bench, corner.name), options[bench])
                           for bench in WAKE_BENCHES]
             for corner in corners}
 

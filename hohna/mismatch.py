@@ -84,11 +84,17 @@ def table(runs, figures, expect):
     """Rows (bench, name, case, statistics) for every case of each figure's bench, from the folder
     that `signoff sim ... BENCH --out RUNS/BENCH` wrote."""
     rows = []
+    # a figure listed with two bounds is read from its samples once
+    read = {}
     for bench, name, worst_is, bound in figures:
-        for case, folders in samples(Path(runs) / bench / "spec" / bench).items():
-            if len(folders) != expect:
-                raise MeasurementError(f"{bench} {case}: {len(folders)} samples, {expect} expected")
-            values = [figure_of(folder, name) for folder in folders]
+        if (bench, name) not in read:
+            cases = samples(Path(runs) / bench / "spec" / bench)
+            for case, folders in cases.items():
+                if len(folders) != expect:
+                    raise MeasurementError(f"{bench} {case}: {len(folders)} samples, {expect} expected")
+            read[bench, name] = {case: [figure_of(folder, name) for folder in folders]
+                                 for case, folders in cases.items()}
+        for case, values in read[bench, name].items():
             stats = statistics(values, bound, worst_is)
             stats["bound"] = bound
             rows.append((bench, name, case, stats))

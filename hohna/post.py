@@ -16,7 +16,7 @@ from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
 from hohna.twoport import sparam_figures
 from hohna.twotone import TwoTone, iip3_figures
-from hohna.wakeup import Release
+from hohna.wakeup import read_release
 from hohna.wrdata import read_table
 
 CARRIER = 1.575e9
@@ -58,8 +58,7 @@ def function(args, folder):
 
 
 def wakeup(args, folder):
-    rise, release = args.pd
-    return Release(read_table(folder / args.file, "time"), rise, release, args).figures()
+    return read_release(folder, args).figures()
 
 
 def replica_loops(args, folder):

@@ -1,9 +1,12 @@
 """Wake-up after a power-down release: gain against the run's own settled gain, and supply surge."""
 
+from pathlib import Path
+
 import numpy as np
 
 from hohna.errors import MeasurementError
 from hohna.tone import GainTrack
+from hohna.wrdata import read_table
 
 
 def mean_over(time, values, start, end):
@@ -81,3 +84,9 @@ class Release:
             "i_peak_ma": self.peak_ma,
             "i_settled_ma": self.settled_ma,
         }
+
+
+def read_release(folder, options):
+    """The release run that a wake-up bench wrote in `folder`, with PD high over options.pd."""
+    rise, release = options.pd
+    return Release(read_table(Path(folder) / options.file, "time"), rise, release, options)

@@ -196,6 +196,10 @@ Redrawing lna_core for the floating reference met these, each fixed in layout/ln
 
 The first redraw left VSS and VDD on 1.5 um metal 2 tracks, about 30 ohm end to end, which a capacitance-only extraction cannot see. The supplies now run on metal 4 bands and a metal 5 plane with risers and via arrays, below 1 ohm from every supply terminal of CG1, CG2, CT, CSN, MN, the mirror and the PMOS devices (Magic's resistance extraction with the kit's sheet and via resistances). On the way, a metal 4 plate joined to the last plate drawn shorted VDD to VSS, a widened pad on RD2B's head shorted RD2 to VDD, overlapping via4 arrays broke via4.2 at 47 places, and a 0.81 um notch between plates broke met4.5a. The straps add 180 fF to VG and VG2 in parallel with their 5 pF and move S21 at tt by 0.02 dB.
 
+## Layout and record failures of the bias revision
+
+MPD7 first went into the SR amplifier's VSS group, where its PD stub stretched the PD track past the start of X2's, which shares that track height; the layout script stopped with "track overlap: PD and X2 on side B". MPD7 now sits beside MPD6, where OUT2's track reaches it without crossing VB's. The first `make record-mismatch` stopped after its first bench, because `signoff sim` exits 1 when a row is missed as well as when a run fails; the record now ignores that status and lets hohna.mismatch fail on any sample without its figures.
+
 ## Measurement script failures of the compression record
 
 `signoff sim` prints at most 30 figures a line and cuts the rest, so one bench with 45 figures would have lost blocker_1db_dbm from the record; compression and blocking are two benches. In an ngspice control block `if $case eq 'a30'` failed and every run took the deck's default level, so the sweeps use `foreach` with `alterparam`. The "never compresses" case is a figure (`ip1db_in_sweep = 0`), since signoff drops lines that are not figures. The first test of window drift spread the blocker's line into the wanted bin with a gain step over the whole output, and the synthetic step now scales only the wanted tone.
