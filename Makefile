@@ -1,6 +1,6 @@
 # Hohna LNA macro
 
-CELLS := lna_core cgm_ref sf_buffer pd_ctrl vdd_decap
+CELLS := lna_core cgm_ref sf_buffer pd_ctrl vdd_decap bypass
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -13,7 +13,7 @@ Vsup vsup 0 {vdd}
 Vpd pdin 0 {vdd}
 Rs rfin 0 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 Iinj2 0 xfix.xdut.xcore.vr2 dc 0 ac 1
 Copen2 xfix.xdut.xcore.rd2 xfix.vdd 1

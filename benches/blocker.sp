@@ -13,7 +13,7 @@ Vpd pdin 0 {vdd}
 Bblocker emf 0 V = emf_amplitude * min(time / 20e-9, 1) * sin(6.283185307 * 1.75e9 * time)
 Rs emf rfin 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .save v(emf) v(xfix.rfpin) v(xfix.vdd) v(xfix.vss) v(xfix.xdut.d1) v(xfix.xdut.vg)
 .save v(xfix.xdut.s2) v(xfix.xdut.d2) v(xfix.xdut.xcore.vg2)

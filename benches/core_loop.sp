@@ -6,12 +6,13 @@
 .include {root}/benches/fixture.spice
 
 .subckt hohna_lna_loop RFIN RFOUT PD VDD VSS FORWARD
-xcore RFIN D1 S2 D2 IBC NG VG VS PD PDB FCH VDD VSS FORWARD lna_core_loop
+xcore RFIN D1 S2 D2 IBC NG VG VS PDI PDB FCH VDD VSS FORWARD lna_core_loop
 xcoils RFIN D1 S2 D2 VDD VSS hohna_coils
-xref IBC IBB IBD NG VS PD PDB VDD VSS cgm_ref
-xctrl PD PDB FCH VG VS IBD VDD VSS pd_ctrl
-xbuf D2 RFOUT IBB PD VDD VSS sf_buffer
+xref IBC IBB IBD NG VS PDI PDB VDD VSS cgm_ref
+xctrl PD VSS PDI PDB FCH VG VS IBD VDD VSS pd_ctrl
+xbuf D2 RFOUT IBB PDI VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
+xbypass RFIN RFOUT VSS VDD VSS bypass
 .ends
 
 * board as in hohna_fixture, PD held low

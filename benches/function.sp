@@ -11,7 +11,7 @@ Rpd vsup pdin 1k
 Vs emf 0 dc 0 sin(0 20m 1.575g 0 0 0)
 Rs emf rfin 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .save v(rfout) v(emf)
 .control

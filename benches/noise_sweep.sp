@@ -10,7 +10,7 @@ Vpd pdin 0 {vdd}
 Vs emf 0 dc 0 ac 1
 Rs emf rfin 50 noisy=0
 RL rfout 0 50 noisy=0
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .control
 set wr_singlescale

@@ -9,7 +9,7 @@ Vsup vsup 0 pwl(0 0 1u {vdd})
 Vpd pdin 0 0
 Rs rfin 0 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .save v(vsup) l.xfix.lvdd#branch
 .control

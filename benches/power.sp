@@ -8,7 +8,7 @@ Vsup vsup 0 pwl(0 0 200n {vdd})
 Vpd pdin 0 pwl(0 0 200n {vdd})
 Rs rfin 0 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 * FCH must have ended once the bias has settled, whatever L2's DC resistance.
 .save v(vsup) l.xfix.lvdd#branch v(xfix.xdut.fch)

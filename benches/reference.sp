@@ -7,7 +7,7 @@ Vsup vsup 0 pwl(0 0 200n {vdd})
 Vpd pdin 0 pwl(0 0 200n {vdd})
 Rs rfin 0 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .save v(xfix.xdut.xref.rs) v(xfix.xdut.vs)
 .save @m.xfix.xdut.xref.xma1.msky130_fd_pr__nfet_01v8[id] @m.xfix.xdut.xref.xma1.msky130_fd_pr__nfet_01v8[gm]

@@ -7,7 +7,7 @@ Vsup vsup 0 {vdd}
 Vpd pdin 0 {vdd}
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .control
 op

@@ -5,12 +5,13 @@
 * The macro's blocks are wired here as in hohna_lna, with ammeters in the two
 * reference outputs so that their currents can be read.
 .subckt hohna_probed RFIN RFOUT PD VDD VSS
-xcore RFIN D1 S2 D2 IBC_CORE NG VG VS PD PDB FCH VDD VSS lna_core
+xcore RFIN D1 S2 D2 IBC_CORE NG VG VS PDI PDB FCH VDD VSS lna_core
 xcoils RFIN D1 S2 D2 VDD VSS hohna_coils
-xref IBC IBB IBD NG VS PD PDB VDD VSS cgm_ref
-xctrl PD PDB FCH VG VS IBD VDD VSS pd_ctrl
-xbuf D2 RFOUT IBB_BUF PD VDD VSS sf_buffer
+xref IBC IBB IBD NG VS PDI PDB VDD VSS cgm_ref
+xctrl PD VSS PDI PDB FCH VG VS IBD VDD VSS pd_ctrl
+xbuf D2 RFOUT IBB_BUF PDI VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
+xbypass RFIN RFOUT VSS VDD VSS bypass
 Vibc IBC IBC_CORE 0
 Vibb IBB IBB_BUF 0
 .ends

@@ -14,7 +14,7 @@ Vlow emf tone 0 sin(0 {emf_amplitude} 1.575g)
 Vhigh tone 0 0 sin(0 {emf_amplitude} 1.580g)
 Rs emf rfin 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 * IM3 lies about 65 dB below the tones, so the step is held at 10 ps and reltol
 * at 1e-4. A 5 ps step with reltol = 1e-5 moved IIP3 by less than 0.01 dB at tt

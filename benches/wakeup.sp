@@ -12,7 +12,7 @@ Vpd pdin 0 pwl(0 0 100n 0 100.1n {vdd})
 Vs emf 0 dc 0 sin(0 20m 1.575g 0 0 0)
 Rs emf rfin 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 .save v(rfout) v(emf) l.xfix.lvdd#branch
 .control

@@ -382,7 +382,14 @@ C {lab_pin.sym} 420 3040 0 0 {name=l707 lab=VSS}
 T {inverter on X. 5 um wide, since a 1 um finger's higher threshold leaves CLG high at MN's settled gate voltage} 360 3090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 3040 0 0 {name=MPCL L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 3010 0 0 {name=l708 lab=VDD}
-C {lab_pin.sym} 780 3040 0 0 {name=l709 lab=VSS}
+C {lab_pin.sym} 780 3040 0 0 {name=l709 lab=PD}
 C {lab_pin.sym} 820 3070 0 0 {name=l710 lab=CLG}
 C {lab_pin.sym} 820 3040 0 0 {name=l711 lab=VDD}
-T {weak long pull-up, a few uA, so MCI pulls CLG near VSS once X has risen} 760 3090 0 0 0.2 0.2 {}
+T {weak long pull-up, a few uA, so MCI pulls CLG near VSS once X has risen. Off in power-down} 760 3090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3040 0 0 {name=MCP L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 3010 0 0 {name=l716 lab=CLG}
+C {lab_pin.sym} 1180 3040 0 0 {name=l717 lab=PD}
+C {lab_pin.sym} 1220 3070 0 0 {name=l718 lab=VSS}
+C {lab_pin.sym} 1220 3040 0 0 {name=l719 lab=VSS}
+T {clamp off in power-down. With CLG at the supply, a 0 dBm swing at RFIN
+in bypass would take MCL's Vgs to 2.2 V at ff_cold} 1160 3090 0 0 0.2 0.2 {}

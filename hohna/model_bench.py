@@ -79,13 +79,13 @@ Vpd pdin 0 {{vdd}}
 
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin vsup vsup hohna_fixture
 
 * second copy for .noise, port resistors silent
 Vs nemf 0 dc 0 ac 1
 Rs nemf nin 50 noisy=0
 RL nout 0 50 noisy=0
-xnoise nin nout pdin vsup hohna_fixture
+xnoise nin nout pdin vsup vsup hohna_fixture
 
 .control
 set wr_singlescale

@@ -35,3 +35,16 @@ def noise_figures(table, f0, resistance, temperature):
     # Interpolate the noise power, which adds linearly
     power = value_at(table.scale, input_noise_power(table), f0, table.path)
     return {"nf_db": float(noise_figure_db(np.sqrt(power), resistance, temperature))}
+
+
+def noise_excess(table, f0, nf_db):
+    """Transducer gain from the EMF's ac 1 to the output, 2 onoise / inoise, and NF above its loss."""
+    inoise = value_at(table.scale, input_noise_power(table), f0, table.path)
+    onoise = table.real("onoise_spectrum")
+    if np.any(onoise < 0):
+        raise MeasurementError(f"{table.path}: onoise_spectrum is negative")
+    onoise = value_at(table.scale, onoise ** 2, f0, table.path)
+    if not inoise > 0:
+        raise MeasurementError(f"{table.path}: inoise_spectrum is zero at {f0:g} Hz")
+    gain_db = float(10 * np.log10(4 * onoise / inoise))
+    return {"s21_db": gain_db, "nf_excess_db": nf_db + gain_db}

@@ -9,12 +9,14 @@ from pathlib import Path
 from hohna.blocker import Level, blocker_figures
 from hohna.compression import Run, blocking_figures, compression_figures, missing_level_note
 from hohna.contributions import noise_shares
+from hohna.edge import read_edge
 from hohna.errors import MeasurementError
 from hohna.loop import paired_runs, phase_margin
-from hohna.noise import noise_figures, source_noise_psd
+from hohna.noise import noise_excess, noise_figures, source_noise_psd
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
-from hohna.twoport import sparam_figures
+from hohna.sweep import value_at
+from hohna.twoport import magnitude_db, sparam_figures
 from hohna.twotone import TwoTone, iip3_figures
 from hohna.wakeup import read_release
 from hohna.wrdata import read_table
@@ -39,9 +41,25 @@ def sparam(args, folder):
     return sparam_figures(network, path, args.f0, args.match_band, args.stability_band, args.z0)
 
 
+def bypass(args, folder):
+    path = folder / args.file
+    network = read_s2p(path, z0=args.z0)
+    figures = sparam_figures(network, path, args.f0, args.match_band, args.stability_band, args.z0)
+    figures = {name: figures[name] for name in ("s21_db", "s11_db", "s22_db", "s12_db")}
+
+    # The step from high gain, at the carrier
+    other = folder / args.high_gain
+    high_gain = read_s2p(other, z0=args.z0)
+    high_db = value_at(high_gain.f, magnitude_db(high_gain.s[:, 1, 0]), args.f0, other)
+    figures["step_db"] = float(high_db) - figures["s21_db"]
+    return figures
+
+
 def noise(args, folder):
     table = read_table(folder / args.file, "frequency")
     figures = noise_figures(table, args.f0, args.rs, args.t0)
+    if args.excess:
+        figures.update(noise_excess(table, args.f0, figures["nf_db"]))
     if args.contributions:
         source_psd = source_noise_psd(args.rs, args.t0)
         figures.update(noise_shares(folder / args.contributions, source_psd))
@@ -59,6 +77,10 @@ def function(args, folder):
 
 def wakeup(args, folder):
     return read_release(folder, args).figures()
+
+
+def edge(args, folder):
+    return read_edge(folder, args).figures()
 
 
 def replica_loops(args, folder):
@@ -142,14 +164,23 @@ def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m hohna.post", description=__doc__)
     benches = parser.add_subparsers(dest="bench", required=True)
 
-    bench = benches.add_parser("sparam", parents=[common], help="S-parameters and stability")
+    network = argparse.ArgumentParser(add_help=False)
+    network.add_argument("--z0", type=float, default=50.0, help="reference impedance in ohm")
+    network.add_argument("--match-band", type=float, nargs=2, default=[1.559e9, 1.606e9],
+                         metavar=("LOW", "HIGH"), help="band of the worst S11 and S22")
+    network.add_argument("--stability-band", type=float, nargs=2, default=[10e6, 10e9],
+                         metavar=("LOW", "HIGH"), help="band of K, det S and mu")
+
+    bench = benches.add_parser("sparam", parents=[common, network], help="S-parameters and stability")
     bench.add_argument("--file", default="sparam.s2p")
-    bench.add_argument("--z0", type=float, default=50.0, help="reference impedance in ohm")
-    bench.add_argument("--match-band", type=float, nargs=2, default=[1.559e9, 1.606e9],
-                       metavar=("LOW", "HIGH"), help="band of the worst S11 and S22")
-    bench.add_argument("--stability-band", type=float, nargs=2, default=[10e6, 10e9],
-                       metavar=("LOW", "HIGH"), help="band of K, det S and mu")
     bench.set_defaults(measure=sparam)
+
+    bench = benches.add_parser("bypass", parents=[common, network],
+                               help="S-parameters in bypass and the step from high gain")
+    bench.add_argument("--file", default="bypass.s2p")
+    bench.add_argument("--high-gain", default="highgain.s2p",
+                       help="high-gain S-parameters of the same run, around the carrier")
+    bench.set_defaults(measure=bypass)
 
     bench = benches.add_parser("noise", parents=[common], help="noise figure")
     bench.add_argument("--file", default="noise.txt")
@@ -157,6 +188,8 @@ def _parser():
     bench.add_argument("--t0", type=float, default=290.0, help="reference temperature in K")
     bench.add_argument("--contributions",
                        help="printout of every noise contribution at one frequency")
+    bench.add_argument("--excess", action="store_true",
+                       help="also the gain from onoise_spectrum and the noise figure above the loss")
     bench.set_defaults(measure=noise)
 
     bench = benches.add_parser("function", parents=[common, transient],
@@ -175,6 +208,12 @@ def _parser():
                        help="largest mean supply current in uA over the first half of a "
                             "power-down that starts the run")
     bench.set_defaults(measure=wakeup)
+
+    bench = benches.add_parser("edge", parents=[common, transient],
+                               help="gain on each side of a mode change and the time to settle")
+    bench.add_argument("--file", required=True)
+    bench.add_argument("--edge", type=float, required=True, help="time of the mode change in s")
+    bench.set_defaults(measure=edge)
 
     bench = benches.add_parser("bias_loop", parents=[common],
                                help="replica loop gain, without and with the fast charge")

@@ -109,6 +109,11 @@ class GainTrack:
                 f"more than {steady_db:g} dB, so it has not settled")
         return float(gain.mean())
 
+    def within(self, low, high):
+        """Mask of the windows that lie wholly between `low` and `high` seconds."""
+        half_window = self.window / (2 * self.f0)
+        return (self.time - half_window >= low) & (self.time + half_window <= high)
+
     def last_outside(self, reference_db, limit_db, after=None):
         """Time of the last window whose gain is more than `limit_db` from `reference_db`."""
         outside = ~(np.abs(self.gain_db - reference_db) <= limit_db)

@@ -35,13 +35,11 @@ class Release:
                 f"start of the run and its settled part, the last {options.tail:g} s")
         self.track = GainTrack(table, options.output, options.source, options.f0, options.cycles)
         self.gain_db = self.track.settled(options.tail, options.steady_db)
-        half_window = options.cycles / (2 * options.f0)
 
         # Settled before the pulse, since a failed operating point starts elsewhere. The
         # first half is left out, because the output network rings as the tone starts.
         if rise > start:
-            before = ((self.track.time - half_window >= (start + rise) / 2)
-                      & (self.track.time + half_window <= rise))
+            before = self.track.within((start + rise) / 2, rise)
             if not before.any():
                 raise MeasurementError(f"{self.path}: no whole window before PD rises at {rise:g} s")
             error = np.abs(self.track.gain_db[before] - self.gain_db)
@@ -51,7 +49,7 @@ class Release:
                     "PD rises, so the run did not start settled")
 
         # PD must switch the gain off, or there is nothing to wake from
-        during = (self.track.time - half_window >= rise) & (self.track.time + half_window <= release)
+        during = self.track.within(rise, release)
         if not during.any():
             raise MeasurementError(f"{self.path}: no whole window while PD is high")
         if np.all(np.abs(self.track.gain_db[during] - self.gain_db) <= options.limit_db):

@@ -41,6 +41,7 @@ set size(MPU3)  {W 1 L 0.15 nf 1}
 set size(MCL)   {W 10 L 0.15 nf 2}
 set size(MCI)   {W 5 L 0.15 nf 1}
 set size(MPCL)  {W 1 L 4 nf 1}
+set size(MCP)   {W 1 L 0.15 nf 1}
 set size(RT1)   {W 1.41 L 8.5}
 set size(RT2)   {W 1.41 L 8.5}
 set size(RT3)   {W 1.41 L 8.5}
@@ -786,7 +787,7 @@ set x [mim_at CG2 $x $row_b -1 VG2 VSS]
 
 set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {
     {mos MPB VBP VDD VBP} {narrow MPU2 PDB VDD VBP}
-    {narrow MTAIL VBP VDD TAIL} {mos MEP VBP VDD X}
+    {narrow MTAIL VBP VDD TAIL} {mos MEP VBP VDD X} {narrow MPCL PD VDD CLG}
 } VDD]
 set mpb_plate $last_plate
 # Matched pairs side by side in one orientation, each between dummies
@@ -796,12 +797,12 @@ set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL {
 set x [group [expr {$x + 2.5}] $row_b -1 psd VSS {
     {dummy dummy_MEL1} {narrow MEL1 NA VSS NA} {narrow MEL2 NA VSS OUT1} {dummy dummy_MEL1}
     {narrow MPD6 PD VSS X} {narrow MPD7 PD VSS OUT2} {narrow MCI X VSS CLG}
+    {narrow MCP PD VSS CLG}
 } VSS]
 
 # Amplifier that holds SR at S2's sensed level, and its sink
 set x [group [expr {$x + 2.5}] $row_b -1 nsd VDD {
     {mos MEP2 VBP VDD X2} {narrow MTAIL2 VBP VDD TAIL2} {narrow MPU3 PDB VDD X2}
-    {narrow MPCL VSS VDD CLG}
 } VDD]
 set x [group [expr {$x + 2.5}] $row_b -1 nsd TAIL2 {
     {dummy dummy_MEA1 TAIL2} {mos MEB1 S2N TAIL2 NA2} {mos MEB2 SR TAIL2 OUT2} {dummy dummy_MEA1 TAIL2}
