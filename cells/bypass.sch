@@ -59,13 +59,13 @@ C {lab_pin.sym} 780 200 0 0 {name=l30 lab=VSS}
 T {45 kohm gate feeds. The gate rides on the channel's swing
 (omega R C about 50), so Vgs stays near the supply under 0 dBm} 560 250 0 0 0.2 0.2 {}
 T {Shunt} -40 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MSH L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MSH L=0.15 W=60 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l31 lab=MID}
 C {lab_pin.sym} -20 500 0 0 {name=l32 lab=GATE_SHUNT}
 C {lab_pin.sym} 20 530 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l34 lab=VSS}
-T {on in high gain and in isolation, 65 ohm against
-the off switches' 5 kohm, and 5 fF on MID in bypass} -40 550 0 0 0.2 0.2 {}
+T {on in high gain and in isolation. The series switches' device, so 11 ohm
+at tt against RSH's 330 ohm holds MID at VSS; 27 fF on MID in bypass} -40 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RG3 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 470 0 0 {name=l35 lab=SHUNT_DRIVE}
 C {lab_pin.sym} 300 530 0 0 {name=l36 lab=GATE_SHUNT}
