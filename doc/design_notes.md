@@ -255,3 +255,19 @@ M1 sets about four fifths of F - 1 at ss_hot (1.235 of 1.605 in the noise split 
 | and 5% more reference current (R1 at 124 um, mirrors at L = 1) | 4.195 dB | 4.063 dB | 20.78 mW (past 20.5) |
 
 Only more current in M1 moves it, and the reference current feeds M1, M2, the follower and the VS sink together, so 5% of it costs 0.9 mW. As built (mirrors at L = 1, R1 at 130 um) the noise figure is 4.26 dB in the series form and 4.13 dB with 0.5 ohm, and the budget stays pending with that figure. A wider M1 at the same current would lower Rin at ff_cold, where S11 over mismatch has no margin left.
+
+## The wake-up clamp stressed its gate in bypass
+
+The wake-up clamp MCL had CLG at the supply through MPCL in power-down, so it tied VS to RFIN whenever the amplifier was off. In bypass RFIN carries the whole input, and a hand run of a 0 dBm tone at 1.75 GHz at ff_cold took MCL's Vgs to 2.23 V, past the 2.1 V limit, while VS and the reference's sources swung with RFIN. MPCL's gate now sits on PD and MCP pulls CLG low in power-down, so the clamp only closes once PD falls and X is still low. A release then closes it within a few nanoseconds, well before the reference's current reaches VS, and the wake-up and surge rows came out as before (`signoff sim signoff/hohna.toml wakeup --corner ff_cold,ss_hot`: 0.57 us at ss_hot, surge at most 1.15).
+
+## The first T pad left no margin on the gain step
+
+With the clamp open in power-down, VS no longer loaded RFIN in bypass, and the first pad (series switches of 120 um, RSH of about 390 ohm) gave -2.07 dB at tt and -1.76 dB at ff_cold. High gain is lowest at ff_cold (13.4 dB), so the step there was 15.04 dB against its 15 dB floor. The series switches went to 60 um and RSH to 330 ohm (`signoff sim signoff/hohna.toml bypass`), which gives -3.32 dB at tt, -3.96 dB at ss_hot and -2.72 dB at ff_cold, a step of at least 16.0 dB, with in-band S11 and S22 at worst -13.7 and -12.6 dB at ss_hot. Wider switches lower the loss at every corner together, because the switches' resistance falls at ff_cold along with RSH, so the ff_cold step sets the loss.
+
+## A small shunt switch did nothing that RSH did not
+
+The shunt switch MSH was first 10 um (65 ohm at tt) beside RSH's 330 ohm. Driven from the wrong phase (on in bypass) it cost only 2.4 dB, and bypass S21 stayed between -5.7 and -6.0 dB, inside the -6 dB limit at every corner, so the planted fault was not caught. A shunt that barely lowers MID's impedance below RSH's does not serve its purpose of grounding the path in high gain, so MSH is now the series switches' 60 um device (11 ohm). Bypass S21 moved by under 0.01 dB, and the wrong phase now gives -12.2 to -13.7 dB.
+
+## A bench read the supply from the wrong plot
+
+The bypass bench sets GSIN to the supply for its high-gain run with `alter`, and first read the supply as `v(vsup)` after the bypass `sp` analysis, which is a vector of 2000 points there, so `alter` stopped with "too many args" and the run had no high-gain file. The bench now reads the supply from the operating point into a shell variable before the `sp` run.
