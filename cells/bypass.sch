@@ -46,8 +46,8 @@ C {lab_pin.sym} 320 170 0 1 {name=l21 lab=RFOUT}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=GATE_OUT}
 C {lab_pin.sym} 320 230 0 1 {name=l23 lab=MID}
 C {lab_pin.sym} 320 200 0 1 {name=l24 lab=VSS}
-T {11 ohm on at tt and 20 ohm at ss_hot, the T pad's series arms.
-27 fF off at RFIN and RFOUT, about 1% of the port conductance} -40 250 0 0 0.2 0.2 {}
+T {15 ohm on at tt, 20 ohm at ss_hot and 10 ohm at ff_cold, the T pad's series arms.
+35 fF off at RFIN and RFOUT with the gate floating, about 2% of the port conductance} -40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RG1 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 170 0 0 {name=l25 lab=SERIES_DRIVE}
 C {lab_pin.sym} 600 230 0 0 {name=l26 lab=GATE_IN}
@@ -64,8 +64,8 @@ C {lab_pin.sym} 20 470 0 1 {name=l31 lab=MID}
 C {lab_pin.sym} -20 500 0 0 {name=l32 lab=GATE_SHUNT}
 C {lab_pin.sym} 20 530 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l34 lab=VSS}
-T {on in high gain and in isolation. The series switches' device, so 11 ohm
-at tt against RSH's 330 ohm holds MID at VSS; 27 fF on MID in bypass} -40 550 0 0 0.2 0.2 {}
+T {on in high gain and in isolation. The series switches' device, so 15 ohm
+at tt against RSH's 330 ohm holds MID at VSS; 38 fF on MID in bypass} -40 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 500 0 0 {name=RG3 W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 470 0 0 {name=l35 lab=SHUNT_DRIVE}
 C {lab_pin.sym} 300 530 0 0 {name=l36 lab=GATE_SHUNT}

@@ -6,7 +6,9 @@ and appendices A and B), with gmb carried through. The whole signal path, from
 a 50 ohm EMF to the 50 ohm load, with the supply and ground bond wires, is then
 solved by nodal analysis. Distortion comes from the method of nonlinear
 currents: the quadratic and cubic terms of M1, M2 and the follower are driven by
-the lower-order node voltages and solved in the same linear network.
+the lower-order node voltages and solved in the same linear network. In bypass
+the same network is solved with the amplifier's transistors at their powered-down
+operating point and the switched path from RFIN to RFOUT closed.
 """
 
 import argparse
@@ -25,14 +27,23 @@ REFERENCE_TEMPERATURE = 290.0
 GROUND = "0"
 
 NODES = ("board", "in", "d1", "s2", "d2", "vg", "vg2", "vdd", "vss", "sink_gate", "src", "block",
-         "out")
+         "out", "mid")
 TRANSISTORS = ("m1", "m2", "m3", "m4")
 # Capacitances of the device's charge model: c_xy is -dQx/dVy, so the current into
 # terminal x holds j w c_xy (v(x) - v(y)). Cgs and Csg differ in a saturated MOSFET.
 TERMINALS = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
 CAPACITANCES = tuple(f"c_{x}{y}" for x in TERMINALS for y in TERMINALS if x != y)
-TRANSISTOR_KEYS = ("drain", "gate", "source", "bulk", "gm", "gmb", "gds", *CAPACITANCES,
-                   "drain_noise")
+SMALL_SIGNAL_KEYS = ("drain", "gate", "source", "bulk", "gm", "gmb", "gds", *CAPACITANCES)
+TRANSISTOR_KEYS = (*SMALL_SIGNAL_KEYS, "drain_noise")
+
+# A passive part, or a switch in one state: a conductance and a capacitance from a to b,
+# and a capacitance from each end to the body
+PASSIVE_KEYS = ("conductance", "capacitance", "capacitance_a", "capacitance_b")
+
+# Bypass path: MS1 from RFIN to MID, MS2 from MID to RFOUT, MSH and RSH from MID to VSS.
+# High gain closes MSH alone, bypass closes MS1 and MS2.
+SWITCHES = ("ms1", "ms2", "msh")
+CLOSED = {"high_gain": ("msh",), "bypass": ("ms1", "ms2")}
 
 # Parallel loss of each coil and the nodes it spans
 COIL_ENDS = (("rp1", "vdd", "d1"), ("rp2", "in", "vss"), ("rp3", "vdd", "d2"), ("rp4", "s2", "vss"))
@@ -128,6 +139,33 @@ def _node(value, where):
     return value
 
 
+def _transistors(parameters, keys, where):
+    transistors = _section(parameters, "transistors", TRANSISTORS, where)
+    for name in TRANSISTORS:
+        device = _section(transistors, name, keys, f"{where}: transistors")
+        for key in keys:
+            if key in ("drain", "gate", "source", "bulk"):
+                _node(device[key], f"{where}: {name}.{key}")
+            else:
+                _number(device[key], f"{where}: {name}.{key}")
+
+
+def _passive(entry, where):
+    if not isinstance(entry, dict):
+        raise ModelError(f"{where} is not a table")
+    for key in ("a", "b", "body"):
+        _node(entry.get(key), f"{where} {key}")
+    for key in PASSIVE_KEYS:
+        _number(entry.get(key), f"{where} {key}")
+
+
+def _passives(parameters, where):
+    if not isinstance(parameters.get("passives"), list):
+        raise ModelError(f"{where}: no section passives")
+    for entry in parameters["passives"]:
+        _passive(entry, f"{where}: passive {entry.get('name') if isinstance(entry, dict) else entry}")
+
+
 def validate(parameters, where="parameters"):
     """Raise ModelError unless every value that the model reads is present and finite."""
     if not isinstance(parameters, dict):
@@ -148,22 +186,23 @@ def validate(parameters, where="parameters"):
         if (board if key in board else coils)[key] <= 0:
             raise ModelError(f"{where}: {key} must be positive")
 
-    transistors = _section(parameters, "transistors", TRANSISTORS, where)
-    for name in TRANSISTORS:
-        device = _section(transistors, name, TRANSISTOR_KEYS, f"{where}: transistors")
-        for key in TRANSISTOR_KEYS:
-            if key in ("drain", "gate", "source", "bulk"):
-                _node(device[key], f"{where}: {name}.{key}")
-            else:
-                _number(device[key], f"{where}: {name}.{key}")
+    _transistors(parameters, TRANSISTOR_KEYS, where)
+    _passives(parameters, where)
 
-    for entry in parameters.get("passives", None) or []:
+    # Bypass path, and the amplifier powered down
+    path = _section(parameters, "path", (*SWITCHES, "rsh"), where)
+    for name in SWITCHES:
+        switch = _section(path, name, ("a", "b", "body", "on", "off"), f"{where}: path")
         for key in ("a", "b", "body"):
-            _node(entry.get(key), f"{where}: passive {entry.get('name')} {key}")
-        for key in ("conductance", "capacitance", "capacitance_a", "capacitance_b"):
-            _number(entry.get(key), f"{where}: passive {entry.get('name')} {key}")
-    if "passives" not in parameters:
-        raise ModelError(f"{where}: no section passives")
+            _node(switch[key], f"{where}: path.{name}.{key}")
+        for state in ("on", "off"):
+            values = _section(switch, state, PASSIVE_KEYS, f"{where}: path.{name}")
+            for key in PASSIVE_KEYS:
+                _number(values[key], f"{where}: path.{name}.{state}.{key}")
+    _passive(path["rsh"], f"{where}: path.rsh")
+    powered_down = _section(parameters, "powered_down", ("transistors", "passives"), where)
+    _transistors(powered_down, SMALL_SIGNAL_KEYS, f"{where}: powered_down")
+    _passives(powered_down, f"{where}: powered_down")
     for entry in parameters.get("parasitics", None) or []:
         if not isinstance(entry, list) or len(entry) != 3:
             raise ModelError(f"{where}: parasitic {entry!r} is not [node, node, farad]")
@@ -242,6 +281,12 @@ class Network:
             self._add(terminal, terminal, value)
             self._add(terminal, other, -value)
 
+    def passive(self, entry):
+        self.admittance(entry["a"], entry["b"], entry["conductance"])
+        self.capacitor(entry["a"], entry["b"], entry["capacitance"])
+        self.capacitor(entry["a"], entry["body"], entry["capacitance_a"])
+        self.capacitor(entry["b"], entry["body"], entry["capacitance_b"])
+
     def coupled_coils(self, first, second, impedance):
         """Two coupled branches, each (from, to), from their 2 x 2 impedance matrix."""
         admittance = np.linalg.inv(impedance)
@@ -280,10 +325,37 @@ def decap_admittance(decap, omega):
     return s_c / (1 + s_c * decap["resistance"])
 
 
-def network(parameters, frequency):
+def path_parts(parameters, mode):
+    """The bypass path in `mode` as passive parts: each switch on or off, and RSH.
+
+    A closed switch carries 1 / R_on across its channel. An open one carries its
+    channel and floating-gate coupling as a capacitance across it, and both states add
+    their junction and gate capacitance from each end to the body.
+    """
+    path = parameters["path"]
+    parts = []
+    for name in SWITCHES:
+        switch = path[name]
+        state = "on" if name in CLOSED[mode] else "off"
+        parts.append({"name": f"{name} {state}", "a": switch["a"], "b": switch["b"],
+                      "body": switch["body"], **{key: switch[state][key] for key in PASSIVE_KEYS}})
+    parts.append(path["rsh"])
+    return parts
+
+
+def amplifier(parameters, mode):
+    """Transistors and passive parts of the amplifier, powered down in bypass."""
+    source = parameters["powered_down"] if mode == "bypass" else parameters
+    return source["transistors"], source["passives"]
+
+
+def network(parameters, frequency, mode="high_gain"):
+    if mode not in CLOSED:
+        raise ModelError(f"no mode {mode!r}")
     omega = 2 * math.pi * frequency
     circuit = Network(omega)
     board, coils = parameters["board"], parameters["coils"]
+    transistors, passives = amplifier(parameters, mode)
 
     # Board: source, DC block, load, bond wires
     circuit.admittance("board", GROUND, 1 / board["source_ohm"])
@@ -300,15 +372,12 @@ def network(parameters, frequency):
         circuit.admittance(a, b, 1 / coils[name])
 
     circuit.admittance("vdd", "vss", decap_admittance(parameters["decap"], omega))
-    for entry in parameters["passives"]:
-        circuit.admittance(entry["a"], entry["b"], entry["conductance"])
-        circuit.capacitor(entry["a"], entry["b"], entry["capacitance"])
-        circuit.capacitor(entry["a"], entry["body"], entry["capacitance_a"])
-        circuit.capacitor(entry["b"], entry["body"], entry["capacitance_b"])
+    for entry in [*passives, *path_parts(parameters, mode)]:
+        circuit.passive(entry)
     for first, second, capacitance in parameters["parasitics"]:
         circuit.capacitor(first, second, capacitance)
     for name in TRANSISTORS:
-        circuit.transistor(parameters["transistors"][name])
+        circuit.transistor(transistors[name])
 
     # A node that nothing touches, as in a parameter file written before the node was
     # added, is held at 0 V so that the matrix stays regular
@@ -322,14 +391,28 @@ def emf_amplitude(level_dbm, resistance):
     return math.sqrt(8 * resistance * 1e-3 * 10 ** (level_dbm / 10))
 
 
-def sparameters(parameters, frequency):
+def scattering(parameters, frequency, mode="high_gain"):
+    """2 x 2 S-matrix between the board's source and load, each port driven in turn.
+
+    A unit EMF behind port j's resistance R_j gives S_jj = 2 v_j - 1 and
+    S_ij = 2 v_i sqrt(R_j / R_i).
+    """
+    circuit = network(parameters, frequency, mode)
+    board = parameters["board"]
+    ports = (("board", board["source_ohm"]), ("out", board["load_ohm"]))
+    matrix = np.zeros((2, 2), dtype=complex)
+    for column, (driven, resistance) in enumerate(ports):
+        voltages = circuit.solve(circuit.vector({driven: 1 / resistance}))
+        for row, (node, own) in enumerate(ports):
+            wave = 2 * circuit.voltage(voltages, node) * math.sqrt(resistance / own)
+            matrix[row, column] = wave - 1 if row == column else wave
+    return matrix
+
+
+def sparameters(parameters, frequency, mode="high_gain"):
     """S21 and S11 from a unit EMF behind the source resistance."""
-    circuit = network(parameters, frequency)
-    source = parameters["board"]["source_ohm"]
-    voltages = circuit.solve(circuit.vector({"board": 1 / source}))
-    s21 = 2 * circuit.voltage(voltages, "out")
-    s11 = 2 * circuit.voltage(voltages, "board") - 1
-    return s21, s11
+    matrix = scattering(parameters, frequency, mode)
+    return matrix[1, 0], matrix[0, 0]
 
 
 def interstage_current_gain(parameters, frequency):
@@ -383,7 +466,7 @@ def noise_sources(parameters, circuit):
     # Passive parts at the circuit temperature, Nyquist
     decap = decap_admittance(parameters["decap"], omega)
     sources.append(("decap", {"vdd": -1, "vss": 1}, thermal * decap.real))
-    for entry in parameters["passives"]:
+    for entry in [*parameters["passives"], *path_parts(parameters, "high_gain")]:
         if entry["conductance"] > 0:
             sources.append((entry["name"], {entry["a"]: -1, entry["b"]: 1},
                             thermal * entry["conductance"]))
@@ -595,17 +678,27 @@ def loss_levels(parameters, reference_dbm=-40.0):
     }
 
 
+def _db(value):
+    return 20 * math.log10(abs(value)) if value != 0 else -math.inf
+
+
 def figures(parameters, blocker_dbm=-30.0):
     """The model's figures at 1.575 GHz."""
     frequency = parameters["frequency_hz"]
-    s21, s11 = sparameters(parameters, frequency)
+    high_gain = scattering(parameters, frequency)
+    bypass = scattering(parameters, frequency, "bypass")
     reference = -40.0
     blocking = blocker_ratio(parameters, reference)
     scale = 10 ** ((blocker_dbm - reference) / 10)
     levels = loss_levels(parameters, reference)
     return {
-        "gain_db": 20 * math.log10(abs(s21)),
-        "s11_db": 20 * math.log10(abs(s11)),
+        "gain_db": _db(high_gain[1, 0]),
+        "s11_db": _db(high_gain[0, 0]),
+        "s22_db": _db(high_gain[1, 1]),
+        "s12_db": _db(high_gain[0, 1]),
+        "bypass_s21_db": _db(bypass[1, 0]),
+        "bypass_s11_db": _db(bypass[0, 0]),
+        "bypass_s22_db": _db(bypass[1, 1]),
         "nf_db": noise_figure(parameters, frequency),
         "alpha": interstage_current_gain(parameters, frequency),
         "iip3_dbm": iip3_dbm(parameters),

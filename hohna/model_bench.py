@@ -1,10 +1,11 @@
 """Model bench: parameters of the model from the netlist that signoff simulates.
 
 One run of the macro gives the operating point, S21 and S11, and the noise figure
-of the transistors. The kit devices of the signal path are then simulated alone
-at their terminal voltages, for their small-signal parameters and noise, and
-swept at DC for the distortion terms. The parameter file goes to the run folder,
-and the model's figures are printed beside the transistors'.
+of the transistors, and a second run gives them in bypass. The kit devices of the
+signal path and of the bypass path are then simulated alone at their terminal
+voltages in each mode, for their small-signal parameters and noise, and swept at
+DC for the distortion terms. The parameter file goes to the run folder, and the
+model's figures are printed beside the transistors'.
 """
 
 import argparse
@@ -33,7 +34,7 @@ MACRO_NODES = {
     "in": "xfix.rfpin", "d1": "xfix.xdut.d1", "s2": "xfix.xdut.s2", "d2": "xfix.xdut.d2",
     "vg": "xfix.xdut.vg", "vg2": "xfix.xdut.xcore.vg2", "vdd": "xfix.vdd", "vss": "xfix.vss",
     "src": "xfix.xdut.xbuf.source", "sink_gate": "xfix.xdut.xbuf.sink_gate",
-    "block": "xfix.xdut.xbuf.block",
+    "block": "xfix.xdut.xbuf.block", "mid": "xfix.xdut.xbypass.mid",
 }
 
 # Cell nets on the model's nodes; every other net is taken as AC ground
@@ -43,6 +44,15 @@ CELL_NODES = {
     "sf_buffer": {"d2": "d2", "source": "src", "sink_gate": "sink_gate", "block": "block",
                   "out": "out", "vdd": "vdd", "vss": "vss"},
 }
+
+# Bypass path: its cell's nets on model nodes, and each switch by its channel nets, the
+# model's a end first
+PATH_CELL = "bypass"
+PATH_INSTANCE = "xfix.xdut.xbypass"
+PATH_NODES = {"rfin": "in", "rfout": "out", "mid": "mid", "vdd": "vdd", "vss": "vss"}
+SWITCH_CHANNELS = {"ms1": ("rfin", "mid"), "ms2": ("rfout", "mid"), "msh": ("mid", "vss")}
+SHUNT_RESISTOR_NETS = ("mid", "vss")
+NODE_MAPS = {**CELL_NODES, PATH_CELL: PATH_NODES}
 
 # Signal devices: cell, gate net, the two channel nets, which of them is the source
 GROUPS = {
@@ -66,14 +76,19 @@ RETURN_SPAN = 0.1
 # Drain sense resistor of the noise runs, small enough to leave the drain where it was
 SENSE_OHM = 1e-3
 
-MACRO_DECK = """\
-* Hohna model bench: operating point, S-parameters and noise of the macro
+# Models, cells, macro and board of both macro decks
+MACRO_INCLUDES = """\
 .include {header}
 .include {netlist}
 .include {root}/macro/coils.spice
 .include {root}/macro/hohna_lna.spice
 .include {root}/benches/fixture.spice
 {coil_line}
+"""
+
+MACRO_DECK = """\
+* Hohna model bench: operating point, S-parameters and noise of the macro
+""" + MACRO_INCLUDES + """\
 Vsup vsup 0 {{vdd}}
 Vpd pdin 0 {{vdd}}
 
@@ -97,6 +112,30 @@ wrdata sparam.txt s_1_1 s_2_1
 noise v(nout) Vs lin 3 {low} {high}
 setplot noise1
 wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+BYPASS_DECK = """\
+* Hohna model bench: operating point and S-parameters of the macro in bypass
+""" + MACRO_INCLUDES + """\
+* GSIN low holds the GS pin high, PD stays low
+Vsup vsup 0 {{vdd}}
+Vpd pdin 0 {{vdd}}
+Vgsin gsin 0 0
+
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+xfix rfin rfout pdin gsin vsup hohna_fixture
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+{echoes}
+sp lin 3 {low} {high} 0
+wrdata bypass_sparam.txt s_1_1 s_2_1 s_2_2
 .endc
 .end
 """
@@ -198,10 +237,60 @@ def passive_devices(cells):
     return passives
 
 
-def parasitic_capacitors(cells):
+def path_devices(cells):
+    """The bypass path's switches, each with its gate feed, and RSH, found by their nets."""
+    devices = [Device(PATH_CELL, line) for line in cell_lines(cells, PATH_CELL)
+               if line[0].lower() == "x"]
+    switches = {}
+    for name, channel in SWITCH_CHANNELS.items():
+        fingers = [device for device in devices
+                   if device.kind == "mosfet" and len(device.nets) == 4
+                   and {device.nets[0], device.nets[2]} == set(channel)]
+        if not fingers:
+            raise MeasurementError(f"{PATH_CELL}: no transistor with its channel on "
+                                   f"{' and '.join(channel)}")
+        gates = {device.nets[1] for device in fingers}
+        bulks = {device.nets[3] for device in fingers}
+        if len(gates) != 1 or len(bulks) != 1:
+            raise MeasurementError(f"{PATH_CELL}: the switch on {' and '.join(channel)} "
+                                   f"has more than one gate or bulk net")
+        gate, bulk = gates.pop(), bulks.pop()
+        if bulk not in PATH_NODES:
+            raise MeasurementError(f"{PATH_CELL}: the bulk {bulk} of the switch on "
+                                   f"{' and '.join(channel)} is not a model node")
+
+        # The gate floats at RF behind its feed, so the gate net stays inside the part
+        if gate in PATH_NODES:
+            raise MeasurementError(f"{PATH_CELL}: the switch on {' and '.join(channel)} has its "
+                                   f"gate on {gate}, a model node")
+        feeds = [device for device in devices
+                 if device.kind == "resistor" and gate in device.nets[:2]]
+        if not feeds:
+            raise MeasurementError(f"{PATH_CELL}: no resistor feeds {gate}, the gate of the "
+                                   f"switch on {' and '.join(channel)}")
+        nets = [net for net in device_nets(fingers + feeds) if net != gate]
+        ports = [*channel, *(net for net in nets if net not in channel)]
+        switches[name] = {"devices": fingers + feeds, "ports": ports, "bulk": bulk}
+
+    shunts = [device for device in devices
+              if device.kind == "resistor" and set(device.nets[:2]) == set(SHUNT_RESISTOR_NETS)]
+    if len(shunts) != 1:
+        raise MeasurementError(f"{PATH_CELL}: {len(shunts)} resistors from "
+                               f"{' to '.join(SHUNT_RESISTOR_NETS)}, where the T pad has one")
+    return switches, shunts[0]
+
+
+def drive_probes(switches):
+    """Macro paths of the switches' nets that are not model nodes, their gate drives."""
+    nets = {net for switch in switches.values() for net in switch["ports"]}
+    return {f"{PATH_CELL}.{net}": f"{PATH_INSTANCE}.{net}"
+            for net in sorted(nets) if net not in PATH_NODES}
+
+
+def parasitic_capacitors(cells, maps=CELL_NODES):
     """Plain capacitors of the netlist (extracted, or wire loads), mapped to model nodes."""
     found = []
-    for cell, nodes in CELL_NODES.items():
+    for cell, nodes in maps.items():
         for line in cell_lines(cells, cell):
             words = line.split()
             if words[0][0].lower() != "c" or len(words) < 4:
@@ -346,30 +435,44 @@ def echoed(output, prefix, names, where):
     return values
 
 
-def macro_run(bench):
+def _macro_deck(bench, name, deck, probes):
+    """Run a deck of the macro that prints the operating point of every probe."""
+    probes = {**MACRO_NODES, **probes}
     echoes = []
-    for node, path in MACRO_NODES.items():
-        if path:
-            echoes.append(f"let op_{node} = v({path})")
-            echoes.append(f'echo "op {node} $&op_{node}"')
-    output = bench.run("macro", MACRO_DECK.format(
+    for number, (node, path) in enumerate(probes.items()):
+        echoes.append(f"let op_{number} = v({path})")
+        echoes.append(f'echo "op {node} $&op_{number}"')
+    output = bench.run(name, deck.format(
         header=bench.header, netlist=bench.netlist, root=bench.root, echoes="\n".join(echoes),
-        coil_line="".join(f".param {name} = {value}\n" for name, value in coil_overrides().items()),
+        coil_line="".join(f".param {key} = {value}\n" for key, value in coil_overrides().items()),
         low=F0 - 5e6, high=F0 + 5e6))
-    voltages = echoed(output, "op", [node for node, path in MACRO_NODES.items() if path],
-                      "macro.log")
+    return echoed(output, "op", list(probes), f"{name}.log")
 
-    table = read_table(bench.folder / "sparam.txt", "frequency")
+
+def _at_f0(bench, file, columns):
+    table = read_table(bench.folder / file, "frequency")
     centre = int(np.argmin(abs(table.scale - F0)))
     if abs(table.scale[centre] - F0) > 1:
-        raise MeasurementError("sparam.txt has no point at 1.575 GHz")
-    s21 = table.column("s_2_1")[centre]
-    s11 = table.column("s_1_1")[centre]
+        raise MeasurementError(f"{file} has no point at 1.575 GHz")
+    return centre, [table.column(column)[centre] for column in columns]
+
+
+def macro_run(bench, probes=None):
+    voltages = _macro_deck(bench, "macro", MACRO_DECK, probes or {})
+    centre, (s21, s11) = _at_f0(bench, "sparam.txt", ("s_2_1", "s_1_1"))
     noise = read_table(bench.folder / "noise.txt", "frequency")
     density = math.sqrt(input_noise_power(noise)[centre])
     return voltages, {"gain_sim_db": 20 * math.log10(abs(s21)),
                       "s11_sim_db": 20 * math.log10(abs(s11)),
                       "nf_sim_db": float(noise_figure_db(density, 50.0, model.REFERENCE_TEMPERATURE))}
+
+
+def bypass_run(bench, probes):
+    """Operating point and S-parameters at 1.575 GHz of the macro in bypass."""
+    voltages = _macro_deck(bench, "bypass_macro", BYPASS_DECK, probes)
+    _, values = _at_f0(bench, "bypass_sparam.txt", ("s_2_1", "s_1_1", "s_2_2"))
+    return voltages, {f"bypass_{name}_sim_db": 20 * math.log10(abs(value))
+                      for name, value in zip(("s21", "s11", "s22"), values)}
 
 
 def _wrapper(name, nets, devices):
@@ -390,14 +493,29 @@ def device_nets(devices):
 
 
 def node_voltage(voltages, cell, net):
-    node = CELL_NODES[cell].get(net)
+    node = NODE_MAPS[cell].get(net)
     if node is None:
         raise MeasurementError(f"{cell}: net {net} of a signal device is not a model node")
     return voltages[node]
 
 
-def small_signal(bench, voltages, groups, passives):
-    """Admittance matrices of each signal device group and passive, alone at its bias."""
+def port_voltage(voltages, cell, net):
+    """DC level of a net on a model node, or of one that the macro run probed."""
+    node = NODE_MAPS[cell].get(net)
+    if node is not None:
+        return voltages[node]
+    if f"{cell}.{net}" not in voltages:
+        raise MeasurementError(f"{cell}: the macro run has no level for net {net}")
+    return voltages[f"{cell}.{net}"]
+
+
+def small_signal(bench, voltages, groups, passives, switches=None, run="devices"):
+    """Admittance matrices of each signal device group, passive and switch, alone at its bias.
+
+    A switch is simulated with its gate feed, whose far end is held at its DC level, so
+    that the gate floats at RF as it does in the macro.
+    """
+    switches = switches or {}
     lines = [f"* Hohna model bench: signal devices alone at their bias\n{bench.includes()}"]
     terminals = {}
     for name, devices in groups.items():
@@ -409,58 +527,67 @@ def small_signal(bench, voltages, groups, passives):
         for net in nets:
             lines.append(f"V{name}_{net} {name}_{net} 0 dc {node_voltage(voltages, cell, net)} ac 0")
     for index, device in enumerate(passives):
-        name = f"p{index}"
+        part = f"p{index}"
         nets = device_nets([device])
-        lines.append(_wrapper(f"part_{name}", nets, [device]))
-        lines.append(f"x{name} {' '.join(f'{name}_{net}' for net in nets)} part_{name}")
-        terminals[name] = nets
+        lines.append(_wrapper(f"part_{part}", nets, [device]))
+        lines.append(f"x{part} {' '.join(f'{part}_{net}' for net in nets)} part_{part}")
+        terminals[part] = nets
         for net in nets:
-            node = CELL_NODES[device.cell].get(net)
+            node = NODE_MAPS[device.cell].get(net)
             level = voltages[node] if node else _quiet_level(voltages, device)
-            lines.append(f"V{name}_{net} {name}_{net} 0 dc {level} ac 0")
+            lines.append(f"V{part}_{net} {part}_{net} 0 dc {level} ac 0")
+    for part, switch in switches.items():
+        ports = switch["ports"]
+        lines.append(_wrapper(f"switch_{part}", ports, switch["devices"]))
+        lines.append(f"x{part} {' '.join(f'{part}_{net}' for net in ports)} switch_{part}")
+        terminals[part] = ports
+        for net in ports:
+            level = port_voltage(voltages, PATH_CELL, net)
+            lines.append(f"V{part}_{net} {part}_{net} 0 dc {level} ac 0")
 
     # One ac run per terminal position, every part driven at once
-    sources = [f"V{name}_{net}" for name, nets in terminals.items() for net in nets]
+    sources = [f"V{part}_{net}" for part, nets in terminals.items() for net in nets]
     width = max(len(nets) for nets in terminals.values())
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
-    for name, devices in groups.items():
-        drain = group_roles(name, devices[0])["drain"]
-        control.append(f"let dc_{name} = i(V{name}_{drain})")
-        control.append(f'echo "dc {name} $&dc_{name}"')
+    for group, devices in groups.items():
+        drain = group_roles(group, devices[0])["drain"]
+        control.append(f"let dc_{group} = i(V{group}_{drain})")
+        control.append(f'echo "dc {group} $&dc_{group}"')
     for position in range(width):
-        driven = [f"V{name}_{nets[position]}" for name, nets in terminals.items()
+        driven = [f"V{part}_{nets[position]}" for part, nets in terminals.items()
                   if position < len(nets)]
         for source in sources:
             control.append(f"alter {source} acmag = {1 if source in driven else 0}")
         for label, frequency in (("low", LOW_FREQUENCY), ("f0", F0)):
             control.append(f"ac lin 1 {frequency} {frequency}")
-            control.append(f"wrdata ac{position}_{label}.txt "
+            control.append(f"wrdata {run}_ac{position}_{label}.txt "
                            + " ".join(f"i({source})" for source in sources))
     control += [".endc", ".end"]
-    output = bench.run("devices", "\n".join(lines + control) + "\n")
+    output = bench.run(run, "\n".join(lines + control) + "\n")
 
-    matrices = {name: np.zeros((2, len(nets), len(nets)), dtype=complex)
-                for name, nets in terminals.items()}
+    matrices = {part: np.zeros((2, len(nets), len(nets)), dtype=complex)
+                for part, nets in terminals.items()}
     for position in range(width):
         for which, (label, frequency) in enumerate((("low", LOW_FREQUENCY), ("f0", F0))):
-            table = read_table(bench.folder / f"ac{position}_{label}.txt", "frequency", min_rows=1)
+            file = f"{run}_ac{position}_{label}.txt"
+            table = read_table(bench.folder / file, "frequency", min_rows=1)
             if len(table.scale) != 1 or not np.isclose(table.scale[0], frequency):
-                raise MeasurementError(f"ac{position}_{label}.txt is not at {frequency:g} Hz alone")
-            for name, nets in terminals.items():
+                raise MeasurementError(f"{file} is not at {frequency:g} Hz alone")
+            for part, nets in terminals.items():
                 if position >= len(nets):
                     continue
                 for row, net in enumerate(nets):
                     # current into the part is minus the source's current
-                    matrices[name][which, row, position] = \
-                        -table.column(f"i(v{name}_{net})".lower())[0]
-    currents = echoed(output, "dc", list(groups), "devices.log")
+                    matrices[part][which, row, position] = \
+                        -table.column(f"i(v{part}_{net})".lower())[0]
+    currents = echoed(output, "dc", list(groups), f"{run}.log")
     return terminals, matrices, currents
 
 
 def _quiet_level(voltages, device):
     """DC level for a terminal on an AC-ground bias net: that of its partner."""
     for net in device.nets:
-        node = CELL_NODES[device.cell].get(net)
+        node = NODE_MAPS[device.cell].get(net)
         if node:
             return voltages[node]
     raise MeasurementError(f"{device.name} touches no model node")
@@ -488,18 +615,40 @@ def transistor_parameters(name, device, nets, matrices):
     return values
 
 
-def passive_parameters(index, device, nets, matrices):
+def two_terminal(matrices):
+    """Conductance and capacitance from terminal 0 to 1, and each one's capacitance to the rest."""
     low, high = matrices
     omega = 2 * math.pi * F0
-    nodes = CELL_NODES[device.cell]
+    return {"conductance": -low[0, 1].real,
+            "capacitance": -(high[0, 1] + high[1, 0]).imag / (2 * omega),
+            "capacitance_a": (high[0, 0] + high[0, 1]).imag / omega,
+            "capacitance_b": (high[1, 1] + high[1, 0]).imag / omega}
+
+
+def passive_parameters(index, device, nets, matrices):
+    nodes = NODE_MAPS[device.cell]
     entry = {"name": f"{device.cell}.{device.name}",
              "a": nodes.get(nets[0], model.GROUND), "b": nodes.get(nets[1], model.GROUND),
              "body": nodes.get(nets[2], model.GROUND) if len(nets) > 2 else model.GROUND}
-    entry["conductance"] = -low[0, 1].real
-    entry["capacitance"] = -(high[0, 1] + high[1, 0]).imag / (2 * omega)
-    entry["capacitance_a"] = (high[0, 0] + high[0, 1]).imag / omega
-    entry["capacitance_b"] = (high[1, 1] + high[1, 0]).imag / omega
+    entry.update(two_terminal(matrices))
     return entry
+
+
+def path_parameters(switches, modes):
+    """Each switch's ends and its state in each mode, from that mode's device run.
+
+    `modes` maps a mode of the model to the terminals and matrices of its run.
+    """
+    path = {}
+    for name, switch in switches.items():
+        a, b = (PATH_NODES[net] for net in switch["ports"][:2])
+        path[name] = {"a": a, "b": b, "body": PATH_NODES[switch["bulk"]]}
+        for mode, (terminals, matrices) in modes.items():
+            if terminals[name] != switch["ports"]:
+                raise MeasurementError(f"{name}: the {mode} run has other ports")
+            state = "on" if name in model.CLOSED[mode] else "off"
+            path[name][state] = two_terminal(matrices[name])
+    return path
 
 
 def decap_parameters(bench, voltages, cells):
@@ -656,10 +805,15 @@ def distortion(bench, voltages, groups):
 
 def parameters_at_corner(bench, netlist_text, temperature):
     cells = subcircuits(netlist_text)
-    voltages, transistors_sim = macro_run(bench)
     groups = signal_devices(cells)
     passives = passive_devices(cells)
-    terminals, matrices, currents = small_signal(bench, voltages, groups, passives)
+    switches, shunt = path_devices(cells)
+    probes = drive_probes(switches)
+    voltages, transistors_sim = macro_run(bench, probes)
+    bypass_voltages, bypass_sim = bypass_run(bench, probes)
+    transistors_sim.update(bypass_sim)
+    terminals, matrices, currents = small_signal(bench, voltages, groups, [*passives, shunt],
+                                                 switches)
 
     noise = drain_noise(bench, voltages, groups)
     transistors = {}
@@ -671,7 +825,24 @@ def parameters_at_corner(bench, netlist_text, temperature):
         transistors[name] = values
     passive_entries = [passive_parameters(index, device, terminals[f"p{index}"],
                                           matrices[f"p{index}"])
-                       for index, device in enumerate(passives)]
+                       for index, device in enumerate([*passives, shunt])]
+
+    # Bypass: the amplifier powered down, and the switches in their other state
+    down_terminals, down_matrices, _ = small_signal(bench, bypass_voltages, groups, passives,
+                                                    switches, run="devices_bypass")
+    powered_down = {
+        "operating_point_v": bypass_voltages,
+        "transistors": {name: transistor_parameters(name, devices[0], down_terminals[name],
+                                                    down_matrices[name])
+                        for name, devices in groups.items()},
+        "passives": [passive_parameters(index, device, down_terminals[f"p{index}"],
+                                        down_matrices[f"p{index}"])
+                     for index, device in enumerate(passives)],
+    }
+    path = path_parameters(switches, {"high_gain": (terminals, matrices),
+                                      "bypass": (down_terminals, down_matrices)})
+    path["rsh"] = passive_entries.pop()
+
     board, coils = board_and_coils(bench.root)
     parameters = {
         "temperature_c": temperature,
@@ -682,7 +853,9 @@ def parameters_at_corner(bench, netlist_text, temperature):
         "decap": decap_parameters(bench, voltages, cells),
         "transistors": transistors,
         "passives": passive_entries,
-        "parasitics": parasitic_capacitors(cells),
+        "path": path,
+        "powered_down": powered_down,
+        "parasitics": parasitic_capacitors(cells, NODE_MAPS),
         "distortion": distortion(bench, voltages, groups),
     }
     return parameters, transistors_sim
@@ -705,6 +878,12 @@ def run(args):
     print(f"s11_sim_db = {transistors['s11_sim_db']:.4g}")
     print(f"nf_db = {figures['nf_db']:.4g}")
     print(f"nf_sim_db = {transistors['nf_sim_db']:.4g}")
+    print(f"bypass_s21_db = {figures['bypass_s21_db']:.5g}")
+    print(f"bypass_s21_sim_db = {transistors['bypass_s21_sim_db']:.5g}")
+    print(f"bypass_err_db = {figures['bypass_s21_db'] - transistors['bypass_s21_sim_db']:.4g}")
+    for name in ("s11", "s22"):
+        print(f"bypass_{name}_db = {figures[f'bypass_{name}_db']:.4g}")
+        print(f"bypass_{name}_sim_db = {transistors[f'bypass_{name}_sim_db']:.4g}")
     for name in ("alpha", "iip3_dbm", "iip3_m1_dbm", "iip3_m2_dbm", "iip3_follower_dbm",
                  "ip1db_dbm", "blocker_1db_dbm", "desense_db"):
         if math.isfinite(figures[name]):

@@ -32,6 +32,15 @@ def _passive(name, a, b, capacitance, conductance=0.0):
             "capacitance": capacitance, "capacitance_a": 0.0, "capacitance_b": 0.0}
 
 
+def _switch(a, b, on_ohm):
+    """A switch of the bypass path: on, a resistance alone; off, nothing."""
+    return {"a": a, "b": b, "body": "vss",
+            "on": {"conductance": 1 / on_ohm, "capacitance": 0.0, "capacitance_a": 0.0,
+                   "capacitance_b": 0.0},
+            "off": {"conductance": 0.0, "capacitance": 0.0, "capacitance_a": 0.0,
+                    "capacitance_b": 0.0}}
+
+
 def matched_case():
     """Common-gate input matched to 50 ohm, feeding M2, D2 and the follower.
 
@@ -45,9 +54,18 @@ def matched_case():
     F - 1 = gm / ((gm + gmb)^2 Rs) = 0.015 / (0.0004 * 50) = 0.75. R3 puts 4 k T0 / 500
     into D2, where the source's own 4 k T0 50 arrives as 4 k T0 50 / 100^2, so its share
     is 0.002 / 0.005 = 0.4. F = 2.15 (3.3244 dB). M2 sees a current source at its
-    source, so its own noise could not reach D2.
+    source, so its own noise could not reach D2. The bypass path is off without any
+    capacitance, so in high gain MID, loaded only by MSH and RSH, touches nothing else.
     """
     big_l, big_c, tiny = 1e-3, 1e-6, 1e-9
+    passives = [_passive("c2", "d1", "s2", big_c),
+                _passive("cg1", "vg", "vss", big_c, conductance=1.0),
+                _passive("cg2", "vg2", "vss", big_c, conductance=1.0),
+                _passive("sink", "sink_gate", "vss", big_c, conductance=1.0),
+                _passive("cout", "src", "out", big_c)]
+    terminals = {"m1": ("d1", "vg", "in", "vss"), "m2": ("d2", "vg2", "s2", "vss"),
+                 "m3": ("vdd", "d2", "src", "vss"), "m4": ("src", "sink_gate", "vss", "vss")}
+
     # The gate ties are 1 S, and the coils' tiny loss resistances keep DC defined
     return {
         "temperature_c": model.REFERENCE_TEMPERATURE - 273.15,
@@ -67,11 +85,13 @@ def matched_case():
             "m3": _transistor("vdd", "d2", "src", "vss", gm=1.0),
             "m4": _transistor("src", "sink_gate", "vss", "vss"),
         },
-        "passives": [_passive("c2", "d1", "s2", big_c),
-                     _passive("cg1", "vg", "vss", big_c, conductance=1.0),
-                     _passive("cg2", "vg2", "vss", big_c, conductance=1.0),
-                     _passive("sink", "sink_gate", "vss", big_c, conductance=1.0),
-                     _passive("cout", "src", "out", big_c)],
+        "passives": passives,
+        "path": {"ms1": _switch("in", "mid", 10.0), "ms2": _switch("out", "mid", 30.0),
+                 "msh": _switch("mid", "vss", 65.0),
+                 "rsh": _passive("rsh", "vss", "mid", 0.0, conductance=1 / 60)},
+        "powered_down": {"transistors": {name: _transistor(*nodes)
+                                         for name, nodes in terminals.items()},
+                         "passives": copy.deepcopy(passives)},
         "parasitics": [],
         "distortion": {
             "m1": {key: 0.0 for key in model.CHANNEL_TERMS},
@@ -156,6 +176,66 @@ def test_series_output_resistor():
     assert abs(s11) < 1e-4
     assert model.noise_figure(parameters, 1.575e9) == pytest.approx(10 * math.log10(2.174),
                                                                     abs=1e-3)
+
+
+def test_bypass_t_pad():
+    """The matched case in bypass: powered down, its transistors are dead and its coils
+    open, so the path alone joins the 50 ohm ports.
+
+    Worked by hand. MS1 is 10 ohm, MS2 30 ohm and RSH 60 ohm, with MSH open and without
+    capacitance. From RFIN the pad shows 10 + 60 || (30 + 50) = 310/7 ohm, so
+    S11 = (310 - 350) / (310 + 350) = -2/33. From RFOUT it shows 30 + 60 || (10 + 50)
+    = 60 ohm, so S22 = 10 / 110 = 1/11. An EMF E at RFIN drives E / (50 + 310/7)
+    = 7 E / 660 through MS1, so MID sits at (310 - 70) E / 660 = 4 E / 11 and RFOUT at
+    4 E / 11 * 50 / 80 = 5 E / 22: S21 = 5/11 (-6.848 dB), and S12 is the same.
+    """
+    matrix = model.scattering(matched_case(), 1.575e9, "bypass")
+    assert matrix[1, 0] == pytest.approx(5 / 11, abs=1e-4)
+    assert matrix[0, 1] == pytest.approx(5 / 11, abs=1e-4)
+    assert matrix[0, 0] == pytest.approx(-2 / 33, abs=1e-4)
+    assert matrix[1, 1] == pytest.approx(1 / 11, abs=1e-4)
+
+    figures = model.figures(matched_case())
+    assert figures["bypass_s21_db"] == pytest.approx(20 * math.log10(5 / 11), abs=1e-3)
+    assert figures["bypass_s11_db"] == pytest.approx(20 * math.log10(2 / 33), abs=1e-3)
+    assert figures["bypass_s22_db"] == pytest.approx(20 * math.log10(1 / 11), abs=1e-3)
+
+    # High gain is untouched by the open path, and the powered-down copy is the one used
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(MATCHED_S21), abs=1e-3)
+    parameters = matched_case()
+    parameters["powered_down"]["transistors"]["m1"]["c_sb"] = 1e-12
+    _, s11 = model.sparameters(parameters, 1.575e9, "bypass")
+    assert abs(s11 + 2 / 33) > 0.1
+    _, s11 = model.sparameters(parameters, 1.575e9)
+    assert abs(s11) < 1e-4
+
+
+def test_open_path_in_high_gain():
+    """The matched input (50 ohm) loaded by the open path.
+
+    Worked by hand. MS1's 1 pF from RFIN to its body alone is j B = j 9.896 mS beside
+    M1's 20 mS, so S11 = -j B / (40 mS + j B), |S11| = 0.2402, and RFIN, and with it
+    S21, falls by 40 / |40 + j 9.896| = 0.9707.
+
+    MS1's 1 pF across its channel instead, with MSH on at 50 ohm and RSH open: RFIN
+    sees 50 - j 101.05 ohm, Y = 3.934 + j 7.950 mS, so |S11| = |Y| / |40 mS + Y|
+    = 0.1987 and S21 falls by 40 mS / |40 mS + Y| = 0.8959. Without the shunt's on
+    resistance MID would float and the open path would not load RFIN at all.
+    """
+    parameters = matched_case()
+    parameters["path"]["ms1"]["off"]["capacitance_a"] = 1e-12
+    s21, s11 = model.sparameters(parameters, 1.575e9)
+    assert abs(s11) == pytest.approx(0.24016, rel=1e-3)
+    assert abs(s21) == pytest.approx(MATCHED_S21 * 0.97073, rel=1e-3)
+
+    parameters = matched_case()
+    path = parameters["path"]
+    path["ms1"]["off"]["capacitance"] = 1e-12
+    path["msh"]["on"]["conductance"] = 1 / 50
+    path["rsh"]["conductance"] = 0.0
+    s21, s11 = model.sparameters(parameters, 1.575e9)
+    assert abs(s11) == pytest.approx(0.19866, rel=1e-3)
+    assert abs(s21) == pytest.approx(MATCHED_S21 * 0.89592, rel=1e-3)
 
 
 def _follower_cubic(parameters, term, value):
@@ -331,12 +411,37 @@ def test_garbled_parameter_file_fails(tmp_path, capsys):
     lambda p: p["parasitics"].append(["d1", 1e-15]),
     lambda p: p["distortion"]["follower"].pop("g3"),
     lambda p: p.pop("decap"),
+    lambda p: p.pop("path"),
+    lambda p: p["path"].pop("ms2"),
+    lambda p: p["path"].pop("rsh"),
+    lambda p: p["path"]["msh"].pop("off"),
+    lambda p: p["path"]["ms1"]["on"].pop("conductance"),
+    lambda p: p["path"]["ms1"]["on"].__setitem__("conductance", "0.1"),
+    lambda p: p["path"]["ms2"]["off"].__setitem__("capacitance", float("inf")),
+    lambda p: p["path"]["ms1"].__setitem__("a", "rfin"),
+    lambda p: p["path"]["rsh"].__setitem__("conductance", None),
+    lambda p: p.pop("powered_down"),
+    lambda p: p["powered_down"]["transistors"]["m1"].pop("c_sb"),
+    lambda p: p["powered_down"].__setitem__("passives", None),
 ])
 def test_incomplete_parameters_fail(tmp_path, change):
     parameters = copy.deepcopy(matched_case())
     change(parameters)
     with pytest.raises(model.ModelError):
         model.load_parameters(_write(tmp_path / "model_params.json", parameters))
+
+
+def test_parameter_file_without_the_path_fails(tmp_path, capsys):
+    parameters = matched_case()
+    del parameters["path"]
+    assert model.main([str(_write(tmp_path / "model_params.json", parameters))]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "path" in captured.err
+
+
+def test_unknown_mode_fails():
+    with pytest.raises(model.ModelError, match="isolation"):
+        model.scattering(matched_case(), 1.575e9, "isolation")
 
 
 def test_command_prints_figures(tmp_path, capsys):

@@ -266,7 +266,7 @@ With the clamp open in power-down, VS no longer loaded RFIN in bypass, and the f
 
 ## A small shunt switch did nothing that RSH did not
 
-The shunt switch MSH was first 10 um (65 ohm at tt) beside RSH's 330 ohm. Driven from the wrong phase (on in bypass) it cost only 2.4 dB, and bypass S21 stayed between -5.7 and -6.0 dB, inside the -6 dB limit at every corner, so the planted fault was not caught. A shunt that barely lowers MID's impedance below RSH's does not serve its purpose of grounding the path in high gain, so MSH is now the series switches' 60 um device (11 ohm). Bypass S21 moved by under 0.01 dB, and the wrong phase now gives -12.2 to -13.7 dB.
+The shunt switch MSH was first 10 um (65 ohm at tt) beside RSH's 330 ohm. Driven from the wrong phase (on in bypass) it cost only 2.4 dB, and bypass S21 stayed between -5.7 and -6.0 dB, inside the -6 dB limit at every corner, so the planted fault was not caught. A shunt that barely lowers MID's impedance below RSH's does not serve its purpose of grounding the path in high gain, so MSH is now the series switches' 60 um device (15 ohm at tt). Bypass S21 moved by under 0.01 dB, and the wrong phase now gives -12.2 to -13.7 dB.
 
 ## A bench read the supply from the wrong plot
 
