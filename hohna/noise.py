@@ -48,3 +48,19 @@ def noise_excess(table, f0, nf_db):
         raise MeasurementError(f"{table.path}: inoise_spectrum is zero at {f0:g} Hz")
     gain_db = float(10 * np.log10(4 * onoise / inoise))
     return {"s21_db": gain_db, "nf_excess_db": nf_db + gain_db}
+
+
+def passive_noise_figure_db(s21_power, s22_power, temperature, reference):
+    """NF of a passive two-port at `temperature` K from a matched source.
+
+    Its available gain is |S21|^2 / (1 - |S22|^2), and F = 1 + (T / T0)(1 / Ga - 1).
+    """
+    if not 0 < s21_power <= 1 or not 0 <= s22_power < 1:
+        raise MeasurementError(
+            f"|S21|^2 of {s21_power:.3g} and |S22|^2 of {s22_power:.3g} are not a passive two-port's")
+    if temperature <= 0 or reference <= 0:
+        raise MeasurementError("temperatures must be positive")
+    available = s21_power / (1 - s22_power)
+    if available > 1:
+        raise MeasurementError(f"available gain {available:.4g} is above 1, so the two-port is not passive")
+    return float(10 * np.log10(1 + temperature / reference * (1 / available - 1)))

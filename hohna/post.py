@@ -6,13 +6,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from hohna.blocker import Level, blocker_figures
 from hohna.compression import Run, blocking_figures, compression_figures, missing_level_note
 from hohna.contributions import noise_shares
 from hohna.edge import read_edge
 from hohna.errors import MeasurementError
 from hohna.loop import paired_runs, phase_margin
-from hohna.noise import noise_excess, noise_figures, source_noise_psd
+from hohna.noise import noise_excess, noise_figures, passive_noise_figure_db, source_noise_psd
 from hohna.tone import GainTrack
 from hohna.touchstone import read_s2p
 from hohna.sweep import value_at
@@ -41,11 +43,31 @@ def sparam(args, folder):
     return sparam_figures(network, path, args.f0, args.match_band, args.stability_band, args.z0)
 
 
+def environment_temperature():
+    """The run's temperature in C from SIGNOFF_TEMP, or None where it is not set."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return None if text is None else float(text)
+    except ValueError:
+        return None
+
+
 def bypass(args, folder):
+    if args.temperature is None or not math.isfinite(args.temperature):
+        raise MeasurementError("no circuit temperature, give --temperature or set SIGNOFF_TEMP")
     path = folder / args.file
     network = read_s2p(path, z0=args.z0)
     figures = sparam_figures(network, path, args.f0, args.match_band, args.stability_band, args.z0)
     figures = {name: figures[name] for name in ("s21_db", "s11_db", "s22_db", "s12_db")}
+
+    # The path is passive at one temperature, so its noise follows from its available gain
+    # (Bosma). The kit's channel noise at zero drain bias reads low in .noise, so this bound
+    # is gated beside the .noise figure.
+    s21 = value_at(network.f, np.abs(network.s[:, 1, 0]) ** 2, args.f0, path)
+    s22 = value_at(network.f, np.abs(network.s[:, 1, 1]) ** 2, args.f0, path)
+    figures["nf_passive_db"] = passive_noise_figure_db(s21, s22, args.temperature + 273.15,
+                                                       args.t0)
+    figures["nf_passive_excess_db"] = figures["nf_passive_db"] + figures["s21_db"]
 
     # The step from high gain, at the carrier
     other = folder / args.high_gain
@@ -180,6 +202,9 @@ def _parser():
     bench.add_argument("--file", default="bypass.s2p")
     bench.add_argument("--high-gain", default="highgain.s2p",
                        help="high-gain S-parameters of the same run, around the carrier")
+    bench.add_argument("--temperature", type=float, default=environment_temperature(),
+                       help="circuit temperature in C (default $SIGNOFF_TEMP)")
+    bench.add_argument("--t0", type=float, default=290.0, help="reference temperature in K")
     bench.set_defaults(measure=bypass)
 
     bench = benches.add_parser("noise", parents=[common], help="noise figure")

@@ -23,9 +23,12 @@ def pad_files(folder, high_gain_db=14.0):
     write_s2p(folder / "highgain.s2p", band, flat(band, 10 ** (high_gain_db / 20), 0.2, 0.1))
 
 
+ROOM = ["--temperature", "16.85"]
+
+
 def test_bypass_figures_and_step(post, tmp_path):
     pad_files(tmp_path)
-    figures = post("bypass")
+    figures = post("bypass", *ROOM)
     assert post.code == 0
     assert figures["s21_db"] == pytest.approx(db(0.5), abs=1e-4)
     assert figures["s11_db"] == pytest.approx(-20, abs=1e-4)
@@ -36,20 +39,48 @@ def test_bypass_figures_and_step(post, tmp_path):
 
 def test_step_follows_the_high_gain_file(post, tmp_path):
     pad_files(tmp_path, high_gain_db=-10.0)
-    assert post("bypass")["step_db"] == pytest.approx(-10 - db(0.5), abs=1e-4)
+    assert post("bypass", *ROOM)["step_db"] == pytest.approx(-10 - db(0.5), abs=1e-4)
 
 
 def test_missing_high_gain_file_fails(post, tmp_path):
     pad_files(tmp_path)
     (tmp_path / "highgain.s2p").unlink()
-    assert post.failed("bypass")
+    assert post.failed("bypass", *ROOM)
 
 
 def test_high_gain_file_that_misses_the_carrier_fails(post, tmp_path):
     pad_files(tmp_path)
     band = np.linspace(1.6e9, 1.7e9, 5)
     write_s2p(tmp_path / "highgain.s2p", band, flat(band, 5, 0.1, 0.1))
+    assert post.failed("bypass", *ROOM)
+
+
+@pytest.mark.parametrize("celsius, factor", [(16.85, 1.0), (306.85, 2.0)])
+def test_passive_noise_from_available_gain(post, tmp_path, celsius, factor):
+    # |S21|^2 = 0.25 and |S22|^2 = 10^-1.5 give Ga = 0.25 / (1 - 0.03162) = 0.25817,
+    # so F = 1 + (T / 290 K) (1 / Ga - 1)
+    pad_files(tmp_path)
+    figures = post("bypass", "--temperature", str(celsius))
+    available = 0.25 / (1 - 10 ** -1.5)
+    expected = 10 * math.log10(1 + factor * (1 / available - 1))
+    assert figures["nf_passive_db"] == pytest.approx(expected, abs=1e-4)
+    assert figures["nf_passive_excess_db"] == pytest.approx(expected + db(0.5), abs=1e-4)
+
+
+def test_passive_noise_needs_a_temperature(post, tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    pad_files(tmp_path)
     assert post.failed("bypass")
+    assert "temperature" in post.stderr
+
+
+def test_gain_above_unity_is_not_a_passive_path(post, tmp_path):
+    sweep = np.linspace(10e6, 10e9, 400)
+    write_s2p(tmp_path / "bypass.s2p", sweep, flat(sweep, 1.2, 0.1, 0.1))
+    band = np.linspace(1.55e9, 1.61e9, 13)
+    write_s2p(tmp_path / "highgain.s2p", band, flat(band, 5, 0.2, 0.1))
+    assert post.failed("bypass", *ROOM)
+    assert "passive" in post.stderr
 
 
 def attenuator_noise(path, loss_db, temperature_ratio):

@@ -23,7 +23,9 @@ The bias holds M1's gm whatever the DC resistance of the input coil L2. A consta
  S2 --RSS,CSS--> S2N --> SR amplifier --X2--> MNR holds SR --> MR2's source
  cgm_ref --IBC--> MR2 replica loop --RG2, CG2--> VG2
  cgm_ref --IBB--> follower sink       cgm_ref --IBD--> level detector on VG - VS
- PD --> pd_ctrl --PDB, FCH--> lna_core, cgm_ref, sf_buffer
+ PD, GS --> pd_ctrl --PDI, PDB, FCH--> lna_core, cgm_ref, sf_buffer
+
+ bypass (GS high):  RFIN --MS1-- MID --MS2-- RFOUT, MID --MSH, RSH-- VSS
 ```
 
 ## Results
@@ -134,8 +136,15 @@ lna_core is simulated from the project's merged extraction (layout/extract.tcl, 
 | RFIN | in | 50 ohm, DC at VSS through L2. A source that holds RFIN at VSS for DC is allowed: with 1 mohm beside the board's DC block every row holds, the worst being S11 of -10.68 dB at ff_cold and NF of 4.43 dB at ss_hot with every coil at 0.5 ohm (doc/records/dc_source_record.txt, `make record-dc-source`) |
 | RFOUT | out | 50 ohm, AC coupled on chip |
 | PD | in | CMOS level, high is power-down, no internal pull |
+| GS | in | CMOS level, high selects the bypass and powers the amplifier down, no internal pull |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and package paddle |
+
+| PD | GS | State |
+|---|---|---|
+| low | low | amplifier on, bypass off |
+| low or high | high | amplifier powered down, bypass on |
+| high | low | amplifier powered down, bypass off, RFIN isolated from RFOUT |
 
 The benches feed VDD through a 1 nH, 0.3 ohm bond wire, tie chip VSS to board ground through 0.15 nH and 0.1 ohm, and couple RFIN through a 1 nF board capacitor, with both RF ports referred to board ground. The VSS inductance may be up to 0.3 nH, where K at ff_cold is still 2.55 and S11 -9.36 dB with every coil at 0.5 ohm (doc/records/ground_sweep.txt). The VDD bond wire may be anything from 0.5 to 2 nH, over which S21 stays above 12.30 dB and S11 below -10.65 dB (doc/records/bondwire_sweep.txt). The coils' DC resistance may be anything from 0 to each coil's whole loss at 1.575 GHz; the rows hold the series form, L2 at 0.5 ohm and every coil at 0.5 ohm.
 
@@ -143,7 +152,7 @@ The benches feed VDD through a 1 nH, 0.3 ohm bond wire, tie chip VSS to board gr
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells: lna_core, cgm_ref, sf_buffer, pd_ctrl, vdd_decap |
+| cells/ | xschem leaf cells: lna_core, cgm_ref, sf_buffer, pd_ctrl, vdd_decap, bypass |
 | layout/ | the Magic Tcl script that draws lna_core, its merged extraction and the script for its picture |
 | macro/ | the hand-written SPICE macro hohna_lna and the coil models |
 | benches/ | ngspice decks and the board fixture |
