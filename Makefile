@@ -21,16 +21,16 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# Magic draws the core; stdin is closed so that a failing script cannot wait
+# Magic draws each drawn block; stdin is closed so that a failing script cannot wait
 # at Magic's prompt
-layout: build/layout/lna_core.gds build/layout/lna_core.spice
+layout: build/layout/lna_core.gds build/layout/lna_core.spice build/layout/bypass.gds build/layout/bypass.spice
 
-build/layout/lna_core.gds: layout/lna_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/lna_core.log 2>&1 \
-	  || { tail -20 build/layout/lna_core.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/lna_core.log; echo "magic wrote no layout"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no layout of $*"; exit 1; }
 
 # the merged extraction that the macro's benches simulate
 build/layout/%.spice: build/layout/%.gds layout/extract.tcl
@@ -38,9 +38,9 @@ build/layout/%.spice: build/layout/%.gds layout/extract.tcl
 	  || { tail -20 build/layout/$*.extract.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.extract.log; echo "magic wrote no extraction of $*"; exit 1; }
 
-picture: doc/lna_core_layout.png
+picture: doc/lna_core_layout.png doc/bypass_layout.png
 
-doc/lna_core_layout.png: build/layout/lna_core.gds layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd layers=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	  -r layout/picture.py
 	@echo "wrote $@"

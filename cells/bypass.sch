@@ -79,15 +79,3 @@ T {T pad's shunt arm, 330 ohm with its heads. With the switches and the
 powered-down amplifier's loads S21 is -3.3 dB at tt and -2.7 dB at ff_cold,
 which holds the 15 dB step where high gain is lowest.
 Its DC path holds the channels at VSS} 560 550 0 0 0.2 0.2 {}
-
-T {estimated wire loads, straps to the RFIN and RFOUT pins} 1000 -300 0 0 0.3 0.3 {}
-C {capa.sym} 1000 -200 0 0 {name=CW1 value=20f m=1}
-C {lab_pin.sym} 1000 -230 0 0 {name=l60 lab=RFIN}
-C {lab_pin.sym} 1000 -170 0 0 {name=l61 lab=VSS}
-C {capa.sym} 1100 -200 0 0 {name=CW2 value=20f m=1}
-C {lab_pin.sym} 1100 -230 0 0 {name=l62 lab=RFOUT}
-C {lab_pin.sym} 1100 -170 0 0 {name=l63 lab=VSS}
-C {capa.sym} 1200 -200 0 0 {name=CW3 value=10f m=1}
-C {lab_pin.sym} 1200 -230 0 0 {name=l64 lab=MID}
-C {lab_pin.sym} 1200 -170 0 0 {name=l65 lab=VSS}
-T {estimated wire load, not a device} 1000 -140 0 0 0.2 0.2 {}
