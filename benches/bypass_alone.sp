@@ -1,9 +1,9 @@
-* Hohna bypass cell alone: S-parameters between 50 ohm ports with GS high
+* Hohna bypass cell alone: S-parameters between 50 ohm ports with GS and PDI high
 Vdd vdd 0 {vdd}
 Vgs gs 0 {vdd}
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xbypass rfin rfout gs vdd 0 bypass
+xbypass rfin rfout gs gs vdd 0 bypass
 
 .control
 op

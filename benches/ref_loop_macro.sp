@@ -12,7 +12,7 @@ xref IBC IBB IBD NG VS PDI PDB VDD VSS FORWARD cgm_ref_loop
 xctrl PD VSS PDI PDB FCH VG VS IBD VDD VSS pd_ctrl
 xbuf D2 RFOUT IBB PDI VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
-xbypass RFIN RFOUT VSS VDD VSS bypass
+xbypass RFIN RFOUT VSS PDI VDD VSS bypass
 .ends
 
 * board as in hohna_fixture, PD held low

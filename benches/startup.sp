@@ -11,7 +11,7 @@ xref IBC IBB IBD NG VS PDI PDB VDD VSS cgm_ref
 xctrl PD VSS PDI PDB FCH VG VS IBD VDD VSS pd_ctrl
 xbuf D2 RFOUT IBB_BUF PDI VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
-xbypass RFIN RFOUT VSS VDD VSS bypass
+xbypass RFIN RFOUT VSS PDI VDD VSS bypass
 Vibc IBC IBC_CORE 0
 Vibb IBB IBB_BUF 0
 .ends

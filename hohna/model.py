@@ -27,7 +27,7 @@ REFERENCE_TEMPERATURE = 290.0
 GROUND = "0"
 
 NODES = ("board", "in", "d1", "s2", "d2", "vg", "vg2", "vdd", "vss", "sink_gate", "src", "block",
-         "out", "mid")
+         "out", "mid", "path_out")
 TRANSISTORS = ("m1", "m2", "m3", "m4")
 # Capacitances of the device's charge model: c_xy is -dQx/dVy, so the current into
 # terminal x holds j w c_xy (v(x) - v(y)). Cgs and Csg differ in a saturated MOSFET.
@@ -40,7 +40,8 @@ TRANSISTOR_KEYS = (*SMALL_SIGNAL_KEYS, "drain_noise")
 # and a capacitance from each end to the body
 PASSIVE_KEYS = ("conductance", "capacitance", "capacitance_a", "capacitance_b")
 
-# Bypass path: MS1 from RFIN to MID, MS2 from MID to RFOUT, MSH and RSH from MID to VSS.
+# Bypass path: MS1 from RFIN to MID, MS2 from MID to PATH_OUT and its DC block on to RFOUT,
+# MSH and RSH from MID to VSS.
 # High gain closes MSH alone, bypass closes MS1 and MS2.
 SWITCHES = ("ms1", "ms2", "msh")
 CLOSED = {"high_gain": ("msh",), "bypass": ("ms1", "ms2")}

@@ -35,6 +35,7 @@ MACRO_NODES = {
     "vg": "xfix.xdut.vg", "vg2": "xfix.xdut.xcore.vg2", "vdd": "xfix.vdd", "vss": "xfix.vss",
     "src": "xfix.xdut.xbuf.source", "sink_gate": "xfix.xdut.xbuf.sink_gate",
     "block": "xfix.xdut.xbuf.block", "mid": "xfix.xdut.xbypass.mid",
+    "path_out": "xfix.xdut.xbypass.path_out",
 }
 
 # Cell nets on the model's nodes; every other net is taken as AC ground
@@ -48,9 +49,13 @@ CELL_NODES = {
 # Bypass path: its cell's nets on model nodes, and each switch by its channel nets, the
 # model's a end first
 PATH_CELL = "bypass"
+MACRO_INSTANCE = "xfix.xdut"
 PATH_INSTANCE = "xfix.xdut.xbypass"
-PATH_NODES = {"rfin": "in", "rfout": "out", "mid": "mid", "vdd": "vdd", "vss": "vss"}
-SWITCH_CHANNELS = {"ms1": ("rfin", "mid"), "ms2": ("rfout", "mid"), "msh": ("mid", "vss")}
+# the cell's control ports, on macro nets of the same names
+PATH_PORTS = ("gs", "pdi")
+PATH_NODES = {"rfin": "in", "rfout": "out", "mid": "mid", "path_out": "path_out", "vdd": "vdd",
+              "vss": "vss"}
+SWITCH_CHANNELS = {"ms1": ("rfin", "mid"), "ms2": ("path_out", "mid"), "msh": ("mid", "vss")}
 SHUNT_RESISTOR_NETS = ("mid", "vss")
 NODE_MAPS = {**CELL_NODES, PATH_CELL: PATH_NODES}
 
@@ -221,9 +226,9 @@ def group_roles(name, device):
 
 
 def passive_devices(cells):
-    """Kit resistors and capacitors with a terminal on a model node."""
+    """Kit resistors and capacitors with a terminal on a model node, RSH left to the path."""
     passives = []
-    for cell, nodes in CELL_NODES.items():
+    for cell, nodes in NODE_MAPS.items():
         for line in cell_lines(cells, cell):
             if line[0].lower() != "x":
                 continue
@@ -231,6 +236,9 @@ def passive_devices(cells):
             if device.kind not in ("resistor", "capacitor"):
                 continue
             a, b = device.nets[:2]
+            if (cell == PATH_CELL and device.kind == "resistor"
+                    and {a, b} == set(SHUNT_RESISTOR_NETS)):
+                continue
             if a in nodes or b in nodes:
                 if nodes.get(a, model.GROUND) != nodes.get(b, model.GROUND):
                     passives.append(device)
@@ -281,9 +289,13 @@ def path_devices(cells):
 
 
 def drive_probes(switches):
-    """Macro paths of the switches' nets that are not model nodes, their gate drives."""
+    """Macro paths of the switches' nets that are not model nodes, their gate drives.
+
+    A drive that is one of the cell's ports (PDI) has the macro's own net name.
+    """
     nets = {net for switch in switches.values() for net in switch["ports"]}
-    return {f"{PATH_CELL}.{net}": f"{PATH_INSTANCE}.{net}"
+    return {f"{PATH_CELL}.{net}": (f"{MACRO_INSTANCE}.{net}" if net in PATH_PORTS
+                                   else f"{PATH_INSTANCE}.{net}")
             for net in sorted(nets) if net not in PATH_NODES}
 
 

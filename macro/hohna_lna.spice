@@ -8,5 +8,5 @@ xref IBC IBB IBD NG VS PDI PDB VDD VSS cgm_ref
 xctrl PD GS PDI PDB FCH VG VS IBD VDD VSS pd_ctrl
 xbuf D2 RFOUT IBB PDI VDD VSS sf_buffer
 xdecap VDD VSS vdd_decap
-xbypass RFIN RFOUT GS VDD VSS bypass
+xbypass RFIN RFOUT GS PDI VDD VSS bypass
 .ends

@@ -29,6 +29,11 @@ XRO OUT BLOCK VSS sky130_fd_pr__res_high_po W=5.73 L=1.9 mult=6 m=6
 XRX IBB FEED VSS sky130_fd_pr__res_high_po W=0.35 L=300 mult=1 m=1
 XMX FEED PD VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1
 .ends
+.subckt bypass RFIN RFOUT GS PDI VDD VSS
+XRSH VSS MID VSS sky130_fd_pr__res_high_po W=2 L=0.8 mult=1 m=1
+XRG1 GATE_IN PDI VSS sky130_fd_pr__res_high_po W=0.35 L=44 mult=1 m=1
+XCB RFOUT PATH_OUT sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=6 m=6
+.ends
 """
 
 
@@ -55,12 +60,14 @@ def test_missing_signal_device_fails():
 def test_passives_on_model_nodes():
     passives = model_bench.passive_devices(model_bench.subcircuits(NETLIST))
     # X8 reaches VSS, X9 has both ends on VDD, X6 is a transistor, and the supply feed
-    # XRX joins two bias nets
-    assert [device.name for device in passives] == ["X7", "X8", "XCout", "XRO"]
+    # XRX joins two bias nets. In the bypass RSH belongs to the path and the gate feed
+    # joins two drive nets, so only the DC block counts.
+    assert [device.name for device in passives] == ["X7", "X8", "XCout", "XRO", "XCB"]
     nodes = model_bench.CELL_NODES["sf_buffer"]
-    cout, rout = passives[2:]
+    cout, rout, block = passives[2:]
     assert [nodes[net] for net in cout.nets[:2]] == ["block", "src"]
     assert [nodes[net] for net in rout.nets[:2]] == ["out", "block"]
+    assert [model_bench.PATH_NODES[net] for net in block.nets[:2]] == ["out", "path_out"]
 
 
 def test_parasitic_capacitors_map_to_model_nodes():

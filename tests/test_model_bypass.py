@@ -9,16 +9,17 @@ from hohna.errors import MeasurementError
 # The bypass cell as an extraction writes it: renumbered, MS1 in two fingers of either
 # orientation, feeds written from either end
 NETLIST = """\
-.subckt bypass RFIN RFOUT GS VDD VSS
+.subckt bypass RFIN RFOUT GS PDI VDD VSS
 X0 SHUNT_DRIVE GS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 X1 MID GATE_IN RFIN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15
 X2 RFIN GATE_IN MID VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15
-X3 GATE_IN SERIES_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=44
-X4 RFOUT GATE_OUT MID VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15
+X3 GATE_IN PDI VSS sky130_fd_pr__res_high_po_0p35 l=44
+X4 PATH_OUT GATE_OUT MID VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15
 X5 SERIES_DRIVE GATE_OUT VSS sky130_fd_pr__res_high_po_0p35 l=44
 X6 MID GATE_SHUNT VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15
 X7 GATE_SHUNT SHUNT_DRIVE VSS sky130_fd_pr__res_high_po_0p35 l=44
 X8 VSS MID VSS sky130_fd_pr__res_high_po_2p00 l=0.8
+X10 RFOUT PATH_OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 C0 RFIN VSS 20f
 C1 MID GATE_IN 1f
 .ends
@@ -37,11 +38,13 @@ def test_path_devices_by_their_nets():
     assert shunt.name == "X8"
 
     # the model's a end first, the gate inside the part, the feed's far end a port
-    assert switches["ms1"]["ports"] == ["rfin", "mid", "vss", "series_drive"]
-    assert switches["ms2"]["ports"] == ["rfout", "mid", "vss", "series_drive"]
+    assert switches["ms1"]["ports"] == ["rfin", "mid", "vss", "pdi"]
+    assert switches["ms2"]["ports"] == ["path_out", "mid", "vss", "series_drive"]
     assert switches["msh"]["ports"] == ["mid", "vss", "shunt_drive"]
     assert all(switch["bulk"] == "vss" for switch in switches.values())
+    # PDI is a port, so its level is the macro's net
     assert model_bench.drive_probes(switches) == {
+        "bypass.pdi": "xfix.xdut.pdi",
         "bypass.series_drive": "xfix.xdut.xbypass.series_drive",
         "bypass.shunt_drive": "xfix.xdut.xbypass.shunt_drive"}
 
@@ -55,7 +58,7 @@ def test_path_wire_loads_map_to_model_nodes():
     (lambda text: text.replace("X6 MID GATE_SHUNT VSS", "X6 MID GATE_SHUNT VDD"), "mid and vss"),
     (lambda text: text.replace("X5 SERIES_DRIVE GATE_OUT", "X5 SERIES_DRIVE GATE_X"), "gate_out"),
     (lambda text: text.replace("X2 RFIN GATE_IN", "X2 RFIN GATE_X"), "more than one gate"),
-    (lambda text: text.replace("X4 RFOUT GATE_OUT MID VSS", "X4 RFOUT GATE_OUT MID nw"), "bulk"),
+    (lambda text: text.replace("X4 PATH_OUT GATE_OUT MID VSS", "X4 PATH_OUT GATE_OUT MID nw"), "bulk"),
     (lambda text: text.replace("X7 GATE_SHUNT", "X7 VDD").replace("X6 MID GATE_SHUNT",
                                                                    "X6 MID VDD"), "model node"),
     (lambda text: text.replace("X8 VSS MID", "X8 VSS nowhere"), "0 resistors"),
@@ -99,7 +102,7 @@ def test_each_state_from_its_own_run():
             for name, ports in terminals.items()})
     path = model_bench.path_parameters(switches, modes)
     assert (path["ms1"]["a"], path["ms1"]["b"], path["ms1"]["body"]) == ("in", "mid", "vss")
-    assert (path["ms2"]["a"], path["ms2"]["b"]) == ("out", "mid")
+    assert (path["ms2"]["a"], path["ms2"]["b"]) == ("path_out", "mid")
     assert (path["msh"]["a"], path["msh"]["b"]) == ("mid", "vss")
     for name in ("ms1", "ms2", "msh"):
         assert path[name]["on"]["conductance"] == pytest.approx(1 / 15)
