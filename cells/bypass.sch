@@ -65,8 +65,8 @@ and M1's Vgd reaches 2.3 V under 0 dBm at ff_cold} 560 250 0 0 0.2 0.2 {}
 
 T {DC block} 960 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {lab_pin.sym} 1000 170 0 0 {name=l40 lab=RFOUT}
-C {lab_pin.sym} 1000 230 0 0 {name=l41 lab=PATH_OUT}
+C {lab_pin.sym} 1000 170 0 0 {name=l90 lab=RFOUT}
+C {lab_pin.sym} 1000 230 0 0 {name=l91 lab=PATH_OUT}
 T {10.8 pF, like Cout, so RFOUT stays AC coupled in bypass too. Without it
 RFOUT sees 20 to 50 ohm to VSS at DC through MS2. -j9 ohm at 1.575 GHz,
 bottom plate on the switch side} 960 250 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-# bypass layout: the switches in one guard ring, gate feeds standing above them, GS buffers between the feeds
+# bypass layout: switches in one guard ring, gate feeds and GS buffers above them, the DC block beside MS2
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/bypass.gds"}]
 
@@ -8,17 +8,27 @@ proc make_mos {type w nf top bottom} {
         w $w l 0.15 nf $nf guard 0 topc $top botc $bottom]
 }
 
-# RSH's 2 um has no generator of its own, so the 1.41 um one draws it wider
+# RSH's 4 um has no generator of its own, so the 1.41 um one draws it wider
 proc make_res {variant w l} {
     return [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_$variant \
         w $w l $l guard 0]
 }
 
-set cell(switch) [make_mos nfet 5 12 1 1]
+# One column of MIM units, plates joined along it by the generator
+proc make_mim {w l units} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $w l $l nx 1 ny $units]
+}
+
+# The switches share strips, so the finger count must stay even
+set fingers 16
+set rsh_width 4
+set cell(switch) [make_mos nfet 5 $fingers 1 1]
 set cell(nbuffer) [make_mos nfet 1 1 1 0]
 set cell(pbuffer) [make_mos pfet 2 1 0 1]
 set cell(feed) [make_res 0p35 0.35 44]
-set cell(shunt) [make_res 1p41 2 0.8]
+set cell(shunt) [make_res 1p41 $rsh_width 0.8]
+set cell(block) [make_mim 30 30 3]
 
 load bypass -silent
 units microns
@@ -33,8 +43,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc place {name key x y} {
-    getcell $::cell($key) child 0 0 parent [grid $x] [grid $y]
+proc place {name key x y {orient 0}} {
+    getcell $::cell($key) $orient child 0 0 parent [grid $x] [grid $y]
     identify X$name
 }
 
@@ -95,12 +105,14 @@ proc ring {x1 y1 x2 y2} {
     tap psd $x2 $y1 $x2 $y2
 }
 
-# Strip centres of a 12-finger switch. The kit puts finger k's gate contact
-# below the channel for even k and above it for odd k.
+# Strip centres of a switch. The kit puts finger k's gate contact below the
+# channel for even k and above it for odd k.
 set pitch 0.48
 proc strips {cx} {
     set result {}
-    for {set i 0} {$i <= 12} {incr i} { lappend result [expr {$cx + ($i - 6) * $::pitch}] }
+    for {set i 0} {$i <= $::fingers} {incr i} {
+        lappend result [expr {$cx + ($i - $::fingers / 2) * $::pitch}]
+    }
     return $result
 }
 
@@ -112,20 +124,27 @@ proc every_other {items start} {
 
 # Switch rows: MS1 and MS2 share the MID strip where they meet, so that MID
 # has one diffusion strip fewer. Their channel nets take the upper halves of
-# the fingers (RFIN and RFOUT) and the lower half (MID).
+# the fingers (RFIN and PATH_OUT) and the lower half (MID).
 set half_finger 2.5
 set gate_y [expr {$half_finger + 0.275}]
 set ms1_x 0
-set ms2_x [expr {12 * $pitch}]
-set shared [expr {6 * $pitch}]
+set ms2_x [expr {$fingers * $pitch}]
+set shared [expr {$fingers / 2 * $pitch}]
 place MS1 switch $ms1_x 0
 place MS2 switch $ms2_x 0
 set ms1 [strips $ms1_x]
 set ms2 [strips $ms2_x]
 
-# Guard ring contact centres, and the cell's edges at its outer sides
-set ring_left -4.7
-set ring_right 9.9
+# Shunt row below, with RSH to the right of MSH
+set msh_x $shared
+set msh_y -6.5
+set msh [strips $msh_x]
+set rsh_half [expr {$rsh_width / 2.0}]
+set rsh_x [expr {[lindex $msh end] + 1.14 + $rsh_half}]
+
+# Guard ring contact centres, and the ring's outer edges
+set ring_left [expr {[lindex $ms1 0] - 1.82}]
+set ring_right [expr {max([lindex $ms2 end] + 1.26, $rsh_x + $rsh_half + 1.0)}]
 set ring_bottom -10.3
 set ring_top 3.9
 set x_left [expr {$ring_left - 0.205}]
@@ -134,7 +153,7 @@ set y_bottom [expr {$ring_bottom - 0.205}]
 
 set upper_low 0.25
 set upper_high [expr {$half_finger - 0.1}]
-set rfin_end [expr {[lindex $ms1 11] + 0.2}]
+set rfin_end [expr {[lindex $ms1 end-1] + 0.2}]
 set rfout_start [expr {[lindex $ms2 1] - 0.2}]
 strap [every_other $ms1 1] $upper_low $upper_high $x_left $rfin_end
 strap [every_other $ms2 1] $upper_low $upper_high $rfout_start $x_right
@@ -149,19 +168,15 @@ strap [concat [every_other $ms1 0] [lrange [every_other $ms2 0] 1 end]] \
 set half_pitch [expr {$pitch / 2.0}]
 set ms1_bar [expr {[lindex $ms1 0] - 0.53}]
 set ms2_bar [expr {[lindex $ms2 end] + 0.53}]
-row $ms1_bar [expr {[lindex $ms1 11] + $half_pitch + 0.145}] $gate_y
-row $ms1_bar [expr {[lindex $ms1 10] + $half_pitch + 0.145}] [expr {-$gate_y}]
+row $ms1_bar [expr {[lindex $ms1 end-1] + $half_pitch + 0.145}] $gate_y
+row $ms1_bar [expr {[lindex $ms1 end-2] + $half_pitch + 0.145}] [expr {-$gate_y}]
 rect m1 $ms1_bar [expr {-$gate_y - 0.115}] [expr {$ms1_bar + 0.2}] [expr {$gate_y + 0.115}]
 row [expr {[lindex $ms2 1] + $half_pitch - 0.145}] $ms2_bar $gate_y
 row [expr {[lindex $ms2 0] + $half_pitch - 0.145}] $ms2_bar [expr {-$gate_y}]
 rect m1 [expr {$ms2_bar - 0.2}] [expr {-$gate_y - 0.115}] $ms2_bar [expr {$gate_y + 0.115}]
 
-# Shunt switch below, MID in its upper half and VSS in its lower half, with
-# RSH beside it
-set msh_x $shared
-set msh_y -6.5
+# Shunt switch, MID in its upper half and VSS in its lower half
 place MSH switch $msh_x $msh_y
-set msh [strips $msh_x]
 set msh_top [expr {$msh_y + $gate_y}]
 set msh_bottom [expr {$msh_y - $gate_y}]
 strap [every_other $msh 1] [expr {$msh_y + $upper_low}] [expr {$msh_y + $upper_high}] \
@@ -169,22 +184,21 @@ strap [every_other $msh 1] [expr {$msh_y + $upper_low}] [expr {$msh_y + $upper_h
 strap [every_other $msh 0] [expr {$msh_y - $upper_high}] [expr {$msh_y - $upper_low}] \
     [expr {[lindex $msh 0] - 0.2}] [expr {[lindex $msh end] + 0.2}]
 set msh_bar [expr {[lindex $msh 0] - 0.53}]
-row $msh_bar [expr {[lindex $msh 11] + $half_pitch + 0.145}] $msh_top
-row $msh_bar [expr {[lindex $msh 10] + $half_pitch + 0.145}] $msh_bottom
+row $msh_bar [expr {[lindex $msh end-1] + $half_pitch + 0.145}] $msh_top
+row $msh_bar [expr {[lindex $msh end-2] + $half_pitch + 0.145}] $msh_bottom
 rect m1 $msh_bar [expr {$msh_bottom - 0.115}] [expr {$msh_bar + 0.2}] [expr {$msh_top + 0.115}]
 
 # RSH's heads to metal 2
-set rsh_x 7.9
 place RSH shunt $rsh_x $msh_y
-set head [expr {$msh_y + 0.345}]
-rect m1 [expr {$rsh_x - 0.95}] $head [expr {$rsh_x + 0.95}] [expr {$head + 2.1}]
-rect via1 [expr {$rsh_x - 0.9}] [expr {$head + 0.05}] [expr {$rsh_x + 0.9}] [expr {$head + 2.05}]
-set head [expr {$msh_y - 2.445}]
-rect m1 [expr {$rsh_x - 0.95}] $head [expr {$rsh_x + 0.95}] [expr {$head + 2.1}]
-rect via1 [expr {$rsh_x - 0.9}] [expr {$head + 0.05}] [expr {$rsh_x + 0.9}] [expr {$head + 2.05}]
+set head_half [expr {$rsh_half - 0.05}]
+set via_half [expr {$rsh_half - 0.1}]
+foreach head [list [expr {$msh_y + 0.345}] [expr {$msh_y - 2.445}]] {
+    rect m1 [expr {$rsh_x - $head_half}] $head [expr {$rsh_x + $head_half}] [expr {$head + 2.1}]
+    rect via1 [expr {$rsh_x - $via_half}] [expr {$head + 0.05}] [expr {$rsh_x + $via_half}] [expr {$head + 2.05}]
+}
 
 # MID joins the switch row to MSH and RSH on metal 2
-set strap_right [expr {$rsh_x + 0.95}]
+set strap_right [expr {$rsh_x + $head_half}]
 rect m2 [expr {[lindex $msh 0] - 0.2}] [expr {$msh_y + $upper_low}] $strap_right [expr {-$upper_high}]
 
 # Guard ring, metal 1 over its taps all round
@@ -192,15 +206,15 @@ ring $ring_left $ring_bottom $ring_right $ring_top
 
 # VSS from MSH and RSH straight down to the ring and the pin
 rect m2 [expr {[lindex $msh 0] - 0.2}] $y_bottom $strap_right [expr {$msh_y - $upper_low}]
-rect via1 [expr {[lindex $msh 0]}] [expr {$ring_bottom - 0.13}] [expr {$rsh_x + 0.8}] [expr {$ring_bottom + 0.13}]
+rect via1 [lindex $msh 0] [expr {$ring_bottom - 0.13}] [expr {$rsh_x + $rsh_half - 0.2}] [expr {$ring_bottom + 0.13}]
 
 # Gate feeds: 44 um bodies standing above the ring, gate heads below
 set feed_bottom 4.9
 set feed_y [expr {$feed_bottom + 24.08}]
 set low_head [expr {$feed_bottom + 1.08}]
-set rg3_x -4.0
-set rg1_x -1.0
-set rg2_x 8.2
+set rg3_x [expr {$ring_left + 0.7}]
+set rg1_x [expr {[lindex $ms1 0] + 1.88}]
+set rg2_x [expr {[lindex $ms2 end] - 0.44}]
 place RG1 feed $rg1_x $feed_y
 place RG2 feed $rg2_x $feed_y
 place RG3 feed $rg3_x $feed_y
@@ -260,17 +274,19 @@ foreach {name x} [list 1 $inv1_x 2 $inv2_x] {
     rect m2 [expr {$drain - 0.15}] [expr {$nmos_y - 0.4}] [expr {$drain + 0.15}] [expr {$line + 0.25}]
 }
 
-# SHUNT_DRIVE to the second inverter and RG3 on metal 2, SERIES_DRIVE over
-# it to RG1 and RG2 on metal 3
+# SHUNT_DRIVE to the second inverter and RG3 on metal 2, SERIES_DRIVE from
+# the second inverter to RG2 on metal 3
 rect m2 [expr {$inv1_x + 0.07}] [expr {$gate_mid - 0.15}] [expr {$inv2_x - 0.6}] [expr {$gate_mid + 0.15}]
 rect m2 [expr {$rg3_x - 0.25}] [expr {$shunt_line - 0.2}] [expr {$inv1_x + 0.37}] [expr {$shunt_line + 0.2}]
 stack $rg3_x $shunt_line
-rect m3 [expr {$rg1_x - 0.25}] [expr {$series_line - 0.25}] [expr {$rg2_x + 0.25}] [expr {$series_line + 0.25}]
-stack $rg1_x $series_line m3
-stack $rg2_x $series_line m3
 set drain [expr {$inv2_x + 0.22}]
+rect m3 [expr {$drain - 0.25}] [expr {$series_line - 0.25}] [expr {$rg2_x + 0.25}] [expr {$series_line + 0.25}]
+stack $rg2_x $series_line m3
 rect m2 [expr {$drain - 0.25}] [expr {$series_line - 0.25}] [expr {$drain + 0.25}] [expr {$series_line + 0.25}]
 rect via2 [expr {$drain - 0.15}] [expr {$series_line - 0.15}] [expr {$drain + 0.15}] [expr {$series_line + 0.15}]
+
+# PDI to RG1's upper head on metal 3
+stack $rg1_x $series_line m3
 
 # VSS up the middle from the ring to the buffers' tap
 set vss_x 2.8
@@ -278,29 +294,71 @@ stack $vss_x $ring_top
 stack $vss_x $vss_rail
 rect m2 [expr {$vss_x - 0.25}] $ring_top [expr {$vss_x + 0.25}] $vss_rail
 
-# GS and VDD out to the right edge on metal 3, over RG2's body
+# GS, VDD and PDI out to the left edge on metal 3, over RG1's and RG3's
+# bodies, since the DC block takes the right side
 set gs_x [expr {$inv1_x - 0.6}]
-rect m3 [expr {$gs_x - 0.25}] [expr {$gate_mid - 0.25}] $x_right [expr {$gate_mid + 0.25}]
+rect m3 $x_left [expr {$gate_mid - 0.25}] [expr {$gs_x + 0.25}] [expr {$gate_mid + 0.25}]
 set vdd_x 6.0
 stack $vdd_x $vdd_rail m3
-rect m3 [expr {$vdd_x - 0.25}] [expr {$vdd_rail - 0.25}] $x_right [expr {$vdd_rail + 0.25}]
+rect m3 $x_left [expr {$vdd_rail - 0.25}] [expr {$vdd_x + 0.25}] [expr {$vdd_rail + 0.25}]
+rect m3 $x_left [expr {$series_line - 0.25}] [expr {$rg1_x + 0.25}] [expr {$series_line + 0.25}]
+
+# DC block: two rows of three MIM units beside MS2. Each row is a generated
+# column turned on its side, with the bottom plate contacts on the array's
+# outer edges, so that the top plates of both rows face each other across
+# the middle gap.
+set plate 30.4
+set gap 1.2
+set unit_pitch [expr {$plate + $gap}]
+set unit_height [expr {$plate + 1.46}]
+set block_half [expr {(3 * $unit_pitch - $gap) / 2.0}]
+set block_left [expr {$x_right + 0.8}]
+set block_x [expr {$block_left + $block_half}]
+set block_right [expr {$block_x + $block_half}]
+set lower_y [expr {$y_bottom + $unit_height / 2.0}]
+set upper_y [expr {$lower_y + $unit_height + $gap}]
+place CB_lower block $block_x $lower_y 90
+place CB_upper block $block_x $upper_y 270
+set lower_top [expr {$lower_y + $unit_height / 2.0}]
+set upper_bottom [expr {$upper_y - $unit_height / 2.0}]
+
+# Bottom plates joined on metal 3 across the gaps
+foreach y [list $lower_y $upper_y] {
+    foreach x [list [expr {$block_x - $unit_pitch + $plate / 2.0}] [expr {$block_x + $plate / 2.0}]] {
+        rect m3 $x [expr {$y - $unit_height / 2.0}] [expr {$x + $gap}] [expr {$y + $unit_height / 2.0}]
+    }
+}
+rect m3 $block_left $lower_top $block_right $upper_bottom
+
+# PATH_OUT from MS2 straight into the lower row's bottom plate
+rect m3 $x_right $upper_low $block_left $upper_high
+
+# RFOUT on metal 4 between the rows, joining all six top plates, out to the
+# right edge past the generator's 0.6 um strap ends. A top plate's edge lies
+# 0.395 um inside its bottom plate's.
+set cell_right [expr {$block_right + 0.6}]
+set rfout_low [expr {$lower_top - 0.395}]
+set rfout_high [expr {$upper_bottom + 0.395}]
+rect m4 [expr {$block_left + 0.2}] $rfout_low $cell_right $rfout_high
 
 # Pins at the edges, in the schematic's order
 set rf_y [expr {($upper_low + $upper_high) / 2.0}]
 label_at RFIN metal3 [expr {$x_left + 0.1}] $rf_y 1
-label_at RFOUT metal3 [expr {$x_right - 0.1}] $rf_y 1
-label_at GS metal3 [expr {$x_right - 0.1}] $gate_mid 1
-label_at VDD metal3 [expr {$x_right - 0.1}] $vdd_rail 1
+label_at RFOUT metal4 [expr {$cell_right - 0.1}] [expr {($rfout_low + $rfout_high) / 2.0}] 1
+label_at GS metal3 [expr {$x_left + 0.1}] $gate_mid 1
+label_at PDI metal3 [expr {$x_left + 0.1}] $series_line 1
+label_at VDD metal3 [expr {$x_left + 0.1}] $vdd_rail 1
 label_at VSS metal2 $shared [expr {$y_bottom + 0.1}] 1
 
 # Inner nets are labelled too, since the merged extraction keeps only
 # labelled names and the model bench reads the switches by their nets
 label_at mid metal2 $shared [expr {-$upper_high - 0.5}]
+label_at path_out metal3 [expr {($x_right + $block_left) / 2.0}] $rf_y
 label_at gate_in metal2 $rg1_x [expr {$gate_y + 1.0}]
 label_at gate_out metal2 $rg2_x [expr {$gate_y + 1.0}]
 label_at gate_shunt metal2 $rg3_x [expr {$shunt_y + 1.0}]
 label_at shunt_drive metal2 [expr {$rg1_x + 0.8}] $shunt_line
-label_at series_drive metal3 [expr {$rg1_x + 0.8}] $series_line
+label_at series_drive metal3 [expr {$rg2_x - 0.8}] $series_line
 
 select top cell
 puts "bypass bounding box [box values] um"
