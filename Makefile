@@ -110,7 +110,7 @@ record-dc-source: python netlists layout
 	$(call record,sparam noise,$(DC_SOURCE),dc_source_record.txt)
 
 record-twotone: python netlists layout
-	$(call record,twotone,,twotone_record.txt)
+	$(call record,twotone twotone_bypass,,twotone_record.txt)
 
 # model bench at every corner, and its IIP3 against the transistor two-tone record
 record-model: python netlists layout
@@ -120,11 +120,11 @@ record-model: python netlists layout
 	@cat doc/records/model_iip3_error.txt
 
 record-blocker: python netlists layout
-	$(call record,blocker,,blocker_record.txt)
+	$(call record,blocker blocker_bypass,,blocker_record.txt)
 
 # gain against input level and against a 1.75 GHz blocker, on transistors
 record-compression: python netlists layout
-	$(call record,compression blocking,,compression_record.txt)
+	$(call record,compression blocking compression_bypass blocking_bypass,,compression_record.txt)
 
 # each block's shortest bench at the crossings, judged by the locked rows
 record-crossings: python netlists layout

@@ -12,12 +12,16 @@
 Vsup vsup 0 {vdd}
 Vpd pdin 0 {vdd}
 
+* GSIN at the supply is high gain, and a deck that sets bypass_on = 1 pulls it low
+.param bypass_on = 0
+Vgsin gsin 0 {vdd * (1 - bypass_on)}
+
 * both tones rise over 5 ns
 Bsource emf 0 V = min(time / 5e-9, 1) * (wanted_emf * sin(6.283185307 * 1.575e9 * time)
 + + blocker_emf * sin(6.283185307 * 1.75e9 * time))
 Rs emf rfin 50
 RL rfout 0 50
-xfix rfin rfout pdin vsup hohna_fixture
+xfix rfin rfout pdin gsin vsup hohna_fixture
 
 .options reltol=1e-4
 .save v(rfout) v(emf)

@@ -19,6 +19,21 @@ SAMPLES_PER_CYCLE = 32
 LEVEL_TOLERANCE_DB = 0.1
 
 
+def blocker_emf(table, source, frequency):
+    """Blocker amplitude in `source` over the last half of the run, in whole cycles."""
+    time = table.scale
+    cycles = math.floor((time[-1] - time[0]) * frequency / 2)
+    if cycles < 4:
+        raise MeasurementError(f"{table.path}: run holds too few blocker cycles")
+    start = time[-1] - cycles / frequency
+    spectrum = WindowSpectrum(time, table.real(source), start, time[-1],
+                              cycles * SAMPLES_PER_CYCLE, f"{table.path} {source}")
+    emf = abs(spectrum.line(frequency))
+    if emf <= 0:
+        raise MeasurementError(f"{table.path}: no blocker at {frequency:g} Hz in {source}")
+    return emf
+
+
 class Level:
     """One blocker run: its available power and the peak of every terminal voltage."""
 
@@ -28,18 +43,7 @@ class Level:
         if not names:
             raise MeasurementError(f"{table.path}: no vds_, vgs_ or vgd_ vectors")
         self.peaks = {name: float(np.max(np.abs(table.real(name)))) for name in names}
-
-        # Blocker amplitude over the last half of the run, in whole cycles
-        time = table.scale
-        cycles = math.floor((time[-1] - time[0]) * frequency / 2)
-        if cycles < 4:
-            raise MeasurementError(f"{table.path}: run holds too few blocker cycles")
-        start = time[-1] - cycles / frequency
-        spectrum = WindowSpectrum(time, table.real(source), start, time[-1],
-                                  cycles * SAMPLES_PER_CYCLE, f"{table.path} {source}")
-        self.emf = abs(spectrum.line(frequency))
-        if self.emf <= 0:
-            raise MeasurementError(f"{table.path}: no blocker at {frequency:g} Hz in {source}")
+        self.emf = blocker_emf(table, source, frequency)
         self.dbm = available_dbm(self.emf, rs)
 
     def worst(self):
@@ -52,8 +56,9 @@ def safe_level(levels, limit):
     """Largest available power below the first level whose worst peak exceeds `limit`.
 
     The peak is interpolated linearly in the EMF amplitude, since a swing that is
-    still linear grows in proportion to it. Returns the power in dBm and whether
-    a level above the limit was found at all.
+    still linear grows in proportion to it. Returns the power in dBm, whether a
+    level above the limit was found at all, and the name of the peak that passed it
+    there (None when none did).
     """
     levels = sorted(levels, key=lambda level: level.emf)
     for index, level in enumerate(levels):
@@ -67,28 +72,36 @@ def safe_level(levels, limit):
         below = levels[index - 1]
         low, high = below.worst()[1], level.worst()[1]
         emf = below.emf + (limit - low) * (level.emf - below.emf) / (high - low)
-        return below.dbm + 20 * math.log10(emf / below.emf), True
-    return levels[-1].dbm, False
+        return below.dbm + 20 * math.log10(emf / below.emf), True, level.worst()[0]
+    return levels[-1].dbm, False, None
 
 
-def blocker_figures(levels, nominal_dbm, limit):
-    """Peaks at the level nearest `nominal_dbm`, and the safe input power."""
+def nominal_level(levels, nominal_dbm):
+    """The run at `nominal_dbm` among at least two runs of distinct levels."""
     if len(levels) < 2:
         raise MeasurementError(f"{len(levels)} blocker level given, at least 2 needed")
-    names = set(levels[0].peaks)
-    for level in levels[1:]:
-        if set(level.peaks) != names:
-            raise MeasurementError(f"{level.path}: not the voltages of {levels[0].path}")
     powers = sorted(level.dbm for level in levels)
     if np.any(np.diff(powers) < LEVEL_TOLERANCE_DB):
         raise MeasurementError("two blocker runs have the same level")
     nominal = min(levels, key=lambda level: abs(level.dbm - nominal_dbm))
     if abs(nominal.dbm - nominal_dbm) > LEVEL_TOLERANCE_DB:
         raise MeasurementError(f"no run at {nominal_dbm:g} dBm (nearest {nominal.dbm:.3g} dBm)")
+    return nominal
+
+
+def blocker_figures(levels, nominal_dbm, limit):
+    """Peaks at the level nearest `nominal_dbm`, and the safe input power."""
+    nominal = nominal_level(levels, nominal_dbm)
+    names = set(levels[0].peaks)
+    for level in levels[1:]:
+        if set(level.peaks) != names:
+            raise MeasurementError(f"{level.path}: not the voltages of {levels[0].path}")
 
     figures = {f"{name}_v": value for name, value in sorted(nominal.peaks.items())}
     figures["worst_v"] = nominal.worst()[1]
-    safe, found = safe_level(levels, limit)
+    safe, found, limiting = safe_level(levels, limit)
     figures["safe_dbm"] = safe
     figures["safe_is_bound"] = 0.0 if found else 1.0
+    if found:
+        figures[f"limited_by_{limiting}"] = 1.0
     return figures

@@ -43,3 +43,11 @@ def run_parameters(header):
     """The .param lines of signoff's header, to restate after a deck's own defaults."""
     return [line for line in logical_lines(Path(header).read_text())
             if line.split()[:1] and line.split()[0].lower() == ".param"]
+
+
+def print_figures(figures, notes):
+    """Figures as name = value lines, as signoff reads them, then the notes."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)

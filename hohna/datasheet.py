@@ -17,6 +17,7 @@ from hohna.errors import MeasurementError
 from hohna.noise import input_noise_power, noise_figure_db
 from hohna.post import parse_arguments
 from hohna.records import record_figures
+from hohna.stress import parse_arguments as parse_stress_arguments
 from hohna.sweep import band_values, require_cover, value_at
 from hohna.touchstone import read_s2p
 from hohna.twoport import magnitude_db
@@ -37,6 +38,14 @@ WAKE_FLOOR_DB = -12.0
 MODEL_LEVELS_DBM = np.linspace(-30.0, -10.0, 41)
 MODEL_LOSS_SHOWN_DB = 3.0
 COMPRESSION_RECORD = "doc/records/compression_record.txt"
+BLOCKER_RECORD = "doc/records/blocker_record.txt"
+
+# Each mode's safe input: its name, the bench whose record lines and command give it, and
+# its column in the figures table
+SAFE_INPUTS = (
+    ("high gain", "blocker", "safe_dbm"),
+    ("bypass", "blocker_bypass", "safe_bypass_dbm"),
+)
 
 SIZE_INCHES = (8, 5)
 DPI = 100
@@ -63,6 +72,8 @@ FIGURES = [
     ("blocker_1db_dbm", min, "{:.2f}"),
     ("blocker_model_dbm", min, "{:.2f}"),
     ("blocker_error_db", largest, "{:.2f}"),
+    ("safe_dbm", min, "{:.2f}"),
+    ("safe_bypass_dbm", min, "{:.2f}"),
 ]
 
 
@@ -90,6 +101,7 @@ class Configuration:
         self.corners = []
         self.rows = {}
         self.benches = {}
+        self.cells = []
         self._read(self.path, [])
         if not self.corners:
             raise MeasurementError(f"{self.path}: no corners")
@@ -110,6 +122,7 @@ class Configuration:
         except (KeyError, TypeError, ValueError) as error:
             raise MeasurementError(f"{path}: corner entry without {error}") from error
         self.rows.update({row["name"]: row for row in data.get("spec", [])})
+        self.cells += data.get("library", {}).get("cells", [])
         self.benches.update({bench["name"]: bench for bench in data.get("bench", [])})
 
     def limit(self, row, bound):
@@ -128,6 +141,23 @@ class Configuration:
             return parse_arguments(words[3:])
         except SystemExit as error:
             raise MeasurementError(f"{self.path}: post of bench {bench} cannot be read") from error
+
+    def limit_v(self, bench):
+        """The largest terminal voltage that the post or command of `bench` holds its peaks to."""
+        entry = self.benches.get(bench, {})
+        words = shlex.split(entry.get("post", entry.get("command", "")))
+        readers = {"hohna.post": parse_arguments, "hohna.stress": parse_stress_arguments}
+        if words[:2] != ["python3", "-m"] or len(words) < 3 or words[2] not in readers:
+            raise MeasurementError(
+                f"{self.path}: bench {bench} has no hohna.post or hohna.stress command")
+        try:
+            options = readers[words[2]](words[3:])
+        except SystemExit as error:
+            raise MeasurementError(
+                f"{self.path}: the command of bench {bench} cannot be read") from error
+        if not hasattr(options, "limit"):
+            raise MeasurementError(f"{self.path}: bench {bench} holds its peaks to no limit")
+        return options.limit
 
 
 # Run folders
@@ -268,6 +298,65 @@ def read_compression(path, corners):
             sweeps[corner.name].append(LossSweep(records[bench][corner.name], name,
                                                  f"{path}, {bench} {corner.name}"))
     return sweeps
+
+
+# Largest safe input of each mode from the blocker record
+
+class SafeInput:
+    """Largest safe blocker level of one mode at one corner, and the peak that sets it."""
+
+    def __init__(self, figures, where):
+        if "safe_dbm" not in figures:
+            raise MeasurementError(f"{where}: no safe_dbm")
+        bound = figures.get("safe_is_bound")
+        if bound not in (0.0, 1.0):
+            raise MeasurementError(f"{where}: no safe_is_bound of 0 or 1")
+        peaks = [name[len("limited_by_"):] for name in figures if name.startswith("limited_by_")]
+        if any(figures[f"limited_by_{peak}"] != 1 for peak in peaks):
+            raise MeasurementError(f"{where}: a limited_by_ figure is not 1")
+        if len(peaks) != (0 if bound else 1):
+            raise MeasurementError(f"{where}: {len(peaks)} limited_by_ figures with safe_is_bound "
+                                   f"of {bound:g}")
+        self.dbm = figures["safe_dbm"]
+        self.bound = bool(bound)
+        self.peak = peaks[0] if peaks else None
+
+
+def read_safe_inputs(path, corners):
+    """Each corner's safe input in every mode of SAFE_INPUTS, from make record-blocker's record."""
+    records = {bench: record_figures(path, bench) for _, bench, _ in SAFE_INPUTS}
+    safe = {}
+    for corner in corners:
+        safe[corner.name] = []
+        for _, bench, _ in SAFE_INPUTS:
+            if corner.name not in records[bench]:
+                raise MeasurementError(f"{path}: no {bench} line at {corner.name}")
+            safe[corner.name].append(SafeInput(records[bench][corner.name],
+                                               f"{path}, {bench} {corner.name}"))
+    return safe
+
+
+def peak_text(name, cells):
+    """'vds_m2' as M2 Vds, and 'bypass_xms1_vgd' as XMS1 in bypass, Vgd."""
+    match = re.fullmatch(r"v(ds|gs|gd)_([a-z0-9]+)", name)
+    if match:
+        return f"{match[2].upper()} V{match[1]}"
+    match = re.fullmatch(r"(\w+)_v(ds|gs|gd)", name)
+    if not match:
+        raise MeasurementError(f"'{name}' names no terminal pair")
+    label, pair = match.groups()
+    for cell in sorted(cells, key=len, reverse=True):
+        if label.startswith(f"{cell}_"):
+            return f"{label[len(cell) + 1:].upper()} in {cell}, V{pair}"
+    return f"{label}, V{pair}"
+
+
+def safe_text(mode, corner, safe, limit, cells):
+    if safe.bound:
+        return (f"safe input in {mode} at {corner}: at least {safe.dbm:.2f} dBm, no peak reaches "
+                f"{limit:g} V within the sweep")
+    return (f"safe input in {mode} at {corner}: {safe.dbm:.2f} dBm, limited by "
+            f"{peak_text(safe.peak, cells)} at {limit:g} V")
 
 
 def _reached(level):
@@ -447,12 +536,13 @@ def plot_compression(path, sweeps, models, levels):
 
 # Figures table
 
-def figures_text(figures):
+def figures_text(figures, notes=()):
     names = [name for name, _, _ in FIGURES if any(name in row for row in figures.values())]
     lines = ["# Hohna datasheet figures at 1.575 GHz from signoff sim: S-parameters, noise and "
              "wake-up of the extracted lna_core, noise from .noise with the source at 290 K, "
              "input compression and blocking from transient runs of the extracted lna_core "
-             "(make record-compression) beside the model's, and the model's error",
+             "(make record-compression) beside the model's, the model's error, and the largest "
+             "safe 1.75 GHz input in high gain and in bypass (make record-blocker)",
              "corner " + " ".join(names)]
     formats = {name: text for name, _, text in FIGURES}
     for corner, row in figures.items():
@@ -466,6 +556,7 @@ def figures_text(figures):
         if measured:
             corner, value = worst(measured, name, pick)
             lines.append(f"worst {name} = {text.format(value)} at {corner}")
+    lines += notes
     return "\n".join(lines) + "\n"
 
 
@@ -481,6 +572,7 @@ def _arguments(argv):
                         help="folder for each corner's Touchstone file")
     parser.add_argument("--compression", default=COMPRESSION_RECORD,
                         help="record of make record-compression")
+    parser.add_argument("--blocker", default=BLOCKER_RECORD, help="record of make record-blocker")
     return parser.parse_args(argv)
 
 
@@ -499,6 +591,8 @@ def make_datasheet(args):
     wakeups = read_wakeups(args.runs, corners, wake)
     models = read_model(args.runs, corners, MODEL_LEVELS_DBM)
     compression = read_compression(args.compression, corners)
+    safe_inputs = read_safe_inputs(args.blocker, corners)
+    limits = [configuration.limit_v(bench) for _, bench, _ in SAFE_INPUTS]
 
     # Figures
     figures = {}
@@ -516,7 +610,16 @@ def make_datasheet(args):
         row["blocker_1db_dbm"] = blocked.level
         row["blocker_model_dbm"] = model.blocker_1db
         row["blocker_error_db"] = _difference(model.blocker_1db, blocked.level)
+        for (_, _, column), safe in zip(SAFE_INPUTS, safe_inputs[name]):
+            row[column] = safe.dbm
         figures[name] = row
+
+    # Each mode's safe input with the peak that sets it
+    notes = []
+    for index, (mode, _, _) in enumerate(SAFE_INPUTS):
+        for corner in corners:
+            notes.append(safe_text(mode, corner.name, safe_inputs[corner.name][index],
+                                   limits[index], configuration.cells))
 
     # Plots
     s21_min = configuration.limit("s21", "min")
@@ -545,7 +648,7 @@ def make_datasheet(args):
         path.write_text(touchstone_text(source, corner))
         written.append(path)
     path = Path(args.runs) / "figures.txt"
-    path.write_text(figures_text(figures))
+    path.write_text(figures_text(figures, notes))
     written.append(path)
     return written
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hohna.blocker import Level, blocker_figures
+from hohna.command import print_figures
 from hohna.compression import Run, blocking_figures, compression_figures, missing_level_note
 from hohna.contributions import noise_shares
 from hohna.edge import read_edge
@@ -315,10 +316,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"hohna.post {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    for note in notes:
-        print(note)
+    print_figures(figures, notes)
     return 0
 
 

@@ -39,6 +39,7 @@ def test_safe_level_and_peaks(post, tmp_path):
     assert figures["safe_dbm"] == pytest.approx(10 * math.log10(0.005 ** 2 / 100 / 1e-3), abs=0.01)
     assert figures["safe_dbm"] == pytest.approx(-36.02, abs=0.01)
     assert figures["safe_is_bound"] == 0
+    assert figures["limited_by_vds_m2"] == 1
 
     # Peaks at 0 dBm, an EMF of 632.5 mV; a negative swing counts by its size
     assert figures["vds_m2_v"] == pytest.approx(1.9 + 8 * 0.6325, abs=1e-3)
@@ -53,6 +54,8 @@ def test_device_that_crosses_first_sets_the_level(post, tmp_path, first, second)
     sweep(tmp_path, {first: (1.88, 10.0), second: (1.78, 10.0)})
     figures = post("blocker")
     assert figures["safe_dbm"] == pytest.approx(-36.02, abs=0.01)
+    assert figures[f"limited_by_{first}"] == 1
+    assert f"limited_by_{second}" not in figures
     assert figures["worst_v"] == pytest.approx(1.88 + 10 * 0.6325, abs=1e-3)
 
 
@@ -67,6 +70,7 @@ def test_sweep_that_stays_below_the_limit_is_a_bound(post, tmp_path):
     figures = post("blocker")
     assert figures["safe_dbm"] == pytest.approx(0, abs=0.01)
     assert figures["safe_is_bound"] == 1
+    assert not any(name.startswith("limited_by") for name in figures)
 
 
 def test_over_the_limit_at_the_lowest_level_fails(post, tmp_path):

@@ -328,7 +328,7 @@ def bench_with_network(folder):
     """benches/compression.sp and blocking.sp, with the fixture and macro in tones.spice
     swapped for NETWORK."""
     kept = [line for line in (ROOT / "benches/tones.spice").read_text().splitlines()
-            if not line.startswith((".include", "Vsup", "Vpd", "xfix"))]
+            if not line.startswith((".include", "Vsup", "Vpd", "Vgsin", "xfix"))]
     options = kept.index(next(line for line in kept if line.startswith(".options")))
     assert any(line.startswith("Bsource") for line in kept)
     (folder / "tones.spice").write_text("\n".join(kept[:options] + NETWORK.splitlines()

@@ -24,12 +24,16 @@ HOP_US = 1e6 / 1.575e9
 NOISE_OPTIONS = types.SimpleNamespace(rs=50.0, t0=290.0)
 
 # Unequal figures at the two corners of the test configuration. The compression record
-# puts the worse input P1dB at ss_hot and the worse blocking level at tt.
+# puts the worse input P1dB at ss_hot and the worse blocking level at tt. The blocker record
+# gives each mode's safe input and the peak that sets it, or None for a sweep that never
+# reaches the limit.
 CORNERS = {
     "tt": {"s21": 5.0, "s11": 0.1, "s12": 0.01, "s22": 0.5, "excess": 1.0, "wake": (0.20, 0.25),
-           "p1db": -19.5, "blocking": -21.0},
+           "p1db": -19.5, "blocking": -21.0,
+           "safe": (-22.0, "vds_m2"), "safe_bypass": (2.9, "lna_core_x6_vgs")},
     "ss_hot": {"s21": 4.0, "s11": 0.2, "s12": 0.02, "s22": 0.25, "excess": 2.0, "wake": (0.30, 0.10),
-               "p1db": -20.5, "blocking": -18.0},
+               "p1db": -20.5, "blocking": -18.0,
+               "safe": (-14.8, "vds_m1"), "safe_bypass": (10.0, None)},
 }
 RECORD_LEVELS = (-30.0, -27.5, -25.0, -20.0, -15.0, -10.0, -5.0)
 
@@ -102,11 +106,28 @@ def write_record(path, corners):
     return path
 
 
+def safe_line(bench, corner, dbm, peak):
+    figures = {"worst_v": 2.5, "safe_dbm": dbm, "safe_is_bound": 0 if peak else 1}
+    if peak:
+        figures[f"limited_by_{peak}"] = 1
+    return f"{bench} {corner}: " + ", ".join(f"{key}={value:g}" for key, value in figures.items())
+
+
+def write_blocker_record(path, corners):
+    lines = ["# Written by make record-blocker: signoff sim of blocker blocker_bypass"]
+    for corner, values in corners.items():
+        lines.append(safe_line("blocker", corner, *values["safe"]))
+        lines.append(safe_line("blocker_bypass", corner, *values["safe_bypass"]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 @pytest.fixture(scope="module")
 def built_runs(tmp_path_factory):
     runs = tmp_path_factory.mktemp("runs")
     make_runs(runs, CORNERS)
     write_record(runs / "compression_record.txt", CORNERS)
+    write_blocker_record(runs / "blocker_record.txt", CORNERS)
     return runs
 
 
@@ -150,7 +171,8 @@ def fake_model(monkeypatch):
 def arguments(runs, tmp_path, *extra):
     return ["--config", str(CONFIG), "--root", str(ROOT), str(runs), str(tmp_path / "plots"),
             "--touchstone", str(tmp_path / "touchstone"),
-            "--compression", str(runs / "compression_record.txt"), *extra]
+            "--compression", str(runs / "compression_record.txt"),
+            "--blocker", str(runs / "blocker_record.txt"), *extra]
 
 
 def compression_level(intercept, lowest=-40.0):
@@ -175,6 +197,10 @@ def test_project_configuration():
     noise = configuration.post_options("noise_sweep")
     assert (noise.file, noise.rs, noise.t0) == ("noise_sweep.txt", 50, 290)
     assert configuration.post_options("sparam").match_band == [1.559e9, 1.606e9]
+    assert configuration.limit_v("blocker") == 1.98
+    assert configuration.limit_v("blocker_bypass") == 2.1
+    assert configuration.cells == ["lna_core", "cgm_ref", "sf_buffer", "pd_ctrl", "vdd_decap",
+                                   "bypass"]
 
 
 def test_corner_description():
@@ -278,7 +304,8 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
     assert rows["corner"] == ["s21_db", "s11_band_db", "s22_db", "s12_db", "nf_db", "nf_band_db",
                               "t_wake_us", "p1db_in_dbm", "p1db_model_dbm", "p1db_error_db",
-                              "blocker_1db_dbm", "blocker_model_dbm", "blocker_error_db"]
+                              "blocker_1db_dbm", "blocker_model_dbm", "blocker_error_db",
+                              "safe_dbm", "safe_bypass_dbm"]
     tt = [float(value) for value in rows["tt"]]
     ss_hot = [float(value) for value in rows["ss_hot"]]
     assert tt[:6] == pytest.approx([13.98, -20, -6.02, -40, 3.01, 3.01], abs=0.006)
@@ -292,11 +319,21 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     model = {corner: compression_level(fake_model[corner]) for corner in ("tt", "ss_hot")}
     assert model["tt"] == pytest.approx(-15.85, abs=0.01)
     assert model["ss_hot"] == pytest.approx(-25.66, abs=0.01)
-    assert tt[7:] == pytest.approx([-19.5, model["tt"], model["tt"] + 19.5,
-                                    -21.0, model["tt"] - 3, model["tt"] - 3 + 21.0], abs=0.006)
-    assert ss_hot[7:] == pytest.approx([-20.5, model["ss_hot"], model["ss_hot"] + 20.5,
-                                        -18.0, model["ss_hot"] - 3, model["ss_hot"] - 3 + 18.0],
-                                       abs=0.006)
+    assert tt[7:13] == pytest.approx([-19.5, model["tt"], model["tt"] + 19.5,
+                                      -21.0, model["tt"] - 3, model["tt"] - 3 + 21.0], abs=0.006)
+    assert ss_hot[7:13] == pytest.approx([-20.5, model["ss_hot"], model["ss_hot"] + 20.5,
+                                          -18.0, model["ss_hot"] - 3, model["ss_hot"] - 3 + 18.0],
+                                         abs=0.006)
+
+    # Safe input of each mode from the blocker record
+    assert tt[13:] == [-22.0, 2.9]
+    assert ss_hot[13:] == [-14.8, 10.0]
+    assert lines[-4:] == [
+        "safe input in high gain at tt: -22.00 dBm, limited by M2 Vds at 1.98 V",
+        "safe input in high gain at ss_hot: -14.80 dBm, limited by M1 Vds at 1.98 V",
+        "safe input in bypass at tt: 2.90 dBm, limited by X6 in lna_core, Vgs at 2.1 V",
+        "safe input in bypass at ss_hot: at least 10.00 dBm, no peak reaches 2.1 V within the sweep",
+    ]
 
     worst = {line.split()[1]: line.split()[3:] for line in lines if line.startswith("worst")}
     assert worst["s21_db"] == ["12.04", "at", "ss_hot"]
@@ -308,6 +345,8 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     assert worst["blocker_1db_dbm"] == ["-21.00", "at", "tt"]
     assert worst["p1db_error_db"] == ["-5.16", "at", "ss_hot"]
     assert worst["blocker_error_db"] == ["-10.66", "at", "ss_hot"]
+    assert worst["safe_dbm"] == ["-22.00", "at", "tt"]
+    assert worst["safe_bypass_dbm"] == ["2.90", "at", "tt"]
 
 
 def test_sweep_without_a_level(runs, tmp_path, fake_model):
@@ -330,7 +369,7 @@ def test_model_that_never_loses_1_db(runs, tmp_path, fake_model, monkeypatch):
     assert datasheet.main(arguments(runs, tmp_path)) == 0
     lines = (runs / "figures.txt").read_text().splitlines()
     rows = {line.split()[0]: line.split()[1:] for line in lines[1:]}
-    assert rows["tt"][7:] == ["-19.50", "-16.00", "3.50", "-21.00", "none", "none"]
+    assert rows["tt"][7:13] == ["-19.50", "-16.00", "3.50", "-21.00", "none", "none"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -475,3 +514,90 @@ def test_model_with_wrong_length_fails(runs, tmp_path, fake_model, monkeypatch):
                         lambda parameters, levels: np.zeros(3))
     with pytest.raises(MeasurementError, match="no finite gain"):
         datasheet.make_datasheet(datasheet._arguments(arguments(runs, tmp_path)))
+
+
+# Safe input from the blocker record
+
+@pytest.mark.parametrize("name, text", [
+    ("vds_m2", "M2 Vds"),
+    ("vgd_sink", "SINK Vgd"),
+    ("lna_core_x6_vgs", "X6 in lna_core, Vgs"),
+    ("lna_x1_vgd", "X1 in lna, Vgd"),
+    ("bypass_xms1_vgd", "XMS1 in bypass, Vgd"),
+    ("xa_xm1_vgs", "xa_xm1, Vgs"),
+])
+def test_peak_names(name, text):
+    assert datasheet.peak_text(name, ["lna", "lna_core", "bypass"]) == text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_safe_input_in_either_order(runs, tmp_path, fake_model, order):
+    levels = [(-3.0, "bypass_xms1_vgd"), (1.5, "lna_core_x0_vgd")][::order]
+    corners = {corner: dict(CORNERS[corner], safe_bypass=level)
+               for corner, level in zip(("tt", "ss_hot"), levels)}
+    write_blocker_record(runs / "blocker_record.txt", corners)
+    assert datasheet.main(arguments(runs, tmp_path)) == 0
+    lines = (runs / "figures.txt").read_text().splitlines()
+    worst = {line.split()[1]: line.split()[3:] for line in lines if line.startswith("worst")}
+    assert worst["safe_bypass_dbm"] == ["-3.00", "at", "tt" if order == 1 else "ss_hot"]
+    device = "XMS1 in bypass, Vgd" if order == 1 else "X0 in lna_core, Vgd"
+    assert lines[-2] == f"safe input in bypass at tt: {levels[0][0]:.2f} dBm, limited by {device} at 2.1 V"
+
+
+def spoil_blocker_record(path, how):
+    lines = path.read_text().splitlines()
+    if how == "missing":
+        path.unlink()
+        return
+    if how == "corner":
+        lines = [line for line in lines if not line.startswith("blocker_bypass ss_hot")]
+    elif how == "no level":
+        lines[1] = lines[1].replace("safe_dbm=", "safe_near_dbm=")
+    elif how == "no flag":
+        lines[1] = lines[1].replace(", safe_is_bound=0", "")
+    elif how == "no device":
+        lines[1] = lines[1].replace(", limited_by_vds_m2=1", "")
+    elif how == "two devices":
+        lines[1] += ", limited_by_vds_m1=1"
+    elif how == "bound with device":
+        lines[4] += ", limited_by_vds_m1=1"
+    elif how == "device not 1":
+        lines[1] = lines[1].replace("limited_by_vds_m2=1", "limited_by_vds_m2=2")
+    elif how == "device name":
+        lines[2] = lines[2].replace("limited_by_lna_core_x6_vgs", "limited_by_lna_core_x6")
+    elif how == "garbled":
+        lines[2] = lines[2].replace("safe_dbm=2.9", "safe_dbm=2.9x")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("how, message", [
+    ("missing", "missing"),
+    ("corner", "no blocker_bypass line at ss_hot"),
+    ("no level", "blocker tt: no safe_dbm"),
+    ("no flag", "no safe_is_bound"),
+    ("no device", "0 limited_by_ figures with safe_is_bound of 0"),
+    ("two devices", "2 limited_by_ figures"),
+    ("bound with device", "1 limited_by_ figures with safe_is_bound of 1"),
+    ("device not 1", "is not 1"),
+    ("device name", "names no terminal pair"),
+    ("garbled", "unreadable figure"),
+])
+def test_missing_or_garbled_blocker_record_fails(runs, tmp_path, capsys, fake_model, how, message):
+    spoil_blocker_record(runs / "blocker_record.txt", how)
+    assert datasheet.main(arguments(runs, tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("hohna.datasheet: ") and message in captured.err
+    assert not (tmp_path / "plots").exists()
+
+
+def test_bench_without_a_limit_fails(tmp_path):
+    path = tmp_path / "config.toml"
+    path.write_text('include = "tests/cases/datasheet.limits.toml"\n[[bench]]\nname = "blocker"\n'
+                    'post = "python3 -m hohna.post sparam"\n[[bench]]\nname = "other"\n'
+                    'deck = "benches/blocker.sp"\n')
+    configuration = datasheet.Configuration(path, ROOT)
+    with pytest.raises(MeasurementError, match="holds its peaks to no limit"):
+        configuration.limit_v("blocker")
+    with pytest.raises(MeasurementError, match="no hohna.post or hohna.stress command"):
+        configuration.limit_v("other")
