@@ -84,3 +84,11 @@ C {lab_pin.sym} -380 770 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} -420 800 0 0 {name=l33 lab=PD}
 C {lab_pin.sym} -380 830 0 0 {name=l34 lab=FEED}
 C {lab_pin.sym} -380 800 0 0 {name=l35 lab=VDD}
+
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=RBLEED W=0.35 L=2200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 -230 0 0 {name=l40 lab=SOURCE}
+C {lab_pin.sym} 200 -170 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 180 -200 0 0 {name=l42 lab=VSS}
+T {2 Mohm bleed. In power-down M3's gate sits at the supply and the source is held only
+by leakage, so in bypass the RFOUT swing through Cout pumps it up over milliseconds,
+and a held 0 dBm blocker took the sink's Vgd to 2.11 V at ff_cold. 0.5 uA in high gain} 160 -150 0 0 0.2 0.2 {}

@@ -271,3 +271,19 @@ The shunt switch MSH was first 10 um (65 ohm at tt) beside RSH's 330 ohm. Driven
 ## A bench read the supply from the wrong plot
 
 The bypass bench sets GSIN to the supply for its high-gain run with `alter`, and first read the supply as `v(vsup)` after the bypass `sp` analysis, which is a vector of 2000 points there, so `alter` stopped with "too many args" and the run had no high-gain file. The bench now reads the supply from the operating point into a shell variable before the `sp` run.
+
+## A powered-down RFIN was left unterminated
+
+With PD high and GS low the path was open and the amplifier off, so RFIN saw only L2 and off devices and took twice its matched swing. Under a 0 dBm blocker at 1.75 GHz at ff_cold RFIN swung from -0.56 to +0.62 V, M1 conducted on the troughs with its gate held at VSS by CG1, D1 overshot to 2.31 V, M1's Vgd reached 2.31 V and the supply drew 0.2 mA (a review run of the isolation state). MS1's gate feed now comes from PDI instead of the GS buffer, so MS1 closes whenever the amplifier is off. In isolation MSH is closed as well, so RFIN is terminated in about 20 ohm and MS2 keeps RFOUT apart. High gain is unchanged, because PDI is low there.
+
+## The bypass noise row read low
+
+The first bypass noise row took .noise alone, which gave 3.91 dB at ss_hot. The path is passive at one temperature, so its noise figure follows from its available gain, F = 1 + (T / 290 K)(1 / Ga - 1), which gives 4.27 dB there. A lone 60 um switch between 50 ohm ports reads 0.97 dB from .noise against 1.18 dB from its available gain, while a plain resistor agrees in both, so the kit's channel noise at zero drain bias is short by about a fifth. The bypass post now computes the passive figure from the bypass S-parameters at the run's temperature, and both figures are rows.
+
+## RFOUT lost its DC block in bypass
+
+Through MS2, RSH and MS1 with L2, RFOUT had 20 to 50 ohm to VSS at DC in bypass, so a next stage that biases its input would be pulled down (a review run with 0.9 V through 1 kohm read 55 mV). CB, a 10.8 pF MIM like Cout, now sits between MS2 and RFOUT. Its -j9 ohm took S22 at ss_hot from -12.6 to -11.5 dB and the step at ff_cold down to 16.1 dB with the 60 um switches (`signoff sim` of the bypass bench with the cell from its schematic), and the drawn cell had read 0.37 dB less loss than its schematic, because the extraction carries no source and drain resistance. The pad's loss was therefore moved from the switches into RSH: switches of 80 um (11 ohm at tt) and RSH of 168 ohm. The res_high_po low corner then adds loss at ff_cold, where high gain is lowest, and the schematic gives S21 from -3.17 dB (ff_cold) to -3.99 dB (ss_hot), a step of at least 16.45 dB, S11 at worst -17.5 dB and S22 at worst -13.6 dB. The passive noise figure above the loss rises to 0.37 dB at ss_hot, because a better match leaves more of the loss dissipative at 85 C.
+
+## A held blocker pumped up the follower's source in bypass
+
+In power-down M3's gate sits at the supply through L3 and its source was held only by leakage (about 2 pA). In bypass the RFOUT swing reaches the source through Cout, M3 conducts a little on each trough, and the source charges up over milliseconds, beyond what a 200 ns stress run shows. From the node's DC current against its voltage, a held 0 dBm blocker at 1.75 GHz would take the sink XM4's Vgd to 2.11 V at ff_cold. RBLEED, 2 Mohm of res_high_po from the follower's source to VSS, now balances the pumping: runs started at 1.5 and 1.6 V drift towards each other, so the source settles near 1.55 V with peaks of 1.8 V (`signoff sim` of a drift deck at ff_cold from several starting levels). It costs 0.5 uA in high gain and about as much in power-down.
