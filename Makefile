@@ -120,7 +120,7 @@ record-model: python netlists layout
 	@cat doc/records/model_iip3_error.txt
 
 record-blocker: python netlists layout
-	$(call record,blocker blocker_bypass,,blocker_record.txt)
+	$(call record,blocker blocker_bypass blocker_isolation,,blocker_record.txt)
 
 # gain against input level and against a 1.75 GHz blocker, on transistors
 record-compression: python netlists layout
@@ -128,7 +128,7 @@ record-compression: python netlists layout
 
 # each block's shortest bench at the crossings, judged by the locked rows
 record-crossings: python netlists layout
-	$(call record,sparam noise model startup wakeup wakeup_pulse pdcurrent function,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
+	$(call record,sparam noise model startup wakeup wakeup_pulse pdcurrent function bypass,--samples 0,crossings_record.txt,records/crossings.toml,$(CROSSINGS))
 
 # lna_core from the project's merged extraction against signoff's own extraction at tt: the same
 # benches with the cell's extracted key left out of a copy of the configuration, so that signoff
@@ -180,10 +180,10 @@ record-mismatch: python netlists layout
 	  done; } > doc/records/mismatch_record.txt
 	@cat doc/records/mismatch_record.txt
 
-# Datasheet plots in doc/plots and Touchstone files in build/touchstone, from runs at every
+# Datasheet plots in doc/plots (the bypass too) and Touchstone files in build/touchstone, from runs at every
 # RF corner with one signoff sim folder a bench.
 DATASHEET_OUT := build/datasheet
-DATASHEET_BENCHES := sparam noise_sweep wakeup wakeup_pulse
+DATASHEET_BENCHES := sparam noise_sweep wakeup wakeup_pulse bypass
 comma := ,
 space := $(subst x, ,x)
 

@@ -209,6 +209,17 @@ def read_networks(runs, corners, options):
     return networks
 
 
+def read_bypass(runs, corners, options):
+    """The bypass bench's S-parameters at every corner."""
+    networks = {}
+    for corner in corners:
+        path = run_folder(runs, "bypass", corner.name) / options.file
+        network = read_s2p(path, z0=options.z0)
+        require_cover(network.f, *SPARAM_SPAN, path)
+        networks[corner.name] = network
+    return networks
+
+
 def touchstone_text(path, corner):
     """The run's Touchstone file behind a comment line that names its corner and source."""
     comment = (f"! Hohna LNA macro, {corner.describe()}, from signoff sim of the sparam bench "
@@ -450,6 +461,36 @@ def plot_sparameter(path, networks, row, column, title, band, limit=None):
     return _save(figure, path)
 
 
+def plot_bypass(path, networks, band, f0, s21_limits, match_limit):
+    """Bypass S21 beside its in-band S11 and S22, a line per corner, with their limits."""
+    figure, (gain, match) = _figure(1, 2)
+    for axes in (gain, match):
+        _band(axes, band)
+    for corner, network in networks.items():
+        inside = (network.f >= SPARAM_SPAN[0]) & (network.f <= SPARAM_SPAN[1])
+        frequency = network.f[inside] / 1e9
+        lines = gain.plot(frequency, magnitude_db(network.s[inside, 1, 0]), label=corner)
+        colour = lines[0].get_color()
+        match.plot(frequency, magnitude_db(network.s[inside, 0, 0]), color=colour,
+                   label=f"S11 {corner}")
+        match.plot(frequency, magnitude_db(network.s[inside, 1, 1]), "--", color=colour,
+                   label=f"S22 {corner}")
+    for value in s21_limits:
+        gain.plot(f0 / 1e9, value, "v", color=LIMIT_COLOUR, markersize=9)
+    gain.plot([], [], "v", color=LIMIT_COLOUR,
+              label=f"limits: {s21_limits[0]:g} to {s21_limits[1]:g} dB at 1.575 GHz")
+    match.plot([band[0] / 1e9, band[1] / 1e9], [match_limit, match_limit], color=LIMIT_COLOUR,
+               linewidth=3, label=f"limit: at most {match_limit:g} dB in band")
+    for axes, title in ((gain, "S21 (dB)"), (match, "S11 and S22 (dB)")):
+        axes.set_xlim(SPARAM_SPAN[0] / 1e9, SPARAM_SPAN[1] / 1e9)
+        axes.set_xlabel("Frequency (GHz)")
+        axes.set_ylabel(title)
+        axes.grid(True, alpha=0.4)
+        axes.legend(fontsize="x-small")
+    gain.set_title("Bypass, GS high, drawn cells")
+    return _save(figure, path)
+
+
 def plot_noise(path, sweeps, band, f0, limit_db, stretch_db):
     figure, (axes,) = _figure()
     _band(axes, band)
@@ -587,6 +628,7 @@ def make_datasheet(args):
 
     # Every input first, so that no file is written from part of the runs
     networks = read_networks(args.runs, corners, sparam)
+    bypass = read_bypass(args.runs, corners, configuration.post_options("bypass"))
     sweeps = read_noise(args.runs, corners, noise)
     wakeups = read_wakeups(args.runs, corners, wake)
     models = read_model(args.runs, corners, MODEL_LEVELS_DBM)
@@ -637,6 +679,9 @@ def make_datasheet(args):
         plot_wakeup(plots / "wakeup.png", wakeups, wake["wakeup"].limit_db,
                     configuration.limit("wakeup", "max")),
         plot_compression(plots / "gain_compression.png", compression, models, MODEL_LEVELS_DBM),
+        plot_bypass(plots / "bypass.png", bypass, band, sparam.f0,
+                    (configuration.limit("bypass_s21", "min"), configuration.limit("bypass_s21", "max")),
+                    configuration.limit("bypass_s11", "max")),
     ]
 
     # Touchstone files and the figures table

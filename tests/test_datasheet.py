@@ -77,6 +77,8 @@ def make_runs(runs, corners):
         write_s2p(path / "sparam.s2p", SWEEP,
                   constant_network(values["s21"], values["s11"], values["s12"], values["s22"]))
         write_noise(folder(runs, "noise_sweep", corner) / "noise_sweep.txt", values["excess"])
+        write_s2p(folder(runs, "bypass", corner) / "bypass.s2p", SWEEP,
+                  constant_network(0.7, 0.1, 0.7, 0.1))
         for bench, rise, release, ready in [("wakeup", 0, 0.1e-6, values["wake"][0]),
                                             ("wakeup_pulse", 0.05e-6, 0.15e-6, values["wake"][1])]:
             tone_run(folder(runs, bench, corner) / f"{bench}.txt", 0.6e-6,
@@ -287,7 +289,7 @@ def test_datasheet_with_model(runs, tmp_path, fake_model, capsys):
     assert datasheet.main(arguments(runs, tmp_path)) == 0
     printed = capsys.readouterr().out.splitlines()
     plots = ["sparam_s21.png", "sparam_s11.png", "sparam_s22.png", "noise_figure.png",
-             "wakeup.png", "gain_compression.png"]
+             "wakeup.png", "gain_compression.png", "bypass.png"]
     assert printed == ([f"wrote {tmp_path / 'plots' / name}" for name in plots]
                        + [f"wrote {tmp_path / 'touchstone' / name}"
                           for name in ["hohna_tt.s2p", "hohna_ss_hot.s2p"]]

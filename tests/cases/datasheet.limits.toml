@@ -39,3 +39,14 @@ max = 3.5
 name = "wakeup"
 figure = "wakeup.t_wake_us"
 max = 1
+
+[[spec]]
+name = "bypass_s21"
+figure = "bypass.s21_db"
+min = -6
+max = -1
+
+[[spec]]
+name = "bypass_s11"
+figure = "bypass.s11_db"
+max = -10

@@ -10,6 +10,11 @@ deck = "benches/sparam.sp"
 post = "python3 -m hohna.post sparam"
 
 [[bench]]
+name = "bypass"
+deck = "benches/bypass.sp"
+post = "python3 -m hohna.post bypass"
+
+[[bench]]
 name = "noise_sweep"
 deck = "benches/noise_sweep.sp"
 post = "python3 -m hohna.post noise --file noise_sweep.txt"
