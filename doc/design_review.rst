@@ -10,7 +10,9 @@ bias to M1's own source, with the margin step and the gain step, was reviewed
 in the same way (R25 to R30), and the bias built for it was given to one
 reviewer who had only the specification, that revision and the change (V1 to
 V6). The revision after the bias landed, with benches that fit CI and real
-coils, was reviewed in the same way (R31 to R35). Each row below is a failing
+coils, was reviewed in the same way (R31 to R35), and the bypass built for the
+gain step was given to one reviewer who had only the specification, the plan and
+the change (B1 to B4). Each row below is a failing
 case that was shown, the fix taken into the design, and the test or run that
 covers it. "Open" rows are also in the pending list of the sign-off
 configuration. Figures named "extracted" come from the drawn core.
@@ -290,9 +292,23 @@ configuration. Figures named "extracted" come from the drawn core.
        gate-oxide budgets, since M1 passes the whole input current whatever
        follows it.
      - blocker
-     - The gain step is a bypass: the amplifier is powered down and a
-       switched path carries RFIN to RFOUT.
-     - Not built yet; the gain step is the next block.
+     - The gain step is a bypass: GS powers the amplifier down through the
+       same path as PD (pd_ctrl's PDI), and a series-shunt-series path of
+       nfet_01v8 switches with a res_high_po T pad carries RFIN to RFOUT.
+       The switches' gates ride on 45 kohm feeds, so their Vgs stays near
+       the supply under a 0 dBm swing.
+     - Rows bypass_s21, bypass_step, bypass_s11, bypass_s22, bypass_nf,
+       bypass_nf_passive, bypass_current, gs_enter, gs_leave,
+       gs_leave_l2_dc, gs_leave_surge, s12 and model_bypass at every corner
+       (extracted), the fault bypass_shunt_phase, and the bypass runs of
+       ``make record-twotone``, ``make record-compression`` and
+       ``make record-blocker``. In the records every bypass figure meets the plan's budget at every
+       corner: two-tone IIP3 at least +17.3 dBm (ss_hot, -20 dBm a tone),
+       input P1dB at least +9.6 dBm and the 1 dB blocking level at least
+       +6.9 dBm (ss_hot), and peak Vgs and Vgd at most 2.05 V under 0 dBm
+       (M1's gate to D1 at ff_cold). With -40 dBm tones the kit's switch
+       model reads IIP3 below +10 dBm, which stays pending
+       (bypass_iip3_weak_tones).
    * - R26
      - A bias that follows RFIN's DC level closes a positive loop through
        M1 and L2 (0.57 at DC with 43.5 ohm), stretches its time constants
@@ -464,3 +480,47 @@ configuration. Figures named "extracted" come from the drawn core.
        ohm; NF at ss_hot 4.41 dB, all within 5 dB, 25% within 4.2 dB in
        the series form); s11_mismatch_budget and m1_current_sigma pending.
        The record runs on the macro with only lna_core drawn. Open.
+   * - B1
+     - With PD high and GS low the path was open and the amplifier off, so
+       RFIN was unterminated and swung to 0.62 V under a 0 dBm blocker at
+       ff_cold. M1 conducted on the troughs, D1 overshot to 2.31 V and M1's
+       Vgd reached 2.31 V, and the supply drew 0.2 mA.
+     - major
+     - MS1 follows PDI, so it closes whenever the amplifier is off, and in
+       isolation MSH terminates RFIN in about 20 ohm. MS2 stays open, so
+       RFOUT is still isolated.
+     - The isolation run of ``make record-blocker`` (blocker_isolation): peak
+       Vgs and Vgd of every transistor at most 2.02 V under 0 dBm (MS1 at
+       ff_cold), and the largest safe input +8.8 dBm there. Closed.
+   * - B2
+     - The bypass noise row read .noise, which gave 3.91 dB at ss_hot where
+       the path's available gain at 85 C gives 4.27 dB (Bosma). A lone
+       switch between 50 ohm ports reads 0.97 dB from .noise against a
+       1.18 dB bound, so the kit's channel noise at zero drain bias is low.
+     - major
+     - The bypass post computes the noise figure from the available gain
+       at the circuit temperature as well, and both figures are rows.
+     - Rows bypass_nf and bypass_nf_passive at every corner; post tests of
+       the passive figure at 290 and 580 K.
+   * - B3
+     - R25's coverage did not exist yet: no record ran the bypass for
+       IIP3, compression, blocking or the peak gate voltages, while the
+       margins of MS1's Vgd were 41 to 56 mV at ff under 0 dBm.
+     - major
+     - Bypass runs at every corner in the two-tone, compression and
+       blocker records, the last reading the peak Vgs, Vgd and Vds of
+       every transistor of the macro from the run's own netlist.
+     - ``make record-twotone``, ``make record-compression`` and
+       ``make record-blocker`` (doc/records). The stress run finds
+       all 112 transistors of the macro itself. A blocker held for
+       milliseconds pumps the follower's source, which RBLEED now holds
+       (design notes). Closed, but for the IIP3 at weak tones in R25.
+   * - B4
+     - In bypass RFOUT had a DC path to VSS through MS2 and RSH, so a next
+       stage that biases its input through 1 kohm was pulled from 0.9 V to
+       55 mV, against RFOUT's promise of an on-chip DC block.
+     - minor
+     - A 10.8 pF MIM (CB, like Cout) between MS2 and RFOUT. The T pad was
+       re-centred with it.
+     - Rows bypass_s21, bypass_s22 and bypass_step with CB in place.
+       Closed.

@@ -6,6 +6,8 @@ The core is a low-voltage modified cascode. The input drives M1 at its source, s
 
 The bias holds M1's gm whatever the DC resistance of the input coil L2. A constant-gm reference made of M1's own 5 um fingers (K = 15) has the sources of its core units, its resistor and every NG-gated device on a net VS, and a two-stage amplifier in the core (the sense amplifier) holds VS at the DC level of RFIN, sensed through RSN and CSN, by sinking the reference's current through MN. M1 takes the reference's NG as its gate, so it always sees a core unit's gate-source voltage and runs at the units' current density, whether L2 carries 0.5 or 43.5 ohm. M2 takes its gate from a replica of two of its fingers, MR2, in a loop that holds the replica's drain 0.25 V below VDD; MR2's source sits on SR, which a second amplifier and its sink MNR hold at S2's DC level, sensed through RSS and CSS, so M2 and its replica see the same Vgs whatever L4's DC drop. After a power-down release the clamp MCL ties VS to RFIN until the sense amplifier's output X has risen, so VS cannot float up and M1 cannot surge while MN's gate slews.
 
+For strong signals the GS pin selects a bypass. GS powers the amplifier down through the same path as PD (pd_ctrl makes PDI, PD or GS, for every block) and closes a switched path from RFIN to RFOUT: two series nfet_01v8 switches, MS1 and MS2, with a shunt switch MSH between them that is open in bypass and closed otherwise, and RSH from the middle node to VSS, so the switches and RSH form a T pad of about 3.3 dB. The switches' channels sit at VSS, and their gates are fed through 45 kohm, so each gate rides on the channel's swing and keeps its Vgs near the supply under a 0 dBm input. MS1 follows PDI rather than GS, so that RFIN is also terminated when the amplifier is powered down without the bypass, and a 10.8 pF MIM (CB) keeps RFOUT AC coupled in bypass as Cout does in high gain.
+
 ```
                  VDD              VDD                VDD
                   |                |                  |
