@@ -32,50 +32,64 @@ For strong signals the GS pin selects a bypass. GS powers the amplifier down thr
 
 ## Results
 
-The figures below come from `signoff run signoff/hohna.toml` in the CI run of 2026-12-25 on a clean clone of main (its spec table, build/signoff/hohna/spec/table.md). Every row simulates lna_core from the project's merged capacitance extraction of its layout, with the other blocks from their schematics with estimated wire loads and the coils as lumped models. The model rows come from the model bench of the same run, which takes its parameters from that netlist at the same corner. doc/datasheet.md gives every figure with its source, and the plots. signoff's own table calls such rows "met on the schematic", because not every block of the macro is drawn. The CI run printed SIGNOFF OPEN for hohna, with two budget rows on the pending list, and SIGNOFF PASS for lna_core.
+The figures below come from `signoff run signoff/hohna.toml` in the CI run of 2026-12-25 on a clean clone of main (its spec table, build/signoff/hohna/spec/table.md). Every row simulates lna_core and the bypass from the project's merged capacitance extraction of their layouts, with the other blocks from their schematics with estimated wire loads and the coils as lumped models. The model rows come from the model bench of the same run, which takes its parameters from that netlist at the same corner. doc/datasheet.md gives every figure with its source, and the plots. signoff's own table calls such rows "met on the schematic", because not every block of the macro is drawn. The CI run printed SIGNOFF OPEN for hohna, with two budget rows on the pending list, and SIGNOFF PASS for lna_core and the bypass.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21 at 1.575 GHz | at least 11 dB | 13.30 dB | ff_cold | met |
-| Noise figure at 1.575 GHz | at most 5 dB | 4.26 dB | ss_hot | met |
-| Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -11.49 dB | ff_cold | met |
-| IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | -4.31 dBm | ss_cold | met, model |
+| S21 at 1.575 GHz | at least 11 dB | 13.25 dB | ff_cold | met |
+| Noise figure at 1.575 GHz | at most 5 dB | 4.25 dB | ss_hot | met |
+| Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -11.79 dB | ff_cold | met |
+| IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | -4.41 dBm | ss_cold | met, model |
 | Wake-up to within 1 dB of final gain | at most 1 us | 0.57 us | ss_hot | met |
-| Power-down current at 85 C | at most 5 uA | 0.067 uA | ff_cold | met |
+| Power-down current at 85 C | at most 5 uA | 0.92 uA | ff_cold | met |
 | Supply power at tt | at most 21 mW | 18.96 mW | tt | met |
-| Noise figure at tt (stretch) | at most 3.5 dB | 3.45 dB | tt | met |
-| IIP3 (stretch) | at least -5 dBm | -4.31 dBm | ss_cold | met, model |
-| Least Rollett K, 10 MHz to 10 GHz | at least 1 | 4.79 | ff_cold | met |
+| Noise figure at tt (stretch) | at most 3.5 dB | 3.44 dB | tt | met |
+| IIP3 (stretch) | at least -5 dBm | -4.41 dBm | ss_cold | met, model |
+| Least Rollett K, 10 MHz to 10 GHz | at least 1 | 4.80 | ff_cold | met |
 | Reference current after start-up | at least 1 uA | 12.5 uA | ff_cold | met |
-| Transient gain from zero supply | at least 11 dB | 13.23 dB | ff_cold | met (13.95 dB at tt) |
-| S21 over 10 mismatch samples at tt | at least 11 dB | 13.74 dB | sample 3 | met |
-| Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.04 dB | sample 7 | met |
+| Transient gain from zero supply | at least 11 dB | 13.18 dB | ff_cold | met (13.91 dB at tt) |
+| S21 over 10 mismatch samples at tt | at least 11 dB | 13.48 dB | sample 1 | met |
+| Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.01 dB | sample 7 | met |
 | Model S21 against the extracted transistors | within 1 dB | 0.02 dB | tt | met |
 
 The project's own rows in signoff/hohna.toml hold the same limits with real coils, and the budgets of the bias revision. The coils come in two forms, both stated conditions of every figure: the series form, where each coil's whole loss at 1.575 GHz (Q = 10) is a series resistance, so L2 carries 43.5 ohm of DC resistance; and the parallel form, where a coil has a DC resistance of its own (rdc_l1 to rdc_l4, any value from 0 to the whole loss) and the rest of its loss across it. The rows run L2 alone at 0.5 ohm, and every coil at 0.5 ohm.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, L2 at 0.5 ohm / every coil at 0.5 ohm | at least 11 dB | 13.38 / 12.32 dB | ff_cold | met |
-| Worst S11, L2 at 0.5 ohm / every coil | at most -9 dB | -11.21 / -10.70 dB | ff_cold | met |
-| Least K, L2 at 0.5 ohm / every coil | at least 1 | 4.67 / 5.17 | ff_cold | met |
-| Noise figure, L2 at 0.5 ohm / every coil | at most 5 dB | 4.13 / 4.43 dB | ss_hot | met |
+| S21, L2 at 0.5 ohm / every coil at 0.5 ohm | at least 11 dB | 13.33 / 12.27 dB | ff_cold | met |
+| Worst S11, L2 at 0.5 ohm / every coil | at most -9 dB | -11.50 / -10.93 dB | ff_cold | met |
+| Least K, L2 at 0.5 ohm / every coil | at least 1 | 4.69 / 5.18 | ff_cold | met |
+| Noise figure, L2 at 0.5 ohm / every coil | at most 5 dB | 4.13 / 4.42 dB | ss_hot | met |
 | Wake-up, L2 at 0.5 ohm / every coil / after a 100 ns PD pulse | at most 1 us | 0.41 / 0.42 / 0.45 us | ss_hot | met |
 | Supply power at tt, L2 at 0.5 ohm / every coil | at most 21 mW | 19.71 / 19.85 mW | tt | met |
 | Supply power budget at tt, every form | at most 20.5 mW | 19.85 mW | every coil at 0.5 ohm | met |
-| Peak supply current after a release over its settled value, every form and both releases | at most 1.5 | 1.23 | ss_cold, L2 at 0.5 ohm | met |
-| Noise figure budget, series form and L2 at 0.5 ohm | at most 4.2 dB | 4.26 dB | ss_hot, series | missed, pending |
-| Worst S11 over 10 mismatch samples at ff_cold, both L2 forms | at most -9 dB | -9.82 dB | sample 7, L2 at 0.5 ohm | met |
-| The same, budget | at most -10.5 dB | -9.82 dB | sample 7, L2 at 0.5 ohm | missed, pending |
+| Peak supply current after a release over its settled value, every form, both releases and a GS fall | at most 1.5 | 1.22 | ss_cold, L2 at 0.5 ohm | met |
+| Noise figure budget, series form and L2 at 0.5 ohm | at most 4.2 dB | 4.25 dB | ss_hot, series | missed, pending |
+| Worst S11 over 10 mismatch samples at ff_cold, both L2 forms | at most -9 dB | -9.42 dB | sample 7, L2 at 0.5 ohm | met |
+| The same, budget | at most -10.5 dB | -9.42 dB | sample 7, L2 at 0.5 ohm | missed, pending |
 | FCH once settled | at most 0.1 V | 1.2 mV | ss_hot, L2 at 0.5 ohm | met |
 | Phase margin of the source loop, series form | at least 45 deg | 73.6 deg | ss_cold | met |
 | Peak gain of the positive sensing loop | at most -3 dB | -4.38 dB | ff_cold, series | met |
 | Phase margin of the reference's PG loop / NG loop | at least 45 deg | 56.1 / 70.7 deg | ff_cold / ss_hot | met |
 | Phase margin of M2's replica gate loop / source loop | at least 45 deg | 86.2 / 86.8 deg | ff_cold / tt | met |
+| S12 at 1.575 GHz, bypass off | at most -30 dB | -34.5 dB | ff_cold | met |
 
-At tt in the series form the run gives S21 of 13.94 dB, NF of 3.45 dB, in-band S11 of -13.94 dB (Rin 37.2 ohm), S22 of -24.8 dB at 1.575 GHz, S12 of -36.0 dB, K of 6.04, 18.96 mW with M1 at 2.73 mA and M2 at 2.01 mA, and a wake-up of 0.36 us. Over fixed-seed mismatch samples M1's current spreads with a sigma of 6.9% at tt (30 samples, `signoff sim signoff/hohna.toml sparam --samples 30`) and 9.0% at ff_cold (100 samples, `make record-mismatch`), against the plan's 3% at tt. Noise comes from ngspice's .noise with the source referred to 290 K at every corner; its operating point converges by gmin stepping at every corner, with no transient fallback.
+The bypass rows, also the project's own, hold the plan's budget for the gain step at every corner on the drawn cells:
 
-signoff/pending lists what is not met or not built, with its reason: the noise-figure budget of 4.2 dB at ss_hot (best 4.26 dB in the series form) and the S11 budget of -10.5 dB over the ff_cold mismatch samples (best -9.82 dB), each after three recorded attempts in doc/design_notes.md; M1's current sigma; the gain step; the layout of cgm_ref, sf_buffer, pd_ctrl and vdd_decap; and the assembled macro. Over 100 fixed-seed samples (`make record-mismatch`, doc/records/mismatch_record.txt) every sample meets the specification's S11 and NF limits at ff_cold and ss_hot in both L2 forms; the worst S11 is -9.70 dB at ff_cold with 0.5 ohm, where 77% of the samples meet the -10.5 dB budget, and the worst NF 4.41 dB at ss_hot in the series form, where 25% meet the 4.2 dB budget.
+| Row, GS high unless stated | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21 at 1.575 GHz | -6 to -1 dB | -3.38 dB | -3.86 dB | -3.36 dB | -2.96 dB |
+| Step from high gain | at least 15 dB | 17.28 dB | 17.61 dB | 17.43 dB | 16.21 dB |
+| Worst S11 / S22, 1.559 to 1.606 GHz | at most -10 dB | -18.3 / -12.9 dB | -17.2 / -12.4 dB | -17.8 / -12.7 dB | -17.1 / -12.8 dB |
+| NF less the path's loss, .noise / from the available gain | at most 0.5 dB | -0.42 / -0.15 dB | 0.00 / 0.29 dB | -0.79 / -0.53 dB | -0.87 / -0.50 dB |
+| Supply current at 85 C | at most 5 uA | 0.61 uA | 0.45 uA | 0.45 uA | 0.98 uA |
+| GS rise to within 1 dB of the bypass gain | at most 1 us | 0.006 us | 0.010 us | 0.009 us | 0.005 us |
+| GS fall to within 1 dB of high gain, series / L2 at 0.5 ohm | at most 1 us | 0.36 / 0.27 us | 0.57 / 0.41 us | 0.38 / 0.37 us | 0.24 / 0.22 us |
+| Model bypass S21 less the transistors' | within 0.5 dB | 0.015 dB | 0.013 dB | 0.016 dB | 0.014 dB |
+
+At tt in the series form the run gives S21 of 13.90 dB, NF of 3.44 dB, in-band S11 of -14.51 dB (Rin 37.7 ohm), S22 of -22.8 dB at 1.575 GHz, S12 of -35.9 dB, K of 6.05, 18.96 mW with M1 at 2.73 mA and M2 at 2.01 mA, and a wake-up of 0.36 us. Over fixed-seed mismatch samples M1's current spreads with a sigma of 6.9% at tt (30 samples, `signoff sim signoff/hohna.toml sparam --samples 30`) and 9.0% at ff_cold (100 samples, `make record-mismatch`), against the plan's 3% at tt; both were run on the design before the bypass, whose new devices reshuffle the fixed-seed draws. The power-down current is now 0.92 uA at ff, 85 C, most of it through RBLEED, the 2 Mohm bleed on the follower's source that holds it down in bypass. Noise comes from ngspice's .noise with the source referred to 290 K at every corner; its operating point converges by gmin stepping at every corner, with no transient fallback.
+
+signoff/pending lists what is not met or not built, with its reason: the noise-figure budget of 4.2 dB at ss_hot (best 4.25 dB in the series form) and the S11 budget of -10.5 dB over the ff_cold mismatch samples (best -9.42 dB), each after three recorded attempts in doc/design_notes.md; M1's current sigma; the bypass two-tone record, which its post refuses at three corners, and the bypass IIP3 at weak tones; the layout of cgm_ref, sf_buffer, pd_ctrl and vdd_decap; and the assembled macro. Over 100 fixed-seed samples on the design before the bypass (`make record-mismatch`, doc/records/mismatch_record.txt) every sample meets the specification's S11 and NF limits at ff_cold and ss_hot in both L2 forms; the worst S11 is -9.70 dB at ff_cold with 0.5 ohm, where 77% of the samples meet the -10.5 dB budget, and the worst NF 4.41 dB at ss_hot in the series form, where 25% meet the 4.2 dB budget.
 
 `make record-noise` splits F - 1 by block on the schematic (the extracted core renumbers its devices) and reads M1's channel noise with the gamma bench. From doc/records/noise_record.txt:
 
@@ -90,17 +104,23 @@ signoff/pending lists what is not met or not built, with its reason: the noise-f
 | Follower | 0.06 (0.07) | 0.05 for the rest |
 | M1's gamma, S_id / (4 k T gm) with flicker noise | 1.56 (1.67) | |
 
-M1 dominates the noise, because Rin sits near 37 ohm at tt to leave room for the match at ff_cold. The other records in doc/records, each naming the command that wrote it, hold the transistors' two-tone IIP3 (-3.10 dBm at tt, -4.28 dBm at worst, ss_cold), their input P1dB (-14.8 dBm at tt, -16.0 dBm at ss_cold) and 1 dB blocking level at 1.75 GHz (-16.5 dBm at tt, -18.4 dBm at ff_cold), the peak device voltages under a 0 dBm blocker (M2's drain-source voltage reaches 3.37 V at ff_cold, so the largest safe input there is -44.9 dBm), the loop margins, the corner crossings, the DC-grounded source and the package sweeps. Every row of the crossings record is met except the tt stretch noise figure and the noise budget at the hot crossings (4.24 dB at tt, 85 C, 1.62 V), and the function run at ff_cold with res and cap high, whose gain still moved 0.145 dB after 1.2 us, so that its post refused it.
+M1 dominates the noise, because Rin sits near 37 ohm at tt to leave room for the match at ff_cold. The other records in doc/records, each naming the command that wrote it, hold the transistors' two-tone IIP3 (-3.13 dBm at tt, -4.40 dBm at worst, ss_cold), their input P1dB (-14.8 dBm at tt, -16.0 dBm at ss_cold) and 1 dB blocking level at 1.75 GHz (-16.5 dBm at tt, -18.4 dBm at ff_cold), the peak device voltages under a 0 dBm blocker (M2's drain-source voltage reaches 3.38 V at ff_cold, so the largest safe input in high gain there is -44.9 dBm), the loop margins, the corner crossings, the DC-grounded source and the package sweeps. Every row of the crossings record is met except the tt stretch noise figure and the noise budget at the hot crossings (4.24 dB at tt, 85 C, 1.62 V), and the function run at ff_cold with res and cap high, whose gain still moved after 1.2 us, so that its post refused it; the bypass rows are met at every crossing.
+
+In bypass the records give an input P1dB of +9.6 dBm at worst (ss_hot) and a 1 dB blocking level at 1.75 GHz of +6.9 dBm (ss_hot), both from `make record-compression` on the design before RBLEED, and a two-tone IIP3 of +17.0 dBm at ss_hot with -20 dBm a tone (`make record-twotone`), whose post refuses tt, ss_cold and ff_cold (design notes). Under a 0 dBm blocker at 1.75 GHz the stress run of `make record-blocker` reads the peak Vgs, Vgd and Vds of all 112 transistors of the macro from the run's own netlist: in bypass the worst is 2.05 V (M1's gate to D1, ff_cold), and powered down with GS low 2.02 V (MS1, ff_cold), both within the 2.1 V budget, so the largest safe input for a 200 ns burst is +4.2 dBm in bypass and +8.8 dBm in isolation at ff_cold.
 
 ## Model
 
 hohna/model.py solves the whole signal path by nodal analysis, from a 50 ohm EMF through the input network, the coupled L1, L4 and C2, M2, the D2 load and the follower with its sink, Cout and the 50 ohm load, to the supply and ground bond wires. Its hand equations for the common-gate input follow the seed paper (Goda, Salama and Soliman, Noise analysis for low-voltage low-power CMOS RF LNA, section 2.2 and appendices A and B), with gmb carried through. Distortion comes from the method of nonlinear currents, with quadratic and cubic terms of M1, M2 and the follower fitted to DC sweeps. The model bench (`signoff sim signoff/hohna.toml model --corner tt`) runs the macro for its operating point, S-parameters and noise, simulates the kit devices of the signal path alone at their terminal voltages, writes model_params.json in its run folder and prints the model's figures beside the transistors'. `python3 -m hohna.model FILE` reads such a file again.
 
-`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.025 dB of the extracted transistors and its noise figure within 0.01 dB of .noise. Its IIP3 lies within 0.07 dB of the two-tone runs at ss_hot, ss_cold and ff_cold and 0.49 dB above them at tt (-2.61 against -3.10 dBm). Its cubic terms read the input P1dB 1.9 to 2.7 dB later than transient runs of the extracted core, and the 1 dB blocking level 1.1 to 2.3 dB later (doc/records/compression_record.txt and `make datasheet`), so the datasheet takes both from the transistors.
+`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.025 dB of the extracted transistors and its noise figure within 0.01 dB of .noise. Its IIP3 lies within 0.08 dB of the two-tone runs at ss_hot, ss_cold and ff_cold and 0.44 dB above them at tt (-2.69 against -3.13 dBm). In bypass its S21 lies within 0.02 dB of the drawn path at every corner (row model_bypass), from the switches' on and off admittances, RSH and the powered-down amplifier, each simulated alone at its bias. Its cubic terms read the input P1dB 1.9 to 2.7 dB later than transient runs of the extracted core, and the 1 dB blocking level 1.1 to 2.3 dB later (doc/records/compression_record.txt and `make datasheet`), so the datasheet takes both from the transistors.
 
 The drawn core (`make layout`, 77,200 um^2 with its guard rings and supply plates; the picture is made by `make picture`):
 
 ![lna_core layout](doc/lna_core_layout.png)
+
+The drawn bypass (7,481 um^2, most of it the DC block CB), with its own configuration signoff/bypass.toml (DRC, LVS, extraction and its S21 alone between 50 ohm ports, -3.06 dB at tt and -2.67 to -3.50 dB over the corners):
+
+![bypass layout](doc/bypass_layout.png)
 
 ## Sign-off
 
@@ -155,11 +175,11 @@ The benches feed VDD through a 1 nH, 0.3 ohm bond wire, tie chip VSS to board gr
 | Folder | Contents |
 |---|---|
 | cells/ | xschem leaf cells: lna_core, cgm_ref, sf_buffer, pd_ctrl, vdd_decap, bypass |
-| layout/ | the Magic Tcl script that draws lna_core, its merged extraction and the script for its picture |
+| layout/ | the Magic Tcl scripts that draw lna_core and the bypass, their merged extraction and the script for their pictures |
 | macro/ | the hand-written SPICE macro hohna_lna and the coil models |
 | benches/ | ngspice decks and the board fixture |
 | hohna/ | the Python post-processing package (`python3 -m hohna.post BENCH`) and the model |
-| signoff/ | the sign-off configurations (the macro, and the drawn core with DRC and LVS), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the macro, and the drawn core and bypass with DRC and LVS), the locked limits and the pending list |
 | records/ | the configuration of the corner crossings, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest suite, with its test inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes, plots and records |

@@ -287,3 +287,7 @@ Through MS2, RSH and MS1 with L2, RFOUT had 20 to 50 ohm to VSS at DC in bypass,
 ## A held blocker pumped up the follower's source in bypass
 
 In power-down M3's gate sits at the supply through L3 and its source was held only by leakage (about 2 pA). In bypass the RFOUT swing reaches the source through Cout, M3 conducts a little on each trough, and the source charges up over milliseconds, beyond what a 200 ns stress run shows. From the node's DC current against its voltage, a held 0 dBm blocker at 1.75 GHz would take the sink XM4's Vgd to 2.11 V at ff_cold. RBLEED, 2 Mohm of res_high_po from the follower's source to VSS, now balances the pumping: runs started at 1.5 and 1.6 V drift towards each other, so the source settles near 1.55 V with peaks of 1.8 V (`signoff sim` of a drift deck at ff_cold from several starting levels). It costs 0.5 uA in high gain and about as much in power-down.
+
+## The bypass two-tone record lost its floor with the bleed
+
+Before RBLEED, `make record-twotone` gave the bypass an IIP3 of +17.3 to +22.6 dBm at every corner with -20 dBm a tone. Rerun with RBLEED, its post refuses tt, ss_cold and ff_cold, because the IM3 lines stand only 5 to 12 dB above the line midway between the tones. That line is leakage from a tone amplitude that drifts within the 400 ns window: with the bleed M3 conducts on every trough, and the follower's source settles under the tones with a time constant of about 20 us (2 Mohm with Cout), far beyond any bench. At -10 dBm a tone the margin shrinks further (4 to 6 dB), as the pumping grows with the level. The record keeps the refusals, and the item stays in the pending list.
