@@ -486,7 +486,9 @@ def plot_bypass(path, networks, band, f0, s21_limits, match_limit):
         axes.set_xlabel("Frequency (GHz)")
         axes.set_ylabel(title)
         axes.grid(True, alpha=0.4)
-        axes.legend(fontsize="x-small")
+    gain.set_ylim(s21_limits[0] - 3, s21_limits[1] + 1)
+    gain.legend(fontsize="x-small", loc="lower right")
+    match.legend(fontsize="x-small", loc="lower right")
     gain.set_title("Bypass, GS high, drawn cells")
     return _save(figure, path)
 

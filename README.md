@@ -112,7 +112,7 @@ In bypass the records give an input P1dB of +9.6 dBm at worst (ss_hot) and a 1 d
 
 hohna/model.py solves the whole signal path by nodal analysis, from a 50 ohm EMF through the input network, the coupled L1, L4 and C2, M2, the D2 load and the follower with its sink, Cout and the 50 ohm load, to the supply and ground bond wires. Its hand equations for the common-gate input follow the seed paper (Goda, Salama and Soliman, Noise analysis for low-voltage low-power CMOS RF LNA, section 2.2 and appendices A and B), with gmb carried through. Distortion comes from the method of nonlinear currents, with quadratic and cubic terms of M1, M2 and the follower fitted to DC sweeps. The model bench (`signoff sim signoff/hohna.toml model --corner tt`) runs the macro for its operating point, S-parameters and noise, simulates the kit devices of the signal path alone at their terminal voltages, writes model_params.json in its run folder and prints the model's figures beside the transistors'. `python3 -m hohna.model FILE` reads such a file again.
 
-`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.025 dB of the extracted transistors and its noise figure within 0.01 dB of .noise. Its IIP3 lies within 0.08 dB of the two-tone runs at ss_hot, ss_cold and ff_cold and 0.44 dB above them at tt (-2.69 against -3.13 dBm). In bypass its S21 lies within 0.02 dB of the drawn path at every corner (row model_bypass), from the switches' on and off admittances, RSH and the powered-down amplifier, each simulated alone at its bias. Its cubic terms read the input P1dB 1.9 to 2.7 dB later than transient runs of the extracted core, and the 1 dB blocking level 1.1 to 2.3 dB later (doc/records/compression_record.txt and `make datasheet`), so the datasheet takes both from the transistors.
+`make record-model` records the model at every corner (doc/records/model_record.txt) and its IIP3 against the transistor two-tone record (doc/records/model_iip3_error.txt). The model's S21 lies within 0.025 dB of the extracted transistors and its noise figure within 0.01 dB of .noise. Its IIP3 lies within 0.08 dB of the two-tone runs at ss_hot, ss_cold and ff_cold and 0.44 dB above them at tt (-2.69 against -3.13 dBm). In bypass its S21 lies within 0.02 dB of the drawn path at every corner (row model_bypass), from the switches' on and off admittances, RSH and the powered-down amplifier, each simulated alone at its bias. Its cubic terms read the input P1dB 1.9 to 2.6 dB later than transient runs of the extracted core, and the 1 dB blocking level 1.0 to 2.3 dB later (doc/records/compression_record.txt and `make datasheet`), so the datasheet takes both from the transistors.
 
 The drawn core (`make layout`, 77,200 um^2 with its guard rings and supply plates; the picture is made by `make picture`):
 

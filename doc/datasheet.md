@@ -89,20 +89,20 @@ The following figures have no limit. The S-parameters and input resistance come 
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|
-| S22 at 1.575 GHz | -24.8 dB | -23.3 dB | -27.7 dB | -15.4 dB | extracted layout |
-| S12 at 1.575 GHz | -36.0 dB | -37.0 dB | -36.5 dB | -34.6 dB | extracted layout |
-| Input resistance at 1.575 GHz | 37.2 ohm | 41.3 ohm | 39.1 ohm | 31.1 ohm | extracted layout |
+| S22 at 1.575 GHz | -24.1 dB | -24.4 dB | -30.3 dB | -14.7 dB | extracted layout |
+| S12 at 1.575 GHz, bypass off | -35.9 dB | -36.9 dB | -36.4 dB | -34.5 dB | extracted layout |
+| Input resistance at 1.575 GHz | 37.7 ohm | 41.8 ohm | 39.6 ohm | 31.6 ohm | extracted layout |
 | M1 / M2 current | 2.73 / 2.01 mA | 2.96 / 2.19 mA | 2.53 / 1.83 mA | 1.72 / 1.25 mA | extracted layout |
-| IIP3 from a transient two-tone run | -3.10 dBm | -4.12 dBm | -4.28 dBm | -2.81 dBm | extracted layout |
-| Model IIP3 less the two-tone run's | 0.49 dB | 0.03 dB | -0.03 dB | 0.07 dB | model and extracted layout |
+| IIP3 from a transient two-tone run | -3.13 dBm | -4.13 dBm | -4.40 dBm | -2.83 dBm | extracted layout |
+| Model IIP3 less the two-tone run's | 0.44 dB | -0.08 dB | -0.02 dB | 0.08 dB | model and extracted layout |
 | Input 1 dB compression | -14.8 dBm | -15.5 dBm | -16.0 dBm | -14.7 dBm | extracted layout, transient |
 | Input 1 dB compression, model | -12.2 dBm | -13.6 dBm | -13.8 dBm | -12.4 dBm | model |
-| Model's input P1dB less the transistors' | 2.65 dB | 1.91 dB | 2.21 dB | 2.36 dB | model and extracted layout |
+| Model's input P1dB less the transistors' | 2.61 dB | 1.86 dB | 2.18 dB | 2.31 dB | model and extracted layout |
 | 1.75 GHz blocker for 1 dB of gain loss | -16.5 dBm | -15.3 dBm | -15.9 dBm | -18.4 dBm | extracted layout, transient |
-| 1.75 GHz blocker for 1 dB of gain loss, model | -14.4 dBm | -14.3 dBm | -14.8 dBm | -16.1 dBm | model |
-| Model's blocking level less the transistors' | 2.08 dB | 1.05 dB | 1.13 dB | 2.31 dB | model and extracted layout |
+| 1.75 GHz blocker for 1 dB of gain loss, model | -14.5 dBm | -14.3 dBm | -14.9 dBm | -16.2 dBm | model |
+| Model's blocking level less the transistors' | 2.04 dB | 1.01 dB | 1.09 dB | 2.26 dB | model and extracted layout |
 | Gain lost under a -30 dBm 1.75 GHz blocker | 0.03 dB | 0.03 dB | 0.03 dB | 0.04 dB | model |
-| Largest safe input at 1.75 GHz | -22.0 dBm | -14.8 dBm | -15.0 dBm | -44.9 dBm | extracted layout |
+| Largest safe input at 1.75 GHz, high gain | -22.0 dBm | -14.8 dBm | -15.1 dBm | -44.9 dBm | extracted layout |
 
 ## Linearity
 
@@ -110,9 +110,9 @@ The model gives IIP3 from the quadratic and cubic terms of M1, M2 and the follow
 
 Input compression and blocking come from transient runs of the extracted core (`make record-compression`, doc/records/compression_record.txt), because the model's cubic terms read both too late. The compression bench drives one tone at 1.575 GHz from -30 to -5 dBm, and the blocking bench a -40 dBm tone at 1.575 GHz beside a 1.75 GHz blocker from -30 to -10 dBm, both through the board fixture. The levels lie 1 dB apart near the 1 dB points and 2.5 dB apart elsewhere. Each level is a run of its own that starts from the operating point and settles for 320 cycles of the tone. The gain is then read from a spectrum of the last 72 cycles, which are also 80 cycles of the blocker, so every mixing product falls on a line. Each 1 dB point is interpolated between levels and counted from the gain at the lowest level. The time step is 1/64 of the blocker's cycle. Both benches take about 11 minutes of ngspice run time a corner (the run folders of the record of 2026-12-25, taken while other records ran beside it).
 
-The model reads the input P1dB 1.9 to 2.7 dB later than the transistors, and the blocking level 1.1 to 2.3 dB later (`make datasheet`, build/datasheet/figures.txt), so its figures stand beside the transistors' in the table and as dashed lines in the plot. The dashed lines stop once the model has lost 3 dB, since its cubic terms hold only a few dB past the 1 dB point. The model counts its loss from -40 dBm and the record from -30 dBm, where the gain is already a few hundredths of a dB below S21.
+The model reads the input P1dB 1.9 to 2.6 dB later than the transistors, and the blocking level 1.0 to 2.3 dB later (`make datasheet`, build/datasheet/figures.txt), so its figures stand beside the transistors' in the table and as dashed lines in the plot. The dashed lines stop once the model has lost 3 dB, since its cubic terms hold only a few dB past the 1 dB point. The model counts its loss from -40 dBm and the record from -30 dBm, where the gain is already a few hundredths of a dB below S21.
 
-The largest safe input is the 1.75 GHz blocker level that keeps every terminal pair of M1, M2, the follower and its sink within 1.98 V, from a transient run with a 0 dBm blocker scaled down (`make record-blocker`). M2's drain-source voltage limits it at every corner: under a 0 dBm blocker it peaks at 3.14 V at tt and 3.37 V at ff_cold, where its quiescent drain-source voltage is already close to 1.98 V, so the figure there is -44.9 dBm. A phone transmitter next to the wrist can exceed these levels, so stronger signals are meant for the bypass.
+The largest safe input is the 1.75 GHz blocker level that keeps every terminal pair of M1, M2, the follower and its sink within 1.98 V, from a transient run with a 0 dBm blocker scaled down (`make record-blocker`). M2's drain-source voltage limits it at every corner: under a 0 dBm blocker it peaks at 3.14 V at tt and 3.38 V at ff_cold, where its quiescent drain-source voltage is already close to 1.98 V, so the figure there is -44.9 dBm. A phone transmitter next to the wrist can exceed these levels, so stronger signals are meant for the bypass.
 
 ## Bypass
 
