@@ -303,12 +303,13 @@ configuration. Figures named "extracted" come from the drawn core.
        (extracted), the fault bypass_shunt_phase, and the bypass runs of
        ``make record-twotone``, ``make record-compression`` and
        ``make record-blocker``. In the records every bypass figure meets the plan's budget at every
-       corner: two-tone IIP3 at least +17.3 dBm (ss_hot, -20 dBm a tone),
-       input P1dB at least +9.6 dBm and the 1 dB blocking level at least
-       +6.9 dBm (ss_hot), and peak Vgs and Vgd at most 2.05 V under 0 dBm
-       (M1's gate to D1 at ff_cold). With -40 dBm tones the kit's switch
-       model reads IIP3 below +10 dBm, which stays pending
-       (bypass_iip3_weak_tones).
+       corner: input P1dB at least +9.6 dBm and the 1 dB blocking level at
+       least +6.9 dBm (ss_hot), and peak Vgs and Vgd at most 2.05 V under
+       0 dBm (M1's gate to D1 at ff_cold). The two-tone IIP3 is +17.0 dBm
+       at ss_hot with -20 dBm a tone, but since RBLEED the post refuses the
+       other corners, and with -40 dBm tones the kit's switch model read
+       IIP3 below +10 dBm. Both stay pending (bypass_twotone_record and
+       bypass_iip3_weak_tones). Open.
    * - R26
      - A bias that follows RFIN's DC level closes a positive loop through
        M1 and L2 (0.57 at DC with 43.5 ohm), stretches its time constants
@@ -514,7 +515,7 @@ configuration. Figures named "extracted" come from the drawn core.
        ``make record-blocker`` (doc/records). The stress run finds
        all 112 transistors of the macro itself. A blocker held for
        milliseconds pumps the follower's source, which RBLEED now holds
-       (design notes). Closed, but for the IIP3 at weak tones in R25.
+       (design notes). The two-tone part stays open with R25.
    * - B4
      - In bypass RFOUT had a DC path to VSS through MS2 and RSH, so a next
        stage that biases its input through 1 kohm was pulled from 0.9 V to
