@@ -1,5 +1,6 @@
 """Pieces shared by the command benches, which run their own ngspice decks."""
 
+import math
 import os
 from pathlib import Path
 
@@ -51,3 +52,10 @@ def print_figures(figures, notes):
         print(f"{name} = {value:.6g}")
     for note in notes:
         print(note)
+
+
+def require_finite(figures):
+    """Raise MeasurementError for a figure that is not a finite number."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}, not a finite number")

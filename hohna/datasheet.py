@@ -199,21 +199,11 @@ def sparam_figures(network, source, f0, band):
     }
 
 
-def read_networks(runs, corners, options):
+def read_networks(runs, corners, options, bench="sparam"):
+    """The S-parameters that `bench` wrote at every corner."""
     networks = {}
     for corner in corners:
-        path = run_folder(runs, "sparam", corner.name) / options.file
-        network = read_s2p(path, z0=options.z0)
-        require_cover(network.f, *SPARAM_SPAN, path)
-        networks[corner.name] = network
-    return networks
-
-
-def read_bypass(runs, corners, options):
-    """The bypass bench's S-parameters at every corner."""
-    networks = {}
-    for corner in corners:
-        path = run_folder(runs, "bypass", corner.name) / options.file
+        path = run_folder(runs, bench, corner.name) / options.file
         network = read_s2p(path, z0=options.z0)
         require_cover(network.f, *SPARAM_SPAN, path)
         networks[corner.name] = network
@@ -630,7 +620,7 @@ def make_datasheet(args):
 
     # Every input first, so that no file is written from part of the runs
     networks = read_networks(args.runs, corners, sparam)
-    bypass = read_bypass(args.runs, corners, configuration.post_options("bypass"))
+    bypass = read_networks(args.runs, corners, configuration.post_options("bypass"), "bypass")
     sweeps = read_noise(args.runs, corners, noise)
     wakeups = read_wakeups(args.runs, corners, wake)
     models = read_model(args.runs, corners, MODEL_LEVELS_DBM)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from hohna.blocker import Level, blocker_figures
-from hohna.command import print_figures
+from hohna.command import print_figures, require_finite
 from hohna.compression import Run, blocking_figures, compression_figures, missing_level_note
 from hohna.contributions import noise_shares
 from hohna.edge import read_edge
@@ -310,9 +310,7 @@ def main(argv=None):
     try:
         figures = args.measure(args, run_folder(args.dir))
         figures, notes = figures if isinstance(figures, tuple) else (figures, [])
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}, not a finite number")
+        require_finite(figures)
     except MeasurementError as error:
         print(f"hohna.post {args.bench}: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from hohna.blocker import blocker_emf, nominal_level, safe_level
-from hohna.command import bench_files, logical_lines, print_figures, run_parameters
+from hohna.command import bench_files, logical_lines, print_figures, require_finite, run_parameters
 from hohna.errors import MeasurementError
 from hohna.twotone import available_dbm
 from hohna.wrdata import read_table
@@ -417,9 +417,7 @@ def main(argv=None):
     args = parse_arguments(argv)
     try:
         figures, notes = run(args)
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasurementError(f"{name} is {value}, not a finite number")
+        require_finite(figures)
     except (MeasurementError, OSError) as error:
         print(f"hohna.stress: {error}", file=sys.stderr)
         return 1
