@@ -137,6 +137,8 @@ make test       # installs the Python packages and runs the tests
 
 lna_core is simulated from the project's merged extraction (layout/extract.tcl, `make layout`): Magic's `ext2spice merge aggressive` after a `flatten` joins parallel fingers into one card with `M=N`, and the script adds `mult=N`, since the kit scales mismatch by 1/sqrt(l w mult). signoff takes it through `extracted` in signoff/hohna.toml once it matches the schematic and keeps at least half of Magic's capacitance. `make record-extraction` compares it with signoff's own extraction at tt in the series form (doc/records/extraction_record.txt): M1 2.732 mA and M2 2.013 mA in both, S21 13.938 dB (13.942 dB from signoff's extraction), S11 -13.94 dB (-13.97 dB), NF 3.448 dB (3.448 dB), and M1's current sigma over ten samples 7.1% (8.4%). The samples are different draws, since signoff draws each device of the netlist in order and its own extraction holds 203 devices against 71, so the sigmas agree only as estimates from ten samples. Every bench stays within 5 core-minutes a corner over all its cases; the longest, the wake-up bench, takes 134 to 167 core-seconds.
 
+The blocker, two-tone, model and crossings records were written by the final design. The compression record was written with the bypass in place but before RBLEED, the follower's 2 Mohm bleed. The package sweeps and the noise, loop, DC-source, extraction and mismatch records were written by the design before the bypass, so they lack the bypass cell, the PDI enable and RBLEED, and the mismatch draws have since been reshuffled by the new devices.
+
 `signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. The records below write doc/records/FILE, each naming the command that wrote it, with the corners run side by side:
 
 - `make sweep-bondwire` and `make sweep-ground` sweep the package's VDD bond wire (0.5 to 2 nH) and VSS inductance (0.05 to 0.3 nH) at every corner and record S21, S11 and K.
