@@ -133,7 +133,7 @@ make signoff    # netlists the cells, draws and extracts the core, installs the 
 make test       # installs the Python packages and runs the tests
 ```
 
-`.ci/run` does both from a clean tree and prints signoff/pending. On this machine's 8 cores, from a fresh clone with an empty HOME (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`), it took 5 min 45 s on 2026-12-25, exit status 0: 438 tests in 50 s, and in `signoff run` the spec rows of hohna took 245 s, with SIGNOFF OPEN for hohna (the two budget rows of the pending list) and SIGNOFF PASS for lna_core and the bypass.
+`.ci/run` does both from a clean tree and prints signoff/pending. On this machine's 8 cores, from a fresh clone with an empty HOME (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`), it took 5 min 45 s on 2026-12-25, exit status 0: 438 tests in 50 s, and in `signoff run` the spec rows of hohna took 237 s, with SIGNOFF OPEN for hohna (the two budget rows of the pending list) and SIGNOFF PASS for lna_core and the bypass.
 
 lna_core is simulated from the project's merged extraction (layout/extract.tcl, `make layout`): Magic's `ext2spice merge aggressive` after a `flatten` joins parallel fingers into one card with `M=N`, and the script adds `mult=N`, since the kit scales mismatch by 1/sqrt(l w mult). signoff takes it through `extracted` in signoff/hohna.toml once it matches the schematic and keeps at least half of Magic's capacitance. `make record-extraction` compares it with signoff's own extraction at tt in the series form (doc/records/extraction_record.txt): M1 2.732 mA and M2 2.013 mA in both, S21 13.938 dB (13.942 dB from signoff's extraction), S11 -13.94 dB (-13.97 dB), NF 3.448 dB (3.448 dB), and M1's current sigma over ten samples 7.1% (8.4%). The samples are different draws, since signoff draws each device of the netlist in order and its own extraction holds 203 devices against 71, so the sigmas agree only as estimates from ten samples. Every bench stays within 5 core-minutes a corner over all its cases; the longest, the wake-up bench, takes 134 to 167 core-seconds.
 
