@@ -1,20 +1,7 @@
 * Hohna reference start-up: slow supply ramp, PD pulse, supply sag and a forced collapse
 .include macro/coils.spice
 .include benches/fixture.spice
-
-* The macro's blocks are wired here as in hohna_lna, with ammeters in the two
-* reference outputs so that their currents can be read.
-.subckt hohna_probed RFIN RFOUT PD VDD VSS
-xcore RFIN D1 S2 D2 IBC_CORE NG VG VS PDI PDB FCH VDD VSS lna_core
-xcoils RFIN D1 S2 D2 VDD VSS hohna_coils
-xref IBC IBB IBD NG VS PDI PDB VDD VSS cgm_ref
-xctrl PD VSS PDI PDB FCH VG VS IBD VDD VSS pd_ctrl
-xbuf D2 RFOUT IBB_BUF PDI VDD VSS sf_buffer
-xdecap VDD VSS vdd_decap
-xbypass RFIN RFOUT VSS PDI VDD VSS bypass
-Vibc IBC IBC_CORE 0
-Vibb IBB IBB_BUF 0
-.ends
+.include benches/probed.spice
 
 * supply ramps over 20 us, PD pin high from 40 to 42 us, then the supply
 * sags to 0.9 V for 2 us at 50 us with PD held low
@@ -40,7 +27,7 @@ xdrv pdin 0 0 vsup vsup pd sky130_fd_sc_hd__inv_2
 Rs rfsrc 0 50
 Cdc rfsrc rfin 1n
 RL rfout 0 50
-xdut rfin rfout pd vdd vss hohna_probed
+xdut rfin rfout pd vss vdd vss hohna_probed
 
 .save v(vsup) v(pd) i(v.xdut.vibc) i(v.xdut.vibb) v(xdut.xref.pg) v(xdut.ng) v(xdut.xref.det)
 .control
