@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all python netlists layout picture test signoff sweep-bondwire sweep-ground record-noise \
   record-dc-source record-twotone record-model record-blocker record-compression record-crossings record-loops \
-  record-extraction record-mismatch datasheet clean
+  record-extraction record-mismatch record-startup datasheet clean
 
 all: netlists layout
 
@@ -179,6 +179,29 @@ record-mismatch: python netlists layout
 	      --expect $(MISMATCH_SAMPLES) || exit 1; \
 	  done; } > doc/records/mismatch_record.txt
 	@cat doc/records/mismatch_record.txt
+
+# Start-up from a slow supply ramp with PD low, 30 fixed-seed samples a case: the 20 us ramp at
+# every crossing of the supply and temperature ends with typical, slow and fast transistors, then
+# other ramps and the coil forms at 1.62 V and -20 C. signoff sim exits 1 on a missed row as well as
+# on a failed run, so a case fails here only when it prints no figures.
+STARTUP_OUT := build/records/record-startup
+
+record-startup: python netlists layout
+	@rm -rf $(STARTUP_OUT) && mkdir -p $(STARTUP_OUT) doc/records
+	@run() { name=$$1; shift; \
+	    signoff sim signoff/hohna.toml startup_ramp --samples 30 -j 8 --out $(STARTUP_OUT)/$$name "$$@" \
+	      > $(STARTUP_OUT)/$$name.log 2>&1; \
+	    grep -E '^startup_ramp ' $(STARTUP_OUT)/$$name.log \
+	      || { tail -5 $(STARTUP_OUT)/$$name.log >&2; echo "record-startup: $$name printed no figures" >&2; exit 1; }; }; \
+	  { echo "# Written by make record-startup: signoff sim signoff/hohna.toml startup_ramp --samples 30 (seeds 1 to 30),"; \
+	    echo "# series coil form and a 20 us ramp unless stated; each line gives the least and greatest figure over the samples"; \
+	    run crossings --corner tt,ss_hot,ff_cold --at vdd=1.62,1.98 --at temp=-20,85; \
+	    run ramps --corner tt,ff_cold --at vdd=1.62 --at temp=-20 --at tramp=10u,100u,1m; \
+	    run l2 --corner tt,ff_cold --at vdd=1.62 --at temp=-20 --at rdc_l2=0.5; \
+	    run coils --corner tt,ff_cold --at vdd=1.62 --at temp=-20 \
+	      --at rdc_l1=0.5 --at rdc_l2=0.5 --at rdc_l3=0.5 --at rdc_l4=0.5; \
+	  } > doc/records/startup_record.txt
+	@cat doc/records/startup_record.txt
 
 # Datasheet plots in doc/plots (the bypass too) and Touchstone files in build/touchstone, from runs at every
 # RF corner with one signoff sim folder a bench.

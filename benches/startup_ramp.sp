@@ -3,8 +3,10 @@
 .include benches/fixture.spice
 .include benches/probed.spice
 
-* supply ramps over 20 us, no initial conditions
-Vsup vsup 0 pwl(0 0 20u {vdd})
+* supply ramps from zero with no initial conditions, then holds for 10 us
+.param tramp = 20u
+Vsup vsup 0 pwl(0 0 {tramp} {vdd})
+.tran {tramp / 2000} {tramp + 10u}
 
 * package as in hohna_fixture, PD and GS held low by kit inverters on the same supply
 Lvdd vsup nvdd {lbond}
@@ -21,12 +23,16 @@ xdut rfin rfout pd gs vdd vss hohna_probed
 
 .save v(vsup) i(v.xdut.vm1) i(v.xdut.vibc) v(xdut.ng) v(xdut.vs) v(xdut.xref.det)
 .control
-tran 10n 30u
-meas tran m1_avg avg i(v.xdut.vm1) from=26u to=30u
-meas tran ibc_avg avg i(v.xdut.vibc) from=26u to=30u
+run
+
+* the last 4 us of the hold
+let tstop = time[length(time) - 1]
+let tfrom = tstop - 4u
+meas tran m1_avg avg i(v.xdut.vm1) from=$&tfrom to=$&tstop
+meas tran ibc_avg avg i(v.xdut.vibc) from=$&tfrom to=$&tstop
 let ngvs = v(xdut.ng) - v(xdut.vs)
-meas tran ng_vs avg ngvs from=26u to=30u
-meas tran det_v avg v(xdut.xref.det) from=26u to=30u
+meas tran ng_vs avg ngvs from=$&tfrom to=$&tstop
+meas tran det_v avg v(xdut.xref.det) from=$&tfrom to=$&tstop
 let m1_ma = 1e3 * m1_avg
 let ibc_ua = 1e6 * ibc_avg
 echo "m1_ma = $&m1_ma"

@@ -203,24 +203,25 @@ T {diode matched to MTS} 1560 -660 0 0 0.2 0.2 {}
 
 
 T {Start-up} -40 -1100 0 0 0.3 0.3 {}
-T {DET follows the core current and holds no charge, so a collapsed
-reference is kicked again whenever PD is low. MS2 outruns MS1 at a
-hundredth of the core current, and MS4 is then fully off.} -40 -1070 0 0 0.2 0.2 {}
+T {DET compares two copies of the core current and holds no charge, so the kick fires
+whenever PD is low and the reference is not in its right state. MS6 copies one of MP1's
+fingers through PG and MS2 copies a diode-side unit through NG. With both mirrors working
+MS2 could carry fifteen times MS6's current, so DET sits near VSS. In the low state that
+a weak kick can hold, the drain loops leave MP1 without headroom while PG is pulled down,
+so MS6 outruns MS2 and the kick is fully on. MS1 decides when both copies are off.} -40 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -940 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -970 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -940 0 0 {name=l123 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 -910 0 1 {name=l124 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 20 -940 0 1 {name=l125 sig_type=std_logic lab=VDD}
-T {weak pull-up, under 1 uA} -60 -880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -940 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up for the collapsed state, under 1 uA} -60 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -940 0 0 {name=MS2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -970 0 1 {name=l126 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 180 -940 0 0 {name=l127 sig_type=std_logic lab=NG}
 C {lab_pin.sym} 220 -910 0 1 {name=l128 sig_type=std_logic lab=VS}
 C {lab_pin.sym} 220 -940 0 1 {name=l129 sig_type=std_logic lab=VSS}
-T {senses the core. At 0.42 um its threshold sat near NG at
-ff_cold, and in some mismatch samples the kick stayed half on.
-At 5 um it held DET low in the collapsed state after a supply
-sag, and the restart took 5 us at ss_cold} 160 -880 0 0 0.2 0.2 {}
+T {one diode-side unit. At 2 um its threshold sat 25 mV above
+the units' at ff_cold, and DET rose to 0.6 V in the right state} 160 -880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -940 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -970 0 1 {name=l130 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 380 -940 0 0 {name=l131 sig_type=std_logic lab=PD}
@@ -239,6 +240,12 @@ C {lab_pin.sym} 780 -940 0 0 {name=l251 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 820 -910 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -940 0 1 {name=l253 sig_type=std_logic lab=VSS}
 T {opens MCA with the kick} 760 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -940 0 0 {name=MS6 L=1 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -970 0 1 {name=l332 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 -940 0 0 {name=l333 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 1020 -910 0 1 {name=l334 sig_type=std_logic lab=DET}
+C {lab_pin.sym} 1020 -940 0 1 {name=l335 sig_type=std_logic lab=VDD}
+T {half of one of MP1's fingers, about 4 uA} 960 -880 0 0 0.2 0.2 {}
 
 T {Power-down} -40 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1260 0 0 {name=MQ1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
