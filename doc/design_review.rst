@@ -211,7 +211,11 @@ configuration. Figures named "extracted" come from the drawn core.
      - Rows startup (least 16.2 uA, ss_cold, also after a forced collapse
        with the supply up), s11, stability and s11_mismatch, and
        doc/records/loop_record.txt (``make record-loops``): the PG loop has
-       at least 68 degrees of phase margin and the NG loop at least 66.
+       at least 68 degrees of phase margin, and the NG loop at least 66 in
+       cgm_ref alone with VS held at VSS. In the whole macro the source
+       loop drives VS and crosses far below the NG loop, whose margin
+       there falls below the 45 degree budget at ss_cold, so that budget
+       is missed. No bench of the project breaks the NG loop there yet.
    * - R18
      - A level-shifted replica diode parks its drain at a fixed voltage, so
        M1's current still follows VDD.
@@ -525,3 +529,9 @@ configuration. Figures named "extracted" come from the drawn core.
        re-centred with it.
      - Rows bypass_s21, bypass_s22 and bypass_step with CB in place.
        Closed.
+   * - R36
+     - A 20 us ramp to 1.62 V with PD low left 7 of 30 samples at tt,
+       -20 C, held low by a half-on kick.
+     - major
+     - DET compares copies of an MP1 finger and a core unit.
+     - Rows startup_ramp_tt and startup_ramp_ff; ``make record-startup``.

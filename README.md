@@ -4,7 +4,7 @@ Hohna is the 1.575 GHz low-noise amplifier hard macro of a wrist-worn satellite-
 
 The core is a low-voltage modified cascode. The input drives M1 at its source, so the match is set by gm + gmb and the body effect helps. M1's drain coil L1 is magnetically coupled to L4 at the source of M2, and C2 joins the two nodes, so no two devices stack between the rails. A source follower drives the output through an on-chip DC block and a 30 ohm series resistor, which brings the output near 50 ohm and trades 3 dB of gain for linearity. A level detector ends the fast charge of the gate decoupling after a power-down release.
 
-The bias holds M1's gm whatever the DC resistance of the input coil L2. A constant-gm reference made of M1's own 5 um fingers (K = 15) has the sources of its core units, its resistor and every NG-gated device on a net VS, and a two-stage amplifier in the core (the sense amplifier) holds VS at the DC level of RFIN, sensed through RSN and CSN, by sinking the reference's current through MN. M1 takes the reference's NG as its gate, so it always sees a core unit's gate-source voltage and runs at the units' current density, whether L2 carries 0.5 or 43.5 ohm. M2 takes its gate from a replica of two of its fingers, MR2, in a loop that holds the replica's drain 0.25 V below VDD; MR2's source sits on SR, which a second amplifier and its sink MNR hold at S2's DC level, sensed through RSS and CSS, so M2 and its replica see the same Vgs whatever L4's DC drop. After a power-down release the clamp MCL ties VS to RFIN until the sense amplifier's output X has risen, so VS cannot float up and M1 cannot surge while MN's gate slews.
+The bias holds M1's gm whatever the DC resistance of the input coil L2. A constant-gm reference made of M1's own 5 um fingers (K = 15) has the sources of its core units, its resistor and every NG-gated device on a net VS, and a two-stage amplifier in the core (the sense amplifier) holds VS at the DC level of RFIN, sensed through RSN and CSN, by sinking the reference's current through MN. M1 takes the reference's NG as its gate, so it always sees a core unit's gate-source voltage and runs at the units' current density, whether L2 carries 0.5 or 43.5 ohm. M2 takes its gate from a replica of two of its fingers, MR2, in a loop that holds the replica's drain 0.25 V below VDD; MR2's source sits on SR, which a second amplifier and its sink MNR hold at S2's DC level, sensed through RSS and CSS, so M2 and its replica see the same Vgs whatever L4's DC drop. After a power-down release the clamp MCL ties VS to RFIN until the sense amplifier's output X has risen, so VS cannot float up and M1 cannot surge while MN's gate slews. The reference's start-up pulls PG and VBR down whenever a PMOS copy of one of MP1's fingers outruns a copy of one core unit, which happens only while the reference is collapsed or held low with its mirrors out of saturation, so it reaches its right state from any supply ramp with PD low.
 
 For strong signals the GS pin selects a bypass. GS powers the amplifier down through the same path as PD (pd_ctrl makes PDI, PD or GS, for every block) and closes a switched path from RFIN to RFOUT: two series nfet_01v8 switches, MS1 and MS2, with a shunt switch MSH between them that is open in bypass and closed otherwise, and RSH from the middle node to VSS, so the switches and RSH form a T pad of about 3.3 dB. The switches' channels sit at VSS, and their gates are fed through 45 kohm, so each gate rides on the channel's swing and keeps its Vgs near the supply under a 0 dBm input. MS1 follows PDI rather than GS, so that RFIN is also terminated when the amplifier is powered down without the bypass, and a 10.8 pF MIM (CB) keeps RFOUT AC coupled in bypass as Cout does in high gain.
 
@@ -40,39 +40,44 @@ The figures below come from `signoff run signoff/hohna.toml` in the CI run of 20
 | Noise figure at 1.575 GHz | at most 5 dB | 4.25 dB | ss_hot | met |
 | Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -11.79 dB | ff_cold | met |
 | IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm | -4.41 dBm | ss_cold | met, model |
-| Wake-up to within 1 dB of final gain | at most 1 us | 0.57 us | ss_hot | met |
+| Wake-up to within 1 dB of the gain at the end of a 1.3 us run | at most 1 us | 0.51 us | ss_hot | met |
 | Power-down current at 85 C | at most 5 uA | 0.92 uA | ff_cold | met |
-| Supply power at tt | at most 21 mW | 18.96 mW | tt | met |
-| Noise figure at tt (stretch) | at most 3.5 dB | 3.44 dB | tt | met |
+| Supply power at tt | at most 21 mW | 18.97 mW | tt | met |
+| Noise figure at tt (stretch), series form / L2 at 0.5 ohm / every coil at 0.5 ohm | at most 3.5 dB | 3.44 / 3.36 / 3.67 dB | tt | met in the series form and with L2 at 0.5 ohm, missed with every coil at 0.5 ohm |
 | IIP3 (stretch) | at least -5 dBm | -4.41 dBm | ss_cold | met, model |
 | Least Rollett K, 10 MHz to 10 GHz | at least 1 | 4.80 | ff_cold | met |
 | Reference current after start-up | at least 1 uA | 12.5 uA | ff_cold | met |
-| Transient gain from zero supply | at least 11 dB | 13.18 dB | ff_cold | met (13.91 dB at tt) |
-| S21 over 10 mismatch samples at tt | at least 11 dB | 13.48 dB | sample 1 | met |
-| Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.01 dB | sample 7 | met |
-| Model S21 against the extracted transistors | within 1 dB | 0.02 dB | tt | met |
+| Transient gain from zero supply | at least 11 dB | 13.22 dB | ff_cold | met (13.92 dB at tt) |
+| S21 over 10 mismatch samples at tt | at least 11 dB | 13.52 dB | sample 1 | met |
+| Worst S11 over 10 mismatch samples at tt | at most -9 dB | -13.00 dB | sample 7 | met |
+| Model S21 against the extracted transistors | within 1 dB | 0.025 dB | tt | met |
+
+The wake-up rows count to the gain over the last 100 ns of a 1.3 us run. At ss_hot in the series form that gain, 13.54 dB, is still 0.21 dB below S21 (13.75 dB), because the bias settles with a slow tail. Counted against S21, read from the same run's waveform, the wake-up there is 0.59 us.
 
 The project's own rows in signoff/hohna.toml hold the same limits with real coils, and the budgets of the bias revision. The coils come in two forms, both stated conditions of every figure: the series form, where each coil's whole loss at 1.575 GHz (Q = 10) is a series resistance, so L2 carries 43.5 ohm of DC resistance; and the parallel form, where a coil has a DC resistance of its own (rdc_l1 to rdc_l4, any value from 0 to the whole loss) and the rest of its loss across it. The rows run L2 alone at 0.5 ohm, and every coil at 0.5 ohm.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, L2 at 0.5 ohm / every coil at 0.5 ohm | at least 11 dB | 13.33 / 12.27 dB | ff_cold | met |
+| S21, L2 at 0.5 ohm / every coil at 0.5 ohm | at least 11 dB | 13.34 / 12.27 dB | ff_cold | met |
 | Worst S11, L2 at 0.5 ohm / every coil | at most -9 dB | -11.50 / -10.93 dB | ff_cold | met |
 | Least K, L2 at 0.5 ohm / every coil | at least 1 | 4.69 / 5.18 | ff_cold | met |
 | Noise figure, L2 at 0.5 ohm / every coil | at most 5 dB | 4.13 / 4.42 dB | ss_hot | met |
-| Wake-up, L2 at 0.5 ohm / every coil / after a 100 ns PD pulse | at most 1 us | 0.41 / 0.42 / 0.45 us | ss_hot | met |
-| Supply power at tt, L2 at 0.5 ohm / every coil | at most 21 mW | 19.71 / 19.85 mW | tt | met |
-| Supply power budget at tt, every form | at most 20.5 mW | 19.85 mW | every coil at 0.5 ohm | met |
-| Peak supply current after a release over its settled value, every form, both releases and a GS fall | at most 1.5 | 1.22 | ss_cold, L2 at 0.5 ohm | met |
+| Wake-up, L2 at 0.5 ohm / every coil / after a 100 ns PD pulse, counted as above | at most 1 us | 0.37 / 0.38 / 0.39 us | ss_hot | met |
+| Supply power at tt, L2 at 0.5 ohm / every coil | at most 21 mW | 19.73 / 19.87 mW | tt | met |
+| Supply power budget at tt, every form | at most 20.5 mW | 19.87 mW | every coil at 0.5 ohm | met |
+| Peak supply current after a release over its settled value, every form, both releases and a GS fall | at most 1.5 | 1.28 | ff_cold, L2 at 0.5 ohm, after a PD pulse | met |
 | Noise figure budget, series form and L2 at 0.5 ohm | at most 4.2 dB | 4.25 dB | ss_hot, series | missed, pending |
-| Worst S11 over 10 mismatch samples at ff_cold, both L2 forms | at most -9 dB | -9.42 dB | sample 7, L2 at 0.5 ohm | met |
-| The same, budget | at most -10.5 dB | -9.42 dB | sample 7, L2 at 0.5 ohm | missed, pending |
+| Worst S11 over 10 mismatch samples at ff_cold, both L2 forms | at most -9 dB | -9.41 dB | sample 7, L2 at 0.5 ohm | met |
+| The same, budget | at most -10.5 dB | -9.41 dB | sample 7, L2 at 0.5 ohm | missed, pending |
 | FCH once settled | at most 0.1 V | 1.2 mV | ss_hot, L2 at 0.5 ohm | met |
-| Phase margin of the source loop, series form | at least 45 deg | 73.6 deg | ss_cold | met |
+| Phase margin of the source loop, series form | at least 45 deg | 73.7 deg | ss_cold | met |
 | Peak gain of the positive sensing loop | at most -3 dB | -4.38 dB | ff_cold, series | met |
-| Phase margin of the reference's PG loop / NG loop | at least 45 deg | 56.1 / 70.7 deg | ff_cold / ss_hot | met |
+| Phase margin of the reference's PG loop in the macro / NG loop in cgm_ref alone, VS held at VSS | at least 45 deg | 56.5 / 70.6 deg | ff_cold / ss_hot | met |
 | Phase margin of M2's replica gate loop / source loop | at least 45 deg | 86.2 / 86.8 deg | ff_cold / tt | met |
 | S12 at 1.575 GHz, bypass off | at most -30 dB | -34.5 dB | ff_cold | met |
+| M1's current after a 20 us supply ramp with PD low, 30 samples at 1.62 V and -20 C, tt / ff | at least 1 mA | 1.93 / 1.43 mA | sample 11 / sample 11 | met |
+
+The NG loop's row breaks it in cgm_ref alone with VS held at VSS. In the macro VS is driven by the source loop, which crosses far below the NG loop, so VS is not held there, and broken in the whole macro with VS live the NG loop's margin falls below the 45 deg budget at ss_cold. That budget is missed and stands in the pending list, since no bench of the project breaks the loop there yet. The loop is stable and settles at every corner, and no row of the specification is missed.
 
 The bypass rows, also the project's own, hold the plan's budget for the gain step at every corner on the drawn cells:
 
@@ -84,12 +89,12 @@ The bypass rows, also the project's own, hold the plan's budget for the gain ste
 | NF less the path's loss, .noise / from the available gain | at most 0.5 dB | -0.42 / -0.15 dB | 0.00 / 0.29 dB | -0.79 / -0.53 dB | -0.87 / -0.50 dB |
 | Supply current at 85 C | at most 5 uA | 0.61 uA | 0.45 uA | 0.45 uA | 0.98 uA |
 | GS rise to within 1 dB of the bypass gain | at most 1 us | 0.006 us | 0.010 us | 0.009 us | 0.005 us |
-| GS fall to within 1 dB of high gain, series / L2 at 0.5 ohm | at most 1 us | 0.36 / 0.27 us | 0.57 / 0.41 us | 0.38 / 0.37 us | 0.24 / 0.22 us |
+| GS fall to within 1 dB of high gain, series / L2 at 0.5 ohm, counted as above | at most 1 us | 0.33 / 0.25 us | 0.51 / 0.37 us | 0.38 / 0.36 us | 0.21 / 0.20 us |
 | Model bypass S21 less the transistors' | within 0.5 dB | 0.015 dB | 0.013 dB | 0.016 dB | 0.014 dB |
 
-At tt in the series form the run gives S21 of 13.90 dB, NF of 3.44 dB, in-band S11 of -14.51 dB (Rin 37.7 ohm), S22 of -22.8 dB at 1.575 GHz, S12 of -35.9 dB, K of 6.05, 18.96 mW with M1 at 2.73 mA and M2 at 2.01 mA, and a wake-up of 0.36 us. Over fixed-seed mismatch samples M1's current spreads with a sigma of 6.9% at tt (30 samples, `signoff sim signoff/hohna.toml sparam --samples 30`) and 9.0% at ff_cold (100 samples, `make record-mismatch`), against the plan's 3% at tt; both were run on the design before the bypass, whose new devices reshuffle the fixed-seed draws. The power-down current is now 0.92 uA at ff, 85 C, most of it through RBLEED, the 2 Mohm bleed on the follower's source that holds it down in bypass. Noise comes from ngspice's .noise with the source referred to 290 K at every corner; its operating point converges by gmin stepping at every corner, with no transient fallback.
+At tt in the series form the run gives S21 of 13.90 dB, NF of 3.44 dB, in-band S11 of -14.51 dB (Rin 37.7 ohm), S22 of -22.8 dB at 1.575 GHz, S12 of -35.9 dB, K of 6.05, 18.97 mW with M1 at 2.73 mA and M2 at 2.01 mA, and a wake-up of 0.33 us. Over fixed-seed mismatch samples M1's current spreads with a sigma of 6.9% at tt (30 samples, `signoff sim signoff/hohna.toml sparam --samples 30`) and 9.0% at ff_cold (100 samples, `make record-mismatch`), against the plan's 3% at tt; both were run on the design before the bypass, whose new devices reshuffle the fixed-seed draws. The power-down current is now 0.92 uA at ff, 85 C, most of it through RBLEED, the 2 Mohm bleed on the follower's source that holds it down in bypass. Noise comes from ngspice's .noise with the source referred to 290 K at every corner; its operating point converges by gmin stepping at every corner, with no transient fallback.
 
-signoff/pending lists what is not met or not built, with its reason: the noise-figure budget of 4.2 dB at ss_hot (best 4.25 dB in the series form) and the S11 budget of -10.5 dB over the ff_cold mismatch samples (best -9.42 dB), each after three recorded attempts in doc/design_notes.md; M1's current sigma; the bypass two-tone record, which its post refuses at three corners, and the bypass IIP3 at weak tones; the layout of cgm_ref, sf_buffer, pd_ctrl and vdd_decap; and the assembled macro. Over 100 fixed-seed samples on the design before the bypass (`make record-mismatch`, doc/records/mismatch_record.txt) every sample meets the specification's S11 and NF limits at ff_cold and ss_hot in both L2 forms; the worst S11 is -9.70 dB at ff_cold with 0.5 ohm, where 77% of the samples meet the -10.5 dB budget, and the worst NF 4.41 dB at ss_hot in the series form, where 25% meet the 4.2 dB budget.
+signoff/pending lists what is not met or not built, with its reason: the noise-figure budget of 4.2 dB at ss_hot (best 4.25 dB in the series form) and the S11 budget of -10.5 dB over the ff_cold mismatch samples (best -9.41 dB), each after three recorded attempts in doc/design_notes.md; M1's current sigma; the NG loop's margin in the whole macro; the bypass two-tone record, which its post refuses at three corners, and the bypass IIP3 at weak tones; the layout of cgm_ref, sf_buffer, pd_ctrl and vdd_decap; and the assembled macro. Over 100 fixed-seed samples on the design before the bypass (`make record-mismatch`, doc/records/mismatch_record.txt) every sample meets the specification's S11 and NF limits at ff_cold and ss_hot in both L2 forms; the worst S11 is -9.70 dB at ff_cold with 0.5 ohm, where 77% of the samples meet the -10.5 dB budget, and the worst NF 4.41 dB at ss_hot in the series form, where 25% meet the 4.2 dB budget.
 
 `make record-noise` splits F - 1 by block on the schematic (the extracted core renumbers its devices) and reads M1's channel noise with the gamma bench. From doc/records/noise_record.txt:
 
@@ -133,11 +138,11 @@ make signoff    # netlists the cells, draws and extracts the core, installs the 
 make test       # installs the Python packages and runs the tests
 ```
 
-`.ci/run` does both from a clean tree and prints signoff/pending. On this machine's 8 cores, from a fresh clone with an empty HOME (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`), it took 5 min 45 s on 2026-12-25, exit status 0: 438 tests in 50 s, and in `signoff run` the spec rows of hohna took 237 s, with SIGNOFF OPEN for hohna (the two budget rows of the pending list) and SIGNOFF PASS for lna_core and the bypass.
+`.ci/run` does both from a clean tree and prints signoff/pending. On this machine's 8 cores, from a fresh clone with an empty HOME (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`), it took 9 min 40 s on 2026-12-25, exit status 0: 438 tests in 92 s, and in `signoff run` the spec rows of hohna took 402 s, with SIGNOFF OPEN for hohna (the two budget rows of the pending list) and SIGNOFF PASS for lna_core and the bypass.
 
-lna_core is simulated from the project's merged extraction (layout/extract.tcl, `make layout`): Magic's `ext2spice merge aggressive` after a `flatten` joins parallel fingers into one card with `M=N`, and the script adds `mult=N`, since the kit scales mismatch by 1/sqrt(l w mult). signoff takes it through `extracted` in signoff/hohna.toml once it matches the schematic and keeps at least half of Magic's capacitance. `make record-extraction` compares it with signoff's own extraction at tt in the series form (doc/records/extraction_record.txt): M1 2.732 mA and M2 2.013 mA in both, S21 13.938 dB (13.942 dB from signoff's extraction), S11 -13.94 dB (-13.97 dB), NF 3.448 dB (3.448 dB), and M1's current sigma over ten samples 7.1% (8.4%). The samples are different draws, since signoff draws each device of the netlist in order and its own extraction holds 203 devices against 71, so the sigmas agree only as estimates from ten samples. Every bench stays within 5 core-minutes a corner over all its cases; the longest, the wake-up bench, takes 134 to 167 core-seconds.
+lna_core is simulated from the project's merged extraction (layout/extract.tcl, `make layout`): Magic's `ext2spice merge aggressive` after a `flatten` joins parallel fingers into one card with `M=N`, and the script adds `mult=N`, since the kit scales mismatch by 1/sqrt(l w mult). signoff takes it through `extracted` in signoff/hohna.toml once it matches the schematic and keeps at least half of Magic's capacitance. `make record-extraction` compares it with signoff's own extraction at tt in the series form (doc/records/extraction_record.txt): M1 2.732 mA and M2 2.013 mA in both, S21 13.938 dB (13.942 dB from signoff's extraction), S11 -13.94 dB (-13.97 dB), NF 3.448 dB (3.448 dB), and M1's current sigma over ten samples 7.1% (8.4%). The samples are different draws, since signoff draws each device of the netlist in order and its own extraction holds 203 devices against 71, so the sigmas agree only as estimates from ten samples. Every bench stays within 5 core-minutes a corner over all its cases: in the run folders of that CI run the longest, the wake-up bench, took 209 to 223 core-seconds, and the start-up ramp with its 30 samples 107 to 123.
 
-The blocker, two-tone, model and crossings records were written by the final design. The compression record was written with the bypass in place but before RBLEED, the follower's 2 Mohm bleed. The package sweeps and the noise, loop, DC-source, extraction and mismatch records were written by the design before the bypass, so they lack the bypass cell, the PDI enable and RBLEED, and the mismatch draws have since been reshuffled by the new devices.
+The start-up record was written by the final design. The blocker, two-tone, model and crossings records were written by the design before the start-up detector took MS6 and a 5 um MS2. The compression record was written with the bypass in place but before RBLEED, the follower's 2 Mohm bleed. The package sweeps and the noise, loop, DC-source, extraction and mismatch records were written by the design before the bypass, so they lack the bypass cell, the PDI enable and RBLEED, and the mismatch draws have since been reshuffled by the new devices.
 
 `signoff sim signoff/hohna.toml BENCH --corner tt` runs one bench at one corner while designing. The records below write doc/records/FILE, each naming the command that wrote it, with the corners run side by side:
 
@@ -150,6 +155,7 @@ The blocker, two-tone, model and crossings records were written by the final des
 - `make record-dc-source` runs the sparam and noise benches with RFIN held at VSS by the source (1 mohm beside the board's DC block) against the DC block alone.
 - `make record-crossings` runs the shortest bench of each block at the corner crossings in records/crossings.toml and records every figure with the locked row's verdict.
 - `make record-extraction` compares the merged extraction with signoff's own at tt.
+- `make record-startup` runs the start-up ramp with PD low over 30 fixed-seed samples at every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, then ramps of 10 us, 100 us and 1 ms and both coil forms at 1.62 V and -20 C, and records the least and greatest M1 current, reference current and DET level of each case.
 - `make record-mismatch` runs 100 fixed-seed samples of the sparam and noise benches at ff_cold and ss_hot in both L2 forms and records the worst, mean and sigma of S11, M1's current and NF, with the share of samples within the specification's limits and the budgets (`python3 -m hohna.mismatch`).
 - `make record-model` is described under Model. `make datasheet` runs the sparam, noise_sweep, wakeup, wakeup_pulse and model benches at every RF corner, draws the datasheet's plots in doc/plots and writes a Touchstone file of every corner in build/touchstone.
 

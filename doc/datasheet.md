@@ -1,6 +1,6 @@
 # Hohna: 1.575 GHz low-noise amplifier on SKY130
 
-Hohna is the low-noise amplifier hard macro of a wrist-worn satellite-positioning receiver, built on sky130A. It amplifies the antenna signal at 1.575 GHz by about 14 dB with a noise figure of 3.45 dB at typical, drives a 50 ohm port, draws 19.0 mW from 1.8 V, and wakes from power-down in 0.2 to 0.6 us, so the duty-cycled receiver can switch it off between fixes. For strong signals, such as a phone transmitter next to the wrist, a bypass selected by the GS pin powers the amplifier down and carries RFIN to RFOUT through a switched pad of about 3.4 dB.
+Hohna is the low-noise amplifier hard macro of a wrist-worn satellite-positioning receiver, built on sky130A. It amplifies the antenna signal at 1.575 GHz by about 14 dB with a noise figure of 3.45 dB at typical, drives a 50 ohm port, draws 19.0 mW from 1.8 V, and wakes from power-down in under 1 us, so the duty-cycled receiver can switch it off between fixes. For strong signals, such as a phone transmitter next to the wrist, a bypass selected by the GS pin powers the amplifier down and carries RFIN to RFOUT through a switched pad of about 3.4 dB.
 
 The core is a low-voltage modified cascode. RFIN drives M1 at its source, so the match is set by gm + gmb and the body effect helps. M1's drain coil L1 is magnetically coupled to L4 at the source of M2, and C2 joins the two nodes, so no two devices stack between the rails. A source follower drives RFOUT through an on-chip DC block. A constant-gm reference made of M1's own fingers floats on VS, which a sense amplifier holds at RFIN's DC level, so M1 runs at the reference's current density whatever L2's DC resistance; M2's replica floats on SR, held at S2's DC level by a second amplifier. A clamp ties VS to RFIN after a power-down release until the sense amplifier has taken over.
 
@@ -68,22 +68,25 @@ Every transistor figure below comes from `signoff run signoff/hohna.toml` in the
 | S21 at 1.575 GHz | at least 11 dB | 13.25 dB | ff_cold | 13.90 dB | extracted layout |
 | S21, every coil at 0.5 ohm | at least 11 dB | 12.27 dB | ff_cold | | extracted layout |
 | Noise figure at 1.575 GHz | at most 5 dB | 4.25 dB | ss_hot | 3.44 dB | extracted layout |
-| Noise figure, L2 at 0.5 ohm / every coil at 0.5 ohm | at most 5 dB | 4.13 / 4.42 dB | ss_hot | | extracted layout |
+| Noise figure, L2 at 0.5 ohm / every coil at 0.5 ohm | at most 5 dB | 4.13 / 4.42 dB | ss_hot | 3.36 / 3.67 dB | extracted layout |
 | Noise figure budget | at most 4.2 dB | 4.25 dB, missed | ss_hot | | extracted layout |
 | Worst S11, 1.559 to 1.606 GHz | at most -9 dB | -11.79 dB | ff_cold | -14.51 dB | extracted layout |
 | Worst S11, every coil at 0.5 ohm | at most -9 dB | -10.93 dB | ff_cold | | extracted layout |
-| Worst S11 over 10 mismatch samples | at most -9 dB | -9.42 dB | ff_cold, L2 at 0.5 ohm | -13.01 dB | extracted layout |
-| Worst S11 over 10 mismatch samples, budget | at most -10.5 dB | -9.42 dB, missed | ff_cold, L2 at 0.5 ohm | | extracted layout |
+| Worst S11 over 10 mismatch samples | at most -9 dB | -9.41 dB | ff_cold, L2 at 0.5 ohm | -13.00 dB | extracted layout |
+| Worst S11 over 10 mismatch samples, budget | at most -10.5 dB | -9.41 dB, missed | ff_cold, L2 at 0.5 ohm | | extracted layout |
 | IIP3, tones at 1.575 and 1.580 GHz | at least -10 dBm (stretch -5 dBm) | -4.41 dBm | ss_cold | -2.69 dBm | model |
 | Model S21 against the transistors | within 1 dB | 0.025 dB | tt | 0.025 dB | model and extracted layout |
-| Wake-up to within 1 dB of final gain | at most 1 us | 0.57 us | ss_hot | 0.36 us | extracted layout |
-| Peak supply current after a release over its settled value | at most 1.5 | 1.22 | ss_cold, L2 at 0.5 ohm | 1.02 | extracted layout |
+| Wake-up to within 1 dB of the gain at the end of a 1.3 us run | at most 1 us | 0.51 us | ss_hot | 0.33 us | extracted layout |
+| Peak supply current after a release over its settled value | at most 1.5 | 1.28 | ff_cold, L2 at 0.5 ohm, after a PD pulse | 1.02 | extracted layout |
 | Power-down current at 85 C | at most 5 uA | 0.92 uA | ff_cold | 0.60 uA | extracted layout |
-| Supply power at tt | at most 21 mW (budget 20.5 mW) | 19.85 mW, every coil at 0.5 ohm | | 18.96 mW | extracted layout |
+| Supply power at tt | at most 21 mW (budget 20.5 mW) | 19.87 mW, every coil at 0.5 ohm | | 18.97 mW | extracted layout |
 | Least Rollett K, 10 MHz to 10 GHz | at least 1 | 4.69 | ff_cold, L2 at 0.5 ohm | 6.05 | extracted layout |
 | Reference current after start-up | at least 1 uA | 12.5 uA | ff_cold | | extracted layout |
-| Gain in a transient from zero supply | at least 11 dB | 13.18 dB | ff_cold | 13.91 dB | extracted layout |
-| S21 over 10 mismatch samples at tt | at least 11 dB | 13.48 dB | sample 1 | | extracted layout |
+| M1's current after a 20 us supply ramp with PD low, 30 mismatch samples at 1.62 V and -20 C | at least 1 mA | 1.43 mA | ff, sample 11 | 1.93 mA | extracted layout |
+| Gain in a transient from zero supply | at least 11 dB | 13.22 dB | ff_cold | 13.92 dB | extracted layout |
+| S21 over 10 mismatch samples at tt | at least 11 dB | 13.52 dB | sample 1 | | extracted layout |
+
+The stretch noise figure of 3.5 dB at tt is met in the series form (3.44 dB) and with L2 alone at 0.5 ohm (3.36 dB), and missed with every coil at 0.5 ohm (3.67 dB). The wake-up figures count to the gain over the last 100 ns of a 1.3 us run, which at ss_hot is still below the settled gain (see Power-down and wake-up).
 
 The following figures have no limit. The S-parameters and input resistance come from the same run's sparam bench (series form), the model figures from `make record-model` (doc/records/model_record.txt), the two-tone IIP3 from `make record-twotone` (twotone_record.txt), input compression and blocking from `make record-compression` (compression_record.txt) and the safe input from `make record-blocker` (blocker_record.txt).
 
@@ -128,7 +131,7 @@ With GS high, pd_ctrl powers the amplifier down through PDI, the same path as PD
 | NF less the loss, from the available gain at the circuit temperature | at most 0.5 dB | -0.15 dB | 0.29 dB | -0.53 dB | -0.50 dB | extracted layout |
 | Supply current at 85 C | at most 5 uA | 0.61 uA | 0.45 uA | 0.45 uA | 0.98 uA | extracted layout |
 | GS rise to within 1 dB of the bypass gain | at most 1 us | 0.006 us | 0.010 us | 0.009 us | 0.005 us | extracted layout |
-| GS fall to within 1 dB of high gain | at most 1 us | 0.36 us | 0.57 us | 0.38 us | 0.24 us | extracted layout |
+| GS fall to within 1 dB of the gain at the end of a 1.3 us run | at most 1 us | 0.33 us | 0.51 us | 0.38 us | 0.21 us | extracted layout |
 | Model S21 less the transistors' | within 0.5 dB | 0.015 dB | 0.013 dB | 0.016 dB | 0.014 dB | model |
 | Input P1dB | at least 0 dBm | +11.2 dBm | +9.6 dBm | +11.0 dBm | +12.4 dBm | extracted layout, transient, before RBLEED |
 | 1.75 GHz blocker for 1 dB of gain loss, -30 dBm tone | at least 0 dBm | +9.0 dBm | +6.9 dBm | +7.8 dBm | +7.8 dBm | extracted layout, transient, before RBLEED |
@@ -136,7 +139,7 @@ With GS high, pd_ctrl powers the amplifier down through PDI, the same path as PD
 | Peak Vgs or Vgd of any transistor under 0 dBm at 1.75 GHz | at most 2.1 V | 1.86 V | 1.69 V | 1.69 V | 2.05 V | extracted layout, transient |
 | Largest safe input at 1.75 GHz, 200 ns burst | | +6.6 dBm | +9.4 dBm | +8.6 dBm | +4.2 dBm | extracted layout, transient |
 
-The noise figure is given twice, because the kit's channel noise of a switch at zero drain bias reads about a fifth low in .noise, while the path is passive at one temperature, so its noise figure follows from its available gain, F = 1 + (T / 290 K)(1 / Ga - 1). At 85 C that figure lies 0.29 dB above the loss at ss_hot, since a hot resistive pad adds more noise than its loss. The GS fall wakes the amplifier exactly as a PD release does, 0.41 us at ss_hot with L2 at 0.5 ohm, with a supply surge of at most 1.02 times the settled current.
+The noise figure is given twice, because the kit's channel noise of a switch at zero drain bias reads about a fifth low in .noise, while the path is passive at one temperature, so its noise figure follows from its available gain, F = 1 + (T / 290 K)(1 / Ga - 1). At 85 C that figure lies 0.29 dB above the loss at ss_hot, since a hot resistive pad adds more noise than its loss. The GS fall wakes the amplifier exactly as a PD release does, 0.37 us at ss_hot with L2 at 0.5 ohm, with a supply surge of at most 1.03 times the settled current.
 
 The large-signal figures come from `make record-compression`, `make record-twotone` and `make record-blocker` (doc/records). The compression record was taken before RBLEED was added to the follower, which changes only the level of the follower's source in power-down. The two-tone post refuses tt, ss_cold and ff_cold, because the tones' amplitude drifts within its window while the follower's source settles under the tones over about 20 us (design notes), and the kit's switch model makes IM3 grow 2 dB per dB of tone level, so with -40 dBm tones the bypass read about +9.4 dBm at tt before RBLEED. Both stand in the pending list. The stress run reads the peak Vgs, Vgd and Vds of all 112 transistors of the macro from the run's own netlist. M1 sets the safe input in bypass at every corner, because its gate is held at VSS while its drain sits on VDD (2.05 V from gate to D1 under 0 dBm at ff_cold, with 2.22 V across its channel). Powered down with GS low the worst is 2.02 V (MS1 at ff_cold, safe input +8.8 dBm). A blocker held for milliseconds pumps the follower's source through Cout, which RBLEED holds near 1.55 V with peaks of 1.8 V on the sink's drain at ff_cold.
 
@@ -146,7 +149,9 @@ The large-signal figures come from `make record-compression`, `make record-twoto
 
 With PD high, the reference, the replica loops, both amplifiers and the follower's sink are off, the gates of M1 and M2 are pulled to VSS, MPD7 holds the SR amplifier's output low and the wake-up clamp MCL is open. The supply current is then 0.92 uA at ff, 85 C, most of it M3's current into RBLEED. The kit's models have no gate tunnelling, so this figure leaves out gate leakage.
 
-After PD falls, the reference restarts and a fast-charge pulse bypasses the gate filters RG1 and RG2 until a level detector sees VG near its target. From the release until the sense amplifier's output X passes about 0.45 V, MCL ties VS to RFIN, so the reference's current cannot lift VS, NG and VG, and the peak supply current stays within 1.22 times its settled value at every corner and coil form. The gain is within 1 dB of its final value 0.36 us after release at tt and 0.57 us at ss_hot in the series form, and 0.45 us at ss_hot after a 100 ns PD pulse. In the series form the bias keeps a slow tail: RFIN's DC level settles with a time constant near 0.25 us through the board's 1 nF DC block and L2's 43.5 ohm, within the positive sensing loop, so at ss_hot the gain is still 0.3 dB short at 1.0 us and within 0.03 dB by 1.5 us (a 2.5 us run of the function deck, described in the design notes).
+After PD falls, the reference restarts and a fast-charge pulse bypasses the gate filters RG1 and RG2 until a level detector sees VG near its target. From the release until the sense amplifier's output X passes about 0.45 V, MCL ties VS to RFIN, so the reference's current cannot lift VS, NG and VG, and the peak supply current stays within 1.28 times its settled value at every corner and coil form. Counted to within 1 dB of the gain at the end of a 1.3 us run, the gain recovers 0.33 us after release at tt and 0.51 us at ss_hot in the series form, and 0.39 us at ss_hot after a 100 ns PD pulse. In the series form the bias keeps a slow tail: RFIN's DC level settles with a time constant near 0.25 us through the board's 1 nF DC block and L2's 43.5 ohm, within the positive sensing loop, so at ss_hot the gain is still 0.3 dB short at 1.0 us and within 0.03 dB by 1.5 us (a 2.5 us run of the function deck on the design before the start-up change, described in the design notes). The wake-up figures count to the gain over the last 100 ns of the 1.3 us run, which at ss_hot is 13.54 dB, 0.21 dB below S21 (13.75 dB). Counted against S21, read from the same run's waveform, the wake-up at ss_hot is 0.59 us after a PD release and after a GS fall, so a schedule should allow for that figure.
+
+The reference starts by itself whenever PD is low. Its start-up pulls PG and VBR down while a PMOS copy of one of MP1's fingers outruns a copy of one core unit, which happens only while the reference is collapsed or held low with its mirrors out of saturation. From a 20 us supply ramp with PD low, each of 30 fixed-seed samples reaches the right state at every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, with M1 at 1.37 mA or more, and so do ramps of 10 us, 100 us and 1 ms and both coil forms at 1.62 V and -20 C with tt and ff transistors (`make record-startup`, doc/records/startup_record.txt).
 
 ## Noise
 

@@ -144,7 +144,7 @@ MTS, which sets VTR and so the level of the core drains, was mirrored from NG by
 
 ## The start-up kick stayed half on in mismatch samples at ff_cold
 
-Over 30 mismatch samples at ff_cold the reference current ran from 290 to 720 uA, because the 0.42 um start-up detector MS2 had its threshold near NG there. In some samples DET sat half way, MS5 pulled VBR down to 0.2 V, and the drain loops settled at up to twice the current. The same spread was present in the design before this change. A 5 um MS2 cured it, but held DET low in the collapsed state after a supply sag, and the restart took 5 us at ss_cold. MS2 is now 2 um: DET stays at 0.08 to 0.12 V over the samples at ff_cold, the spread of the reference current is 5.7% (one sigma), and the sag recovers at once.
+Over 30 mismatch samples at ff_cold the reference current ran from 290 to 720 uA, because the 0.42 um start-up detector MS2 had its threshold near NG there. In some samples DET sat half way, MS5 pulled VBR down to 0.2 V, and the drain loops settled at up to twice the current. The same spread was present in the design before this change. A 5 um MS2 cured it, but held DET low in the collapsed state after a supply sag, and the restart took 5 us at ss_cold. MS2 was then made 2 um: DET stayed at 0.08 to 0.12 V over the samples at ff_cold, the spread of the reference current was 5.7% (one sigma), and the sag recovered at once. That detector still allowed a low state after a slow supply ramp, described below, and MS2 is now a 5 um unit again beside a PMOS copy of MP1.
 
 ## A capacitor at RFIN for the inductive input cost noise
 
@@ -291,3 +291,13 @@ In power-down M3's gate sits at the supply through L3 and its source was held on
 ## The bypass two-tone record lost its floor with the bleed
 
 Before RBLEED, `make record-twotone` gave the bypass an IIP3 of +17.3 to +22.6 dBm at every corner with -20 dBm a tone. Rerun with RBLEED, its post refuses tt, ss_cold and ff_cold, because the IM3 lines stand only 5 to 12 dB above the line midway between the tones. That line is leakage from a tone amplitude that drifts within the 400 ns window: with the bleed M3 conducts on every trough, and the follower's source settles under the tones with a time constant of about 20 us (2 Mohm with Cout), far beyond any bench. At -10 dBm a tone the margin shrinks further (4 to 6 dB), as the pumping grows with the level. The record keeps the refusals, and the item stays in the pending list.
+
+## A slow supply ramp left the reference in a low state
+
+With PD low through a 20 us supply ramp to 1.62 V at -20 C, 7 of 30 fixed-seed samples at tt and 9 of 30 at ff settled with M1 at 0.03 to 0.58 mA and 0.07 to 0.17 mA, against about 2 mA in the others (rows startup_ramp_tt and startup_ramp_ff, `signoff sim signoff/hohna.toml startup_ramp --samples 30` on the design before the fix). No row had seen it: the four corners hold neither crossing, the start-up bench draws no mismatch, the function bench ramps the supply in 200 ns, and the mismatch rows start from an operating point at 1.8 V or more. Row startup holds the reference current to 1 uA, which several of these low states pass, at 1.0 to 1.6 uA. Note that the state only appears under signoff's start-up file (`ngbehavior=hsa`); a plain ngspice run of the same deck started sample 25 at tt.
+
+In tt sample 25 PG sat at 0.23 V, yet XA and D2 were within 1 and 4 mV of VDD, so MP1 and MP2 ran in triode with no headroom and their ratio was lost. VBR sat at 0.67 V against 0.26 V in the right state, because MKTS, whose gate is VBR, passed only 0.15 uA to the level-shift mirror, so MTS starved VBR's own bias and the drain loops stayed shut. NG sat 0.585 V above VS, where MS2 carried 0.35 uA, exactly MS1's pull-up. DET therefore rested at 0.61 V and the kicks passed only 85 and 44 nA, too little to open the drain loops but enough to hold the state. The detector compared a gate voltage that differs by about 0.2 V between the two states against a weak fixed pull-up, and mismatch moved its threshold across that gap.
+
+DET now compares two copies of the core's current. MS6, one of MP1's 8 um fingers on PG, pulls it up, and MS2, one diode-side unit on NG, pulls it down. While both mirrors work MS2 could carry fifteen times MS6's current, so DET sits near VSS. In the low state PG is pulled down while MP1 has no headroom, so MS6 carries its full current against a starved unit and the kick is fully on. MS1 still decides in the collapsed state, where both copies are off. The first cut kept MS2 at 2 um with a 4 um MS6. Every sample then started, but at ff, 1.62 V, -20 C, DET sat at 0.16 to 0.62 V in the right state, because the 2 um finger's threshold lies 25 mV above a 5 um unit's there, and at DET's low drain voltage it carried a tenth of a unit's current. With MS2 a 5 um unit and MS6 a whole finger, DET stays at 0.09 to 0.18 V at every crossing.
+
+`make record-startup` (doc/records/startup_record.txt) runs 30 samples of the ramp at every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, ramps of 10 us, 100 us and 1 ms, and both coil forms at 1.62 V and -20 C. Every sample reaches the right state, with M1 at 1.37 mA or more and the reference current IBC at 11.4 uA or more, the least at ff, 1.98 V, -20 C. Forty samples of the schematic (`--schematic`) at tt and ff, 1.62 V, -20 C, all start too. The start-up bench's supply sag at ss_cold recovers to 90% of IBC 1.1 us after the supply is back (a scratch run of that deck with its waveform written). The kick now stays on until the core carries its share, which shortened the wake-up at ss_hot from 0.57 to 0.51 us and raised the largest peak of the supply current after a release from 1.22 to 1.28 times its settled value (ff_cold, L2 at 0.5 ohm, after a PD pulse), against the CI runs before and after the change. The two new rows take 107 to 123 core-seconds a corner with their 30 samples.
