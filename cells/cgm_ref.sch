@@ -245,7 +245,7 @@ C {lab_pin.sym} 1020 -970 0 1 {name=l332 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -940 0 0 {name=l333 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1020 -910 0 1 {name=l334 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 1020 -940 0 1 {name=l335 sig_type=std_logic lab=VDD}
-T {half of one of MP1's fingers, about 4 uA} 960 -880 0 0 0.2 0.2 {}
+T {one of MP1's sixty fingers} 960 -880 0 0 0.2 0.2 {}
 
 T {Power-down} -40 -1300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -1260 0 0 {name=MQ1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
