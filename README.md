@@ -138,9 +138,9 @@ make signoff    # netlists the cells, draws and extracts the core, installs the 
 make test       # installs the Python packages and runs the tests
 ```
 
-`.ci/run` does both from a clean tree and prints signoff/pending. On this machine's 8 cores, from a fresh clone with an empty HOME (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`), it took 9 min 40 s on 2026-12-25, exit status 0: 438 tests in 92 s, and in `signoff run` the spec rows of hohna took 402 s, with SIGNOFF OPEN for hohna (the two budget rows of the pending list) and SIGNOFF PASS for lna_core and the bypass.
+`.ci/run` does both from a clean tree and prints signoff/pending. On this machine's 8 cores, from a fresh clone with an empty HOME (`git clone . /tmp/x && cd /tmp/x && time bash .ci/run`), it took 10 min 7 s on 2026-12-25, exit status 0: 438 tests in 84 s, and in `signoff run` the spec rows of hohna took 425 s, with SIGNOFF OPEN for hohna (the two budget rows of the pending list) and SIGNOFF PASS for lna_core and the bypass.
 
-lna_core is simulated from the project's merged extraction (layout/extract.tcl, `make layout`): Magic's `ext2spice merge aggressive` after a `flatten` joins parallel fingers into one card with `M=N`, and the script adds `mult=N`, since the kit scales mismatch by 1/sqrt(l w mult). signoff takes it through `extracted` in signoff/hohna.toml once it matches the schematic and keeps at least half of Magic's capacitance. `make record-extraction` compares it with signoff's own extraction at tt in the series form (doc/records/extraction_record.txt): M1 2.732 mA and M2 2.013 mA in both, S21 13.938 dB (13.942 dB from signoff's extraction), S11 -13.94 dB (-13.97 dB), NF 3.448 dB (3.448 dB), and M1's current sigma over ten samples 7.1% (8.4%). The samples are different draws, since signoff draws each device of the netlist in order and its own extraction holds 203 devices against 71, so the sigmas agree only as estimates from ten samples. Every bench stays within 5 core-minutes a corner over all its cases: in the run folders of that CI run the longest, the wake-up bench, took 209 to 223 core-seconds, and the start-up ramp with its 30 samples 107 to 123.
+lna_core is simulated from the project's merged extraction (layout/extract.tcl, `make layout`): Magic's `ext2spice merge aggressive` after a `flatten` joins parallel fingers into one card with `M=N`, and the script adds `mult=N`, since the kit scales mismatch by 1/sqrt(l w mult). signoff takes it through `extracted` in signoff/hohna.toml once it matches the schematic and keeps at least half of Magic's capacitance. `make record-extraction` compares it with signoff's own extraction at tt in the series form (doc/records/extraction_record.txt): M1 2.732 mA and M2 2.013 mA in both, S21 13.938 dB (13.942 dB from signoff's extraction), S11 -13.94 dB (-13.97 dB), NF 3.448 dB (3.448 dB), and M1's current sigma over ten samples 7.1% (8.4%). The samples are different draws, since signoff draws each device of the netlist in order and its own extraction holds 203 devices against 71, so the sigmas agree only as estimates from ten samples. Every bench stays within 5 core-minutes a corner over all its cases: in the run folders of that CI run the longest, the wake-up bench, took 208 to 221 core-seconds, and the start-up ramp with its 30 samples 135 to 136.
 
 The start-up record was written by the final design. The blocker, two-tone, model and crossings records were written by the design before the start-up detector took MS6 and a 5 um MS2. The compression record was written with the bypass in place but before RBLEED, the follower's 2 Mohm bleed. The package sweeps and the noise, loop, DC-source, extraction and mismatch records were written by the design before the bypass, so they lack the bypass cell, the PDI enable and RBLEED, and the mismatch draws have since been reshuffled by the new devices.
 

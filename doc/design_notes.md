@@ -300,4 +300,4 @@ In tt sample 25 PG sat at 0.23 V, yet XA and D2 were within 1 and 4 mV of VDD, s
 
 DET now compares two copies of the core's current. MS6, one of MP1's 8 um fingers on PG, pulls it up, and MS2, one diode-side unit on NG, pulls it down. While both mirrors work MS2 could carry fifteen times MS6's current, so DET sits near VSS. In the low state PG is pulled down while MP1 has no headroom, so MS6 carries its full current against a starved unit and the kick is fully on. MS1 still decides in the collapsed state, where both copies are off. The first cut kept MS2 at 2 um with a 4 um MS6. Every sample then started, but at ff, 1.62 V, -20 C, DET sat at 0.16 to 0.62 V in the right state, because the 2 um finger's threshold lies 25 mV above a 5 um unit's there, and at DET's low drain voltage it carried a tenth of a unit's current. With MS2 a 5 um unit and MS6 a whole finger, DET stays at 0.09 to 0.18 V at every crossing.
 
-`make record-startup` (doc/records/startup_record.txt) runs 30 samples of the ramp at every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, ramps of 10 us, 100 us and 1 ms, and both coil forms at 1.62 V and -20 C. Every sample reaches the right state, with M1 at 1.37 mA or more and the reference current IBC at 11.4 uA or more, the least at ff, 1.98 V, -20 C. Forty samples of the schematic (`--schematic`) at tt and ff, 1.62 V, -20 C, all start too. The start-up bench's supply sag at ss_cold recovers to 90% of IBC 1.1 us after the supply is back (a scratch run of that deck with its waveform written). The kick now stays on until the core carries its share, which shortened the wake-up at ss_hot from 0.57 to 0.51 us and raised the largest peak of the supply current after a release from 1.22 to 1.28 times its settled value (ff_cold, L2 at 0.5 ohm, after a PD pulse), against the CI runs before and after the change. The two new rows take 107 to 123 core-seconds a corner with their 30 samples.
+`make record-startup` (doc/records/startup_record.txt) runs 30 samples of the ramp at every crossing of 1.62 and 1.98 V with -20 and 85 C for tt, ss and ff transistors, ramps of 10 us, 100 us and 1 ms, and both coil forms at 1.62 V and -20 C. Every sample reaches the right state, with M1 at 1.37 mA or more and the reference current IBC at 11.4 uA or more, the least at ff, 1.98 V, -20 C. Forty samples of the schematic (`--schematic`) at tt and ff, 1.62 V, -20 C, all start too. The start-up bench's supply sag at ss_cold recovers to 90% of IBC 1.1 us after the supply is back (a scratch run of that deck with its waveform written). The kick now stays on until the core carries its share, which shortened the wake-up at ss_hot from 0.57 to 0.51 us and raised the largest peak of the supply current after a release from 1.22 to 1.28 times its settled value (ff_cold, L2 at 0.5 ohm, after a PD pulse), against the CI runs before and after the change. The two new rows take 107 to 136 core-seconds a corner with their 30 samples (the run folders of two CI runs of 2026-12-25).
